@@ -1,0 +1,35 @@
+satreg output minus reference after power-up, at both loads
+
+* supplies through their source resistance
+VH vddh_src 0 pwl(0 0 10u {vdd})
+RH vddh_src vddh 10k
+VL vddl_src 0 pwl(0 0 10u {vddl})
+RL vddl_src vddl 1k
+
+* tag logic: a current sink that needs headroom, and its capacitance
+.param iload=0.1u
+BLOAD vout 0 i={iload}*0.5*(1+tanh((v(vout)-50m)/10m))
+CLOAD vout 0 20p
+
+XDUT vddh vddl vout vout 0 satreg
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(vout) v(xdut.vref) i(vh)
+
+tran 2u 2m 0 10u
+let vref = v(xdut.vref)
+let iddh = -i(vh)
+wrdata function_light.txt vout vref iddh
+
+alterparam iload=5u
+reset
+tran 2u 2m 0 10u
+let vref = v(xdut.vref)
+let iddh = -i(vh)
+wrdata function_heavy.txt vout vref iddh
+.endc
+
+.end

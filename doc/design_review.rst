@@ -1,0 +1,69 @@
+satreg design review
+====================
+
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. The table keeps every finding that held for the plan, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Line regulation at every corner. M2's drain hangs under the PMOS diode and follows VDDH, so I0 moves by about 5% from 1.8 to 3.3 V and vref by 4 to 5 mV. The OTA leg into its PMOS diode adds a second Early term. Together they exceed the 4 mV limit.
+     - serious
+     - NMOS cascodes on M1 and M2, a cascode on the OTA leg whose gate rides on the pair's common source, and a long PMOS output mirror.
+     - ``line`` at every corner.
+   * - 2
+     - VDDL arrives after VDDH, or dips during the reader's modulation. The OTA winds vg up towards VDDH, the pass device sees more than 3 V from gate to source, and when VDDL returns VOUT follows it towards 2 V until the OTA slews vg back.
+     - serious
+     - A replica of the pass device (``satreg_clamp``) senses the current the pass device would carry at the present vg and VOUT. Past about 50 uA it pulls vg down, so vg stays near VOUT plus the VGS of that current and VOUT rises at a limited rate when VDDL returns. It replaces the vref-referenced clamp of the plan because a clamp that senses vg directly loads the OTA in normal operation, while the replica draws nothing below its trip point.
+     - ``sequence`` with the project's own row ``sequence_peak`` (at most 0.9 V) at every corner and both loads.
+   * - 3
+     - The start-up leak cannot be sized for 0 to 70 C, since an off HV NMOS changes by a factor of hundreds. Sized for ss_cold it beats the I0 copy at ff_hot and the injector never releases. Sized for ff_hot it cannot discharge isu after a fast ramp when cold.
+     - serious
+     - The leak is sized at ff_hot, under a third of the isu copy. A MIM capacitor holds isu low on any ramp, so start-up no longer relies on the leak. The isu copy is a strong one and keeps the injector off after start-up.
+     - ``bias_start`` (1 ms ramp) and ``startup`` (10 us ramp) at every corner, with the injector current as the project's own row ``injector``. The VDDH dip-and-return run at ss_cold belongs to the crossing runs of the corner work.
+   * - 4
+     - A dead generator passes. A settling error against the run's own final value reads 0% when nothing starts, and an .ac run whose operating point fell into the zero-current state shows a rejection far below -40 dB.
+     - serious
+     - Every bench checks vref (0.45 to 0.75 V) and the VDDH current (above 20 nA) where it measures, and prints nan otherwise. The .ac benches start from nodesets on the bias lines and check the operating point they got.
+     - Every bench, through ``satreg.post``. The planted circuit fault that disconnects the injector is part of the fault work and is listed as pending.
+   * - 5
+     - Phase margin at ff_hot. I0 spans 0.7 to 1.7 times its typical value, and with the MIM at bcs and Cc of 2.5 pF the crossover sits at 0.6 of the 22 kHz light-load pole.
+     - serious
+     - Cc is 4 pF drawn, sized with the MIM at bcs and the highest I0. The OTA's mirror nodes stay under 200 fF.
+     - ``stability`` at every corner and both loads.
+   * - 6
+     - Output window. M2's body is at VSS, so the drop across R is VT ln 2 rather than n VT ln 2, and vref came out 20 mV low. The offset budget also missed the reference, where M1 and M2 mismatch reaches vref multiplied by about 5.
+     - serious
+     - R and Rs are built from one rhigh unit in the ratio 2 to 7, which sets I0 Rs to 3.5 VT ln 2 and centres vref at 0.600 V. M1 is 100 um2 and M2 is two separate instances of M1.
+     - ``vout`` at every corner and ``vout_mismatch`` with 20 samples at each corner. The common-centroid array belongs to the layout.
+   * - 7
+     - The output coefficient comes out near -1.5 mV/C, at the edge of the stretch window, because I0 rises with temperature and flattens VBE.
+     - minor
+     - None. The binding window comes first.
+     - Stretch row ``tc`` from the model, a later part.
+   * - 8
+     - Start-up time at ss_cold is about 1 ms rather than 0.5 ms, with the lowest I0 slewing Cc.
+     - minor
+     - The budget is 1 ms, inside the 2 ms of the specification.
+     - ``startup`` at ss_cold.
+   * - 9
+     - Pass-gate headroom at ss_cold and 5 uA. With the body effect the pass VGS is large and little is left below the OTA's swing.
+     - minor
+     - Pass device of 200 um at the minimum HV length, in weak inversion up to 5 uA.
+     - ``load`` at ss_cold (VDDL 0.75 V). The runs at 1.8 V across the crossings belong to the corner work.
+   * - 10
+     - OTA headroom. A cascoded tail needs two saturation voltages, and input wells on VDDH add body effect.
+     - minor
+     - Plain tail source, input wells on the common source.
+     - ``function`` at ss_cold.
+   * - 11
+     - A fast VDDH rise in normal operation (1.8 to 3.3 V in 10 us) leaves isu behind on its capacitor while only a weak I0 copy charges it. The injector then conducts again, pushes I0 and vref up, and the OTA lifts VOUT. No row moved VDDH quickly while the generator ran.
+     - serious
+     - The case held: with a copy of I0/4 the run at tt gave 260 nA from the injector, vref at 0.80 V and a 62 mV output excursion. The isu copy is now 4 I0, so it slews the isu capacitor as fast as the supply moves, and the iref shield has a well of its own so that the edge does not couple into vref.
+     - The project's own row ``vddh_step`` (VDDH 1.8 to 3.3 V in 10 us at both loads, output excursion at most 20 mV) at every corner.

@@ -1,0 +1,262 @@
+"""Figures of one satreg testbench, printed as `name = value` lines."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from satreg import measure
+from satreg.measure import MeasureError
+
+# Generator state
+VREF_RANGE_V = (0.45, 0.75)
+IDDH_MIN_A = 20e-9
+
+LIGHT_HEAVY = ("light", "heavy")
+
+# Settled ends of the five supply or load levels of the line and load benches
+LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
+
+# Windows are in ms. A "state" list names the windows in which the generator
+# must run, and every other entry is a window (a pair) or a time (a number).
+BENCHES = {
+    "output": {
+        "files": [f"output_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["vout_v"],
+        "windows": {"mean": (1.9, 2.0), "state": [(1.9, 2.0)]},
+    },
+    "function": {
+        "files": [f"function_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["error_mv"],
+        "windows": {"mean": (1.9, 2.0), "state": [(1.9, 2.0)]},
+    },
+    "quiescent": {
+        "files": ["quiescent.txt"],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["iq_na"],
+        "windows": {"mean": (1.8, 2.0), "state": [(1.8, 2.0)]},
+    },
+    "line": {
+        "files": ["line.txt"],
+        "columns": ["vout", "vref", "iddh", "vddh"],
+        "figures": ["dvout_mv"],
+        "windows": {"levels": LEVELS, "state": [LEVELS[0], LEVELS[-1]]},
+    },
+    "load": {
+        "files": ["load.txt"],
+        "columns": ["vout", "vref", "iddh", "iload"],
+        "figures": ["dvout_mv"],
+        "windows": {"levels": LEVELS, "state": [LEVELS[0], LEVELS[-1]]},
+    },
+    "droop": {
+        "files": ["droop.txt"],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["droop_mv"],
+        "windows": {"before": (1.95, 2.0), "after": (2.0, 2.5), "state": [(1.95, 2.0), (2.45, 2.5)]},
+    },
+    "startup": {
+        "files": [f"startup_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["error_pct"],
+        "windows": {"at": 2.010, "final": (3.8, 4.0), "state": [(3.8, 4.0)]},
+    },
+    "bias_start": {
+        "files": ["bias_start.txt"],
+        "columns": ["vout", "vref", "iddh", "iinj"],
+        "figures": ["error_pct", "injector_na"],
+        "windows": {"at": 1.2, "final": (1.9, 2.0), "injector": (1.9, 2.0), "state": [(1.9, 2.0)]},
+    },
+    "sequence": {
+        "files": [f"sequence_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["peak_v"],
+        "windows": {"state": [(2.9, 3.0)]},
+    },
+    "vddh_step": {
+        "files": [f"vddh_step_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["excursion_mv"],
+        "windows": {"before": (1.9, 2.0), "after": (2.0, 3.0), "state": [(1.9, 2.0), (2.9, 3.0)]},
+    },
+    "ripple": {
+        "files": [("ripple_op.txt", "ripple.txt")],
+        "columns": ["vout", "vddl"],
+        "figures": ["psrr_db"],
+        "frequency_hz": 915e6,
+    },
+    "stability": {
+        "files": [(f"stability_op_{load}.txt", f"stability_{load}.txt") for load in LIGHT_HEAVY],
+        "columns": ["vx", "vy"],
+        "figures": ["phase_margin_deg", "dc_gain_db", "ugf_hz"],
+    },
+}
+
+STATE_COLUMNS = ["vref", "iddh"]
+
+
+def seconds(windows_ms):
+    def convert(entry):
+        if isinstance(entry, list):
+            return [convert(item) for item in entry]
+        if isinstance(entry, tuple):
+            return tuple(value * 1e-3 for value in entry)
+        return entry * 1e-3
+    return {name: convert(entry) for name, entry in windows_ms.items()}
+
+
+def generator_runs(vref, iddh):
+    return VREF_RANGE_V[0] <= vref <= VREF_RANGE_V[1] and iddh > IDDH_MIN_A
+
+
+# Figures of each bench, in the order of its "figures" list
+
+def output(wave, windows):
+    return [measure.mean_over(wave.scale, wave["vout"], windows["mean"])]
+
+
+def function(wave, windows):
+    vout = measure.mean_over(wave.scale, wave["vout"], windows["mean"])
+    vref = measure.mean_over(wave.scale, wave["vref"], windows["mean"])
+    return [1e3 * abs(vout - vref)]
+
+
+def quiescent(wave, windows):
+    return [1e9 * measure.mean_over(wave.scale, wave["iddh"], windows["mean"])]
+
+
+def output_change(wave, windows):
+    return [1e3 * measure.settled_change(wave.scale, wave["vout"], windows["levels"])]
+
+
+def droop(wave, windows):
+    return [1e3 * measure.droop(wave.scale, wave["vout"], windows["before"], windows["after"])]
+
+
+def startup(wave, windows):
+    return [100 * measure.settling_error(wave.scale, wave["vout"], windows["at"], windows["final"])]
+
+
+def bias_start(wave, windows):
+    error = measure.settling_error(wave.scale, wave["vref"], windows["at"], windows["final"])
+    injector = measure.mean_over(wave.scale, wave["iinj"], windows["injector"])
+    return [100 * error, 1e9 * injector]
+
+
+def sequence(wave, windows):
+    return [measure.maximum_over(wave.scale, wave["vout"], (wave.scale[0], wave.scale[-1]))]
+
+
+def vddh_step(wave, windows):
+    return [1e3 * measure.excursion(wave.scale, wave["vout"], windows["before"], windows["after"])]
+
+
+def ripple(wave, bench):
+    return [measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], bench["frequency_hz"])]
+
+
+def stability(wave, bench):
+    margin = measure.phase_margin(wave.scale, measure.loop_gain(wave["vx"], wave["vy"]))
+    return [margin.phase_deg, margin.dc_gain_db, margin.unity_hz]
+
+
+FIGURES = {
+    "output": output,
+    "function": function,
+    "quiescent": quiescent,
+    "line": output_change,
+    "load": output_change,
+    "droop": droop,
+    "startup": startup,
+    "bias_start": bias_start,
+    "sequence": sequence,
+    "vddh_step": vddh_step,
+    "ripple": ripple,
+    "stability": stability,
+}
+
+
+# Runs
+
+def transient_run(name, bench, path):
+    wave = measure.read_table(path, "tran", bench["columns"])
+    windows = seconds(bench["windows"])
+    try:
+        # Check every window first, so a short run fails even when the generator is dead
+        for entry in windows.values():
+            for window in (entry if isinstance(entry, list) else [entry]):
+                if isinstance(window, tuple):
+                    measure.check_window(wave.scale, window)
+                else:
+                    measure.check_point(wave.scale, window)
+
+        alive = all(
+            generator_runs(measure.mean_over(wave.scale, wave["vref"], window),
+                           measure.mean_over(wave.scale, wave["iddh"], window))
+            for window in windows["state"])
+        if not alive:
+            return [math.nan] * len(bench["figures"])
+        return checked(bench, FIGURES[name](wave, windows))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def ac_run(name, bench, op_path, wave_path):
+    point = measure.read_table(op_path, "op", STATE_COLUMNS)
+    wave = measure.read_table(wave_path, "ac", bench["columns"])
+    try:
+        if "frequency_hz" in bench:
+            measure.check_point(wave.scale, bench["frequency_hz"], "Hz")
+        if not generator_runs(point["vref"][0], point["iddh"][0]):
+            return [math.nan] * len(bench["figures"])
+        return checked(bench, FIGURES[name](wave, bench))
+    except MeasureError as error:
+        raise MeasureError(f"{wave_path}: {error}") from None
+
+
+def checked(bench, values):
+    for figure, value in zip(bench["figures"], values):
+        if not math.isfinite(value):
+            raise MeasureError(f"{figure} is {value}")
+    return values
+
+
+def figures(name, folder):
+    """Every (figure, value) of a bench, light load first."""
+    bench = BENCHES[name]
+    folder = Path(folder)
+    results = []
+    for entry in bench["files"]:
+        if isinstance(entry, tuple):
+            values = ac_run(name, bench, folder / entry[0], folder / entry[1])
+        else:
+            values = transient_run(name, bench, folder / entry)
+        results.extend(zip(bench["figures"], values))
+    return results
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python3 -m satreg.post BENCH [FOLDER], BENCH one of {' '.join(BENCHES)}",
+              file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("satreg.post: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
+        return 2
+
+    try:
+        results = figures(argv[0], folder)
+    except MeasureError as error:
+        print(f"satreg.post: {error}", file=sys.stderr)
+        return 1
+
+    for figure, value in results:
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

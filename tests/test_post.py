@@ -1,0 +1,330 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import format_table
+from satreg import post
+
+ROOT = Path(__file__).resolve().parents[1]
+MS = 1e-3
+
+
+def run_post(*arguments, env=None):
+    # One BLAS thread, because a multithreaded import costs more than the whole run
+    env = {**(os.environ if env is None else env), "OPENBLAS_NUM_THREADS": "1"}
+    return subprocess.run([sys.executable, "-m", "satreg.post", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+def printed(result):
+    assert result.returncode == 0, result.stderr
+    lines = [line.split(" = ") for line in result.stdout.splitlines()]
+    return [(name, float(value)) for name, value in lines]
+
+
+def shape(anchors_ms, values):
+    return lambda time: np.interp(time, np.array(anchors_ms) * MS, values)
+
+
+def time_grid(end_ms, extra_ms=()):
+    """10 us steps, 1 us around the step at 2 ms, plus any named points."""
+    points = [np.linspace(0, end_ms, int(round(end_ms * 100)) + 1),
+              np.linspace(1.9, min(end_ms, 2.6), 701), extra_ms]
+    return np.unique(np.concatenate(points)) * MS
+
+
+def write_wave(folder, name, end_ms, vout, vref=0.6, iddh=45e-9, extra_ms=(), **others):
+    time = time_grid(end_ms, extra_ms)
+    columns = {"time": time}
+    for column, value in dict(vout=vout, vref=vref, iddh=iddh, **others).items():
+        columns[column] = value(time) if callable(value) else np.full_like(time, value)
+    (folder / name).write_text(format_table(columns))
+
+
+def write_ac(folder, name, frequency, op=(0.6, 45e-9), **vectors):
+    (folder / name).write_text(format_table({"frequency": frequency, **vectors}))
+    op_name = name.replace("stability_", "stability_op_").replace("ripple.txt", "ripple_op.txt")
+    (folder / op_name).write_text(format_table({"a": [1.0], "vref": [op[0]], "iddh": [op[1]]}))
+
+
+def loop_probe(gain, pole1, pole2, frequency):
+    loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    vy = 0.4 - 0.1j
+    return {"vx": -loop * vy, "vy": np.full_like(loop, vy)}
+
+
+# Benches of known answer, each returning what post must print
+
+def output(folder, **state):
+    write_wave(folder, "output_light.txt", 2.0, shape([0, 1.4, 1.5], [0.7, 0.7, 0.59]), **state)
+    write_wave(folder, "output_heavy.txt", 2.0, shape([0, 1.4, 1.5], [0.5, 0.5, 0.61]), **state)
+    return [("vout_v", 0.59), ("vout_v", 0.61)]
+
+
+def function(folder, **state):
+    write_wave(folder, "function_light.txt", 2.0, shape([0, 1.4, 1.5], [0.5, 0.5, 0.605]), **state)
+    write_wave(folder, "function_heavy.txt", 2.0, 0.597, **state)
+    return [("error_mv", 5.0), ("error_mv", 3.0)]
+
+
+def quiescent(folder, **state):
+    state.setdefault("iddh", shape([0, 1.5, 1.6], [200e-9, 200e-9, 45e-9]))
+    write_wave(folder, "quiescent.txt", 2.0, 0.6, **state)
+    return [("iq_na", 45.0)]
+
+
+def line(folder, **state):
+    # settled levels 0.600, 0.599, 0.6005, 0.603, 0.602 V, with spikes between them
+    vout = shape([0, 1.5, 1.6, 2.0, 2.05, 2.1, 2.5, 2.55, 2.6, 3.0, 3.05, 3.1, 3.5, 3.55, 3.6, 4.0],
+                 [0.6, 0.65, 0.6, 0.6, 0.65, 0.599, 0.599, 0.55, 0.6005, 0.6005, 0.7, 0.603, 0.603, 0.5, 0.602, 0.602])
+    vddh = shape([0, 2.0, 2.1, 2.5, 2.6, 3.0, 3.1, 3.5, 3.6], [1.8, 1.8, 2.2, 2.2, 2.6, 2.6, 3.0, 3.0, 3.3])
+    write_wave(folder, "line.txt", 4.0, vout, vddh=vddh, **state)
+    return [("dvout_mv", 4.0)]
+
+
+def load(folder, **state):
+    # highest level first, lowest last: 0.6 then 0.5975 V
+    vout = shape([0, 1.5, 1.6, 3.0, 3.01, 3.2, 3.4, 4.0], [0.6, 0.5, 0.6, 0.6, 0.58, 0.5975, 0.5975, 0.5975])
+    write_wave(folder, "load.txt", 4.0, vout, iload=shape([0, 3.0, 3.01], [0.1e-6, 0.1e-6, 5e-6]), **state)
+    return [("dvout_mv", 2.5)]
+
+
+def droop(folder, **state):
+    vout = shape([0, 1.5, 1.6, 1.7, 2.0, 2.05, 2.3, 3.0], [0.6, 0.5, 0.6, 0.6, 0.6, 0.56, 0.6, 0.6])
+    write_wave(folder, "droop.txt", 3.0, vout, **state)
+    return [("droop_mv", 40.0)]
+
+
+def startup(folder, **state):
+    for name, tau in [("startup_light.txt", 2e-6), ("startup_heavy.txt", 4e-6)]:
+        vout = (lambda tau: lambda time: 0.6 * (1 - np.exp(-np.maximum(time - 2 * MS, 0) / tau)))(tau)
+        write_wave(folder, name, 4.0, vout, extra_ms=[2.010], **state)
+    return [("error_pct", 100 * math.exp(-5)), ("error_pct", 100 * math.exp(-2.5))]
+
+
+def bias_start(folder, **state):
+    state.setdefault("vref", lambda time: 0.6 * (1 - np.exp(-np.maximum(time - 1 * MS, 0) / 50e-6)))
+    write_wave(folder, "bias_start.txt", 2.0, 0.6, iinj=12e-9, extra_ms=[1.2], **state)
+    return [("error_pct", 100 * math.exp(-4)), ("injector_na", 12.0)]
+
+
+def sequence(folder, **state):
+    write_wave(folder, "sequence_light.txt", 3.0, shape([0, 1.0, 1.1, 2.5, 2.6], [0, 0.7, 0.6, 0.65, 0.6]), **state)
+    write_wave(folder, "sequence_heavy.txt", 3.0, shape([0, 1.0, 1.1, 2.5, 2.6], [0, 0.65, 0.6, 0.7, 0.6]), **state)
+    return [("peak_v", 0.7), ("peak_v", 0.7)]
+
+
+def vddh_step(folder, **state):
+    write_wave(folder, "vddh_step_light.txt", 3.0,
+               shape([0, 1.5, 1.6, 2.0, 2.1, 2.3, 2.5, 2.7], [0.6, 0.4, 0.6, 0.6, 0.608, 0.6, 0.595, 0.6]), **state)
+    write_wave(folder, "vddh_step_heavy.txt", 3.0,
+               shape([0, 2.0, 2.1, 2.3, 2.5, 2.7], [0.6, 0.6, 0.59, 0.6, 0.606, 0.6]), **state)
+    return [("excursion_mv", 8.0), ("excursion_mv", 10.0)]
+
+
+def ripple(folder, op=(0.6, 45e-9)):
+    frequency = np.logspace(6, 10, 29)
+    vddl = np.full(frequency.shape, 1 + 0j)
+    write_ac(folder, "ripple.txt", frequency, op, vout=0.1 / (1 + 1j * frequency / 1e6) * vddl, vddl=vddl)
+    return [("psrr_db", 20 * math.log10(0.1 / math.hypot(1, 915)))]
+
+
+def stability(folder, op=(0.6, 45e-9)):
+    frequency = np.logspace(0, 9, 181)
+    expected = []
+    for load, pole2 in [("light", 1e6), ("heavy", 3e5)]:
+        write_ac(folder, f"stability_{load}.txt", frequency, op, **loop_probe(1e3, 1e3, pole2, frequency))
+        a, b = 1e6, pole2**2
+        linear = 1 / a + 1 / b
+        unity = math.sqrt((-linear + math.sqrt(linear**2 - 4 * (1 - 1e6) / (a * b))) * a * b / 2)
+        margin = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / pole2))
+        expected += [("phase_margin_deg", margin), ("dc_gain_db", 60.0), ("ugf_hz", unity)]
+    return expected
+
+
+BENCHES = {bench.__name__: bench for bench in [
+    output, function, quiescent, line, load, droop, startup, bias_start, sequence, vddh_step, ripple, stability]}
+AC_BENCHES = {"ripple", "stability"}
+
+
+def test_every_bench_has_a_case():
+    assert set(BENCHES) == set(post.BENCHES)
+
+
+def assert_printed(result, expected):
+    values = printed(result)
+    assert [name for name, _ in values] == [name for name, _ in expected]
+    for (name, value), (_, answer) in zip(values, expected):
+        assert value == pytest.approx(answer, rel=2e-3, abs=1e-6), name
+
+
+# Known answers, end to end
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_bench_figures(tmp_path, bench):
+    expected = BENCHES[bench](tmp_path)
+    assert_printed(run_post(bench, tmp_path), expected)
+
+
+def test_folder_comes_from_signoff_dir(tmp_path):
+    expected = droop(tmp_path)
+    result = run_post("droop", env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert_printed(result, expected)
+
+
+# Dead generator
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_dead_generator_prints_nan(tmp_path, bench):
+    if bench in AC_BENCHES:
+        expected = BENCHES[bench](tmp_path, op=(0.0, 0.0))
+    else:
+        expected = BENCHES[bench](tmp_path, vref=0.0, iddh=0.0)
+    values = printed(run_post(bench, tmp_path))
+    assert [name for name, _ in values] == [name for name, _ in expected]
+    assert all(math.isnan(value) for _, value in values)
+
+
+@pytest.mark.parametrize("state", [
+    {"vref": 0.44}, {"vref": 0.76}, {"iddh": 19e-9},
+    {"vref": shape([0, 3.89, 3.9], [0.6, 0.6, 0.0])},
+    {"iddh": shape([0, 2.0, 2.01], [0.0, 0.0, 45e-9])},
+])
+def test_generator_out_of_range_in_any_window_prints_nan(tmp_path, state):
+    line(tmp_path, **state)
+    assert math.isnan(printed(run_post("line", tmp_path))[0][1])
+
+
+STATE_WINDOWS_MS = {
+    "output": [(1.9, 2.0)],
+    "function": [(1.9, 2.0)],
+    "quiescent": [(1.8, 2.0)],
+    "line": [(1.9, 2.0), (3.9, 4.0)],
+    "load": [(1.9, 2.0), (3.9, 4.0)],
+    "droop": [(1.95, 2.0), (2.45, 2.5)],
+    "startup": [(3.8, 4.0)],
+    "bias_start": [(1.9, 2.0)],
+    "sequence": [(2.9, 3.0)],
+    "vddh_step": [(1.9, 2.0), (2.9, 3.0)],
+}
+
+
+@pytest.mark.parametrize("bench, window", [
+    (bench, window) for bench, windows in STATE_WINDOWS_MS.items() for window in windows])
+def test_dead_in_one_state_window_prints_nan(tmp_path, bench, window):
+    start, end = window
+    BENCHES[bench](tmp_path, vref=shape([start - 0.001, start, end, end + 0.001], [0.6, 0, 0, 0.6]))
+    values = printed(run_post(bench, tmp_path))
+    assert all(math.isnan(value) for _, value in values)
+
+
+@pytest.mark.parametrize("bench", STATE_WINDOWS_MS)
+def test_alive_only_in_state_windows_prints_numbers(tmp_path, bench):
+    anchors, levels = [], []
+    for start, end in STATE_WINDOWS_MS[bench]:
+        anchors += [start - 0.001, start, end, end + 0.001]
+        levels += [0, 0.6, 0.6, 0]
+    BENCHES[bench](tmp_path, vref=shape(anchors, levels))
+    values = printed(run_post(bench, tmp_path))
+    assert not any(math.isnan(value) for _, value in values)
+
+
+def test_generator_state_limits():
+    assert post.generator_runs(0.45, 21e-9) and post.generator_runs(0.75, 21e-9)
+    assert not post.generator_runs(0.449, 1e-6)
+    assert not post.generator_runs(0.751, 1e-6)
+    assert not post.generator_runs(0.6, 20e-9)
+
+
+# Failures
+
+def assert_fails(result, *fragments):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    for fragment in fragments:
+        assert fragment in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    output(tmp_path)
+    (tmp_path / "output_heavy.txt").unlink()
+    assert_fails(run_post("output", tmp_path), "output_heavy.txt", "missing file")
+
+
+def test_missing_op_file_fails(tmp_path):
+    ripple(tmp_path)
+    (tmp_path / "ripple_op.txt").unlink()
+    assert_fails(run_post("ripple", tmp_path), "ripple_op.txt", "missing file")
+
+
+def test_empty_file_fails(tmp_path):
+    quiescent(tmp_path)
+    (tmp_path / "quiescent.txt").write_text("")
+    assert_fails(run_post("quiescent", tmp_path), "quiescent.txt", "empty file")
+
+
+def test_missing_column_fails(tmp_path):
+    write_wave(tmp_path, "line.txt", 4.5, 0.6)
+    assert_fails(run_post("line", tmp_path), "line.txt", "missing column 'vddh'")
+
+
+def test_garbled_number_fails(tmp_path):
+    droop(tmp_path)
+    path = tmp_path / "droop.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e-0", "e-O", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_post("droop", tmp_path), "droop.txt", "line 51", "is not a number")
+
+
+def test_truncated_row_fails(tmp_path):
+    startup(tmp_path)
+    path = tmp_path / "startup_heavy.txt"
+    path.write_text(path.read_text()[:-25])
+    assert_fails(run_post("startup", tmp_path), "startup_heavy.txt", "fields, the header names 4")
+
+
+def test_window_outside_data_fails(tmp_path):
+    write_wave(tmp_path, "output_light.txt", 2.0, 0.6)
+    write_wave(tmp_path, "output_heavy.txt", 1.95, 0.6)
+    assert_fails(run_post("output", tmp_path), "output_heavy.txt", "lies outside the data")
+
+
+def test_window_outside_data_fails_even_when_dead(tmp_path):
+    write_wave(tmp_path, "droop.txt", 2.4, 0.0, vref=0.0, iddh=0.0)
+    assert_fails(run_post("droop", tmp_path), "droop.txt", "window 0.002 to 0.0025 s")
+
+
+def test_time_outside_data_fails(tmp_path):
+    write_wave(tmp_path, "bias_start.txt", 2.0, 0.6, iinj=1e-9)
+    path = tmp_path / "bias_start.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) >= 1.3e-3]) + "\n")
+    assert_fails(run_post("bias_start", tmp_path), "bias_start.txt", "0.0012 s lies outside")
+
+
+def test_frequency_outside_sweep_fails(tmp_path):
+    frequency = np.logspace(3, 8, 21)
+    write_ac(tmp_path, "ripple.txt", frequency, vout=0.01 * np.ones(21, complex), vddl=np.ones(21, complex))
+    assert_fails(run_post("ripple", tmp_path), "ripple.txt", "Hz lies outside")
+
+
+def test_loop_without_crossing_fails(tmp_path):
+    stability(tmp_path)
+    frequency = np.logspace(0, 9, 181)
+    write_ac(tmp_path, "stability_heavy.txt", frequency, **loop_probe(0.5, 1e3, 1e6, frequency))
+    assert_fails(run_post("stability", tmp_path), "stability_heavy.txt", "never falls through 1")
+
+
+def test_unknown_bench_or_folder_fails(tmp_path):
+    result = run_post("noise", tmp_path)
+    assert result.returncode == 2 and "usage" in result.stderr
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
+    result = run_post("output", env=environment)
+    assert result.returncode == 2 and "SIGNOFF_DIR" in result.stderr

@@ -1,0 +1,35 @@
+# Design notes
+
+Failures met while building satreg, each with its cause and the fix. Figures name the run that showed them.
+
+## Clamp tripped in normal operation
+
+The first top-level run with ideal bias currents (tt, 5 uA) settled at VOUT = 0.12 V with vg at 0.67 V. The clamp's sense node had been written under an internal name, so the `ilim` port was left open, the replica's drain floated down to VOUT and the clamp PMOS held vg low. The sense node now is the `ilim` port itself.
+
+## npn13G2 stalls the transient solver
+
+`output` and `bias_start` at tt stopped with "timestep too small" on the reference transistor, first at about 0.44 ms of the 1 ms VDDH ramp while vref was rising through 0.5 V. The isolated reference did not fail, and neither self-heating off nor other integration settings helped on their own. The charge tolerance was the cause: the default `chgtol` of 1e-14 C is larger than the charge on most nodes of a circuit that runs on nA and fF. Every simulation now runs with `chgtol=1e-18` and `abstol=1e-14`, and the diode keeps `selft=0` because its self-heating is negligible at 8 nA.
+
+## Ramped load and line measured the loop, not the regulation
+
+The first `load` bench ramped the load from 0.1 to 5 uA in 2 ms and took the peak-to-peak output over the ramp. At tt it read 15.1 mV, against 0.03 mV between the settled ends. At light load the regulator's output impedance is inductive above a few Hz, so a load ramp of 2.5 uA/ms shows up as an 8 mV step at its start. The limit is a static one, so `line` and `load` now step through five levels and take the spread of the settled means.
+
+## Operating point in the zero-current state
+
+With nodesets on the bias lines, the `ripple` operating point at ss_cold came out at vref = 0.08 V and 0.8 uA from VDDH, a state that no power-up reaches. The state check printed nan, as it should. The .ac benches now take their operating point from a 4 ms transient from zero (ngspice's `optran`), so the generator reaches its running state through its own start-up circuit, and the state check still guards the result.
+
+## I0 moved 1.5% over the line at ff_hot
+
+The first generator with NMOS and PMOS cascodes still moved I0 by 1.48% for VDDH 1.8 to 3.3 V at ff_hot, against a budget of 0.5%. Two leakages grow steeply above 3 V: impact ionization in the M2 cascode, which holds off up to 2.6 V and returns its current on the diode side, and gate-induced drain leakage of the PMOS cascodes into ngate and iref. A short NMOS (XNS2) now takes the top of the M2 cascode's drop, and weak PMOS shields (XPS1, XPSREF) lift the PMOS cascode drains. A 55 fF MIM from VDDH to the top of R cancels the edge coupling into the loop. The block run at ff_hot then gave +0.19%.
+
+## vref jumped on a fast VDDH edge
+
+With VDDH moved from 1.8 to 3.3 V in 10 us (`vddh_step`), the output moved by 22 to 24 mV at every corner and vref by up to 68 mV. The well of the iref shield sat on VDDH, so its drain junction fed about 10 fF times the edge rate into the reference, which has no low-impedance path. That shield now has a well of its own on its source, and the excursion fell to 3.8 to 4.6 mV.
+
+## Start-up injector re-armed by a fast VDDH edge
+
+With the isu copy at a quarter of I0, as first planned, the same 10 us edge leaves isu 1.08 V below VDDH on its hold capacitor. At tt the injector then pushes 260 nA into ngate, vref reaches 0.80 V and the output rises by 62 mV. The isu copy is now four times I0, so it keeps isu within a few tens of mV of VDDH during the edge. In steady state isu sits at VDDH, so the larger copy carries only the leak.
+
+## OTA mirror poles too low with 80 um loads
+
+NMOS mirror loads 80 um long, as in the reference design, put about 750 fF on each mirror node and placed its pole at 26 kHz, only 5.4 times the unity-gain frequency. At 40 um the nodes stay under 200 fF, the lowest mirror pole is at least 12 times the unity-gain frequency and the gain is still above 73 dB.
