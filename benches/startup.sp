@@ -15,19 +15,21 @@ XDUT vddh vddl vout vout 0 satreg
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(vout) v(xdut.vref) i(vh)
+save v(vout) v(xdut.vref) i(vh) @n.xdut.xstart.xinj.nsg13_hv_pmos[ids]
 
 tran 2u 4m 0 10u
 let vref = v(xdut.vref)
 let iddh = -i(vh)
-wrdata startup_light.txt vout vref iddh
+let iinj = abs(@n.xdut.xstart.xinj.nsg13_hv_pmos[ids])
+wrdata startup_light.txt vout vref iddh iinj
 
 alterparam iload=5u
 reset
 tran 2u 4m 0 10u
 let vref = v(xdut.vref)
 let iddh = -i(vh)
-wrdata startup_heavy.txt vout vref iddh
+let iinj = abs(@n.xdut.xstart.xinj.nsg13_hv_pmos[ids])
+wrdata startup_heavy.txt vout vref iddh iinj
 .endc
 
 .end

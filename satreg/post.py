@@ -58,9 +58,9 @@ BENCHES = {
     },
     "startup": {
         "files": [f"startup_{load}.txt" for load in LIGHT_HEAVY],
-        "columns": ["vout", "vref", "iddh"],
-        "figures": ["error_pct"],
-        "windows": {"at": 2.010, "final": (3.8, 4.0), "state": [(3.8, 4.0)]},
+        "columns": ["vout", "vref", "iddh", "iinj"],
+        "figures": ["error_pct", "injector_na"],
+        "windows": {"at": 2.010, "final": (3.8, 4.0), "injector": (3.8, 4.0), "state": [(3.8, 4.0)]},
     },
     "bias_start": {
         "files": ["bias_start.txt"],
@@ -135,7 +135,9 @@ def droop(wave, windows):
 
 
 def startup(wave, windows):
-    return [100 * measure.settling_error(wave.scale, wave["vout"], windows["at"], windows["final"])]
+    error = measure.settling_error(wave.scale, wave["vout"], windows["at"], windows["final"])
+    injector = measure.mean_over(wave.scale, wave["iinj"], windows["injector"])
+    return [100 * error, 1e9 * injector]
 
 
 def bias_start(wave, windows):

@@ -101,10 +101,11 @@ def droop(folder, **state):
 
 
 def startup(folder, **state):
-    for name, tau in [("startup_light.txt", 2e-6), ("startup_heavy.txt", 4e-6)]:
+    for name, tau, iinj in [("startup_light.txt", 2e-6, 3e-12), ("startup_heavy.txt", 4e-6, 6e-12)]:
         vout = (lambda tau: lambda time: 0.6 * (1 - np.exp(-np.maximum(time - 2 * MS, 0) / tau)))(tau)
-        write_wave(folder, name, 4.0, vout, extra_ms=[2.010], **state)
-    return [("error_pct", 100 * math.exp(-5)), ("error_pct", 100 * math.exp(-2.5))]
+        write_wave(folder, name, 4.0, vout, iinj=iinj, extra_ms=[2.010], **state)
+    return [("error_pct", 100 * math.exp(-5)), ("injector_na", 0.003),
+            ("error_pct", 100 * math.exp(-2.5)), ("injector_na", 0.006)]
 
 
 def bias_start(folder, **state):
@@ -287,7 +288,7 @@ def test_truncated_row_fails(tmp_path):
     startup(tmp_path)
     path = tmp_path / "startup_heavy.txt"
     path.write_text(path.read_text()[:-25])
-    assert_fails(run_post("startup", tmp_path), "startup_heavy.txt", "fields, the header names 4")
+    assert_fails(run_post("startup", tmp_path), "startup_heavy.txt", "has 4 fields, the header names 5")
 
 
 def test_window_outside_data_fails(tmp_path):
