@@ -57,7 +57,7 @@ XCFF vddh rtop cap_cmim w=6u l=6u $ about 55 fF, nulls the coupling at 1 kHz
 * copies of I0
 XPREF pr pgate vddh vddh sg13_hv_pmos w=10u l=10u ng=1 $ unit, iref = I0
 XPCREF xr pcas pr vddh sg13_hv_pmos w=40u l=0.5u ng=4 $ as XPC1
-XPSREF iref vss xr xr sg13_hv_pmos w=2u l=4u ng=1 $ as XPS1, keeps cascode leakage out of iref
+XPSREF iref vss xr xr sg13_hv_pmos w=2u l=4u ng=1 $ as XPS1, in a well of its own on xr so that VDDH edges do not couple into iref
 XPTAIL pt pgate vddh vddh sg13_hv_pmos w=10u l=10u ng=1 $ unit, itail = I0
 XPCTAIL itail pcas pt vddh sg13_hv_pmos w=40u l=0.5u ng=4 $ as XPC1, itail up to about 1.5 V at VDDH 1.8 V
 XPLIM ilim pgate vddh vddh sg13_hv_pmos w=2.5u l=10u ng=1 $ I0/4, plain

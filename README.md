@@ -65,7 +65,7 @@ All figures are from `signoff run signoff/satreg.toml` on the schematic netlists
 | Reference error 200 us after a 1 ms VDDH ramp | at most 1% | 0.16% | ss_cold | schematic |
 | Peak output, VDDL late and dipping (own row) | at most 0.9 V | 0.644 V | ss_cold | schematic |
 | Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.6 mV | ff_hot | schematic |
-| Injector current after start-up (own row) | at most 0.05 nA | 0.00006 nA | ff_hot | schematic |
+| Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.00006 nA | ff_hot | schematic |
 | Model against extracted output | at most 3 mV | not built | | model |
 | Temperature coefficient (stretch) | -2.5 to -1.5 mV/C | not built | | model |
 
