@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from functools import partial
 from pathlib import Path
 
 from satreg import measure
@@ -134,14 +135,8 @@ def droop(wave, windows):
     return [1e3 * measure.droop(wave.scale, wave["vout"], windows["before"], windows["after"])]
 
 
-def startup(wave, windows):
-    error = measure.settling_error(wave.scale, wave["vout"], windows["at"], windows["final"])
-    injector = measure.mean_over(wave.scale, wave["iinj"], windows["injector"])
-    return [100 * error, 1e9 * injector]
-
-
-def bias_start(wave, windows):
-    error = measure.settling_error(wave.scale, wave["vref"], windows["at"], windows["final"])
+def start_up(wave, windows, settling):
+    error = measure.settling_error(wave.scale, wave[settling], windows["at"], windows["final"])
     injector = measure.mean_over(wave.scale, wave["iinj"], windows["injector"])
     return [100 * error, 1e9 * injector]
 
@@ -170,8 +165,8 @@ FIGURES = {
     "line": output_change,
     "load": output_change,
     "droop": droop,
-    "startup": startup,
-    "bias_start": bias_start,
+    "startup": partial(start_up, settling="vout"),
+    "bias_start": partial(start_up, settling="vref"),
     "sequence": sequence,
     "vddh_step": vddh_step,
     "ripple": ripple,

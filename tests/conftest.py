@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -26,3 +28,19 @@ def write_table(tmp_path):
         path.write_text(format_table(columns))
         return path
     return write
+
+
+def two_pole_answer(gain, pole1, pole2):
+    """Unity-gain frequency and phase margin of A0 / ((1 + s/p1)(1 + s/p2)), poles in Hz."""
+    a, b = pole1**2, pole2**2
+    linear = 1 / a + 1 / b
+    unity = math.sqrt((-linear + math.sqrt(linear**2 - 4 * (1 - gain**2) / (a * b))) * a * b / 2)
+    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+    return unity, margin
+
+
+def loop_probe(gain, pole1, pole2, frequency):
+    """Injection-source voltages vx and vy of a two-pole loop, so that -vx/vy is the loop gain."""
+    loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+    vy = 0.4 - 0.1j
+    return {"vx": -loop * vy, "vy": np.full_like(loop, vy)}

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from conftest import two_pole_answer
 from satreg import measure
 from satreg.measure import MeasureError
 
@@ -282,15 +283,6 @@ def test_rejection_refuses_frequency_outside_sweep():
 
 
 # Phase margin
-
-def two_pole_answer(gain, pole1, pole2):
-    """Unity-gain frequency and phase margin of A0 / ((1 + s/p1)(1 + s/p2)), poles in Hz."""
-    a, b = pole1**2, pole2**2
-    linear = 1 / a + 1 / b
-    unity = math.sqrt((-linear + math.sqrt(linear**2 - 4 * (1 - gain**2) / (a * b))) * a * b / 2)
-    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
-    return unity, margin
-
 
 def probe(loop):
     """Injection voltages giving a loop gain, with an arbitrary sensing-side voltage."""

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import format_table
+from conftest import format_table, loop_probe, two_pole_answer
 from satreg import post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -50,12 +50,6 @@ def write_ac(folder, name, frequency, op=(0.6, 45e-9), **vectors):
     (folder / name).write_text(format_table({"frequency": frequency, **vectors}))
     op_name = name.replace("stability_", "stability_op_").replace("ripple.txt", "ripple_op.txt")
     (folder / op_name).write_text(format_table({"a": [1.0], "vref": [op[0]], "iddh": [op[1]]}))
-
-
-def loop_probe(gain, pole1, pole2, frequency):
-    loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
-    vy = 0.4 - 0.1j
-    return {"vx": -loop * vy, "vy": np.full_like(loop, vy)}
 
 
 # Benches of known answer, each returning what post must print
@@ -140,10 +134,7 @@ def stability(folder, op=(0.6, 45e-9)):
     expected = []
     for load, pole2 in [("light", 1e6), ("heavy", 3e5)]:
         write_ac(folder, f"stability_{load}.txt", frequency, op, **loop_probe(1e3, 1e3, pole2, frequency))
-        a, b = 1e6, pole2**2
-        linear = 1 / a + 1 / b
-        unity = math.sqrt((-linear + math.sqrt(linear**2 - 4 * (1 - 1e6) / (a * b))) * a * b / 2)
-        margin = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / pole2))
+        unity, margin = two_pole_answer(1e3, 1e3, pole2)
         expected += [("phase_margin_deg", margin), ("dc_gain_db", 60.0), ("ugf_hz", unity)]
     return expected
 

@@ -4,7 +4,6 @@ Run from anywhere: python3 tests/cases/make_cases.py. Each folder holds the
 tables a bench would write and expected.txt with the figures post must print.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from conftest import format_table  # noqa: E402
+from conftest import format_table, loop_probe, two_pole_answer  # noqa: E402
 
 MS = 1e-3
 STATE = {"vref": 0.6, "iddh": 45e-9}
@@ -48,14 +47,9 @@ def stability():
     frequency = np.logspace(0, 9, 91)
     tables, expected = {}, []
     for load in ("light", "heavy"):
-        loop = 1e3 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 1e6))
-        vy = np.full(frequency.shape, 0.4 - 0.1j)
-        tables[f"stability_{load}.txt"] = format_table({"frequency": frequency, "vx": -loop * vy, "vy": vy})
+        tables[f"stability_{load}.txt"] = format_table({"frequency": frequency, **loop_probe(1e3, 1e3, 1e6, frequency)})
         tables[f"stability_op_{load}.txt"] = format_table({"a": [1.0], "vref": [0.6], "iddh": [45e-9]})
-        a, b = 1e6, 1e12
-        linear = 1 / a + 1 / b
-        unity = math.sqrt((-linear + math.sqrt(linear**2 - 4 * (1 - 1e6) / (a * b))) * a * b / 2)
-        margin = 180 - math.degrees(math.atan(unity / 1e3) + math.atan(unity / 1e6))
+        unity, margin = two_pole_answer(1e3, 1e3, 1e6)
         expected += [("phase_margin_deg", margin), ("dc_gain_db", 60.0), ("ugf_hz", unity)]
     return tables, expected
 
