@@ -1,11 +1,11 @@
 CONFIG   := signoff/satreg.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := output function quiescent line load droop startup bias_start ripple stability sequence vddh_step
+BENCHES  := output function quiescent line load droop brownout trip startup bias_start ripple stability sequence vddh_step
 CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all typical corners test signoff check
+.PHONY: all typical corners crossings test signoff check
 
 all: typical
 
@@ -19,6 +19,20 @@ typical:
 # every bench at every corner, without the mismatch samples
 corners:
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory typical CORNER=$$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
+CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout
+CROSSING_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
+JOBS ?= 4
+
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+			--at temp=0,70 --at vdd=1.8,3.3 --at vddl=0.75,3.3 --out build/crossings/$$corner \
+			> build/crossings-$$corner.log 2>&1 || echo "== some crossing runs at $$corner missed, see doc/crossings.md"; \
+	done
+	$(PYTHON) doc/make_crossings.py build/crossings > doc/crossings.md
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -11,15 +11,23 @@ CLOAD vout 0 20p
 
 XDUT vddh vddl vout vout 0 satreg
 
+* The injector's current, rebuilt on a copy of the device from its terminal
+* voltages, because the extracted core has no device name to probe
+EINJS inj_source 0 vddh 0 1
+EINJG inj_gate 0 xdut.isu 0 1
+EINJD inj_drain 0 xdut.ngate 0 1
+VINJ inj_drain inj_sense 0
+XINJ inj_sense inj_gate inj_source inj_source sg13_hv_pmos w=1u l=10u ng=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(vout) v(xdut.vref) i(vh) @n.xdut.xstart.xinj.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.vref) i(vh) i(vinj)
 tran 2u 2m 0 10u
 let vref = v(xdut.vref)
 let iddh = -i(vh)
-let iinj = abs(@n.xdut.xstart.xinj.nsg13_hv_pmos[ids])
+let iinj = abs(i(vinj))
 wrdata bias_start.txt vout vref iddh iinj
 .endc
 

@@ -1,12 +1,12 @@
-satreg droop for a 0.1 to 5 uA load step with 1 us edges
+satreg droop and release for a 0.1 to 5 uA load step and back, with 1 us edges
 
 VH vddh_src 0 pwl(0 0 10u {vdd})
 RH vddh_src vddh 10k
 VL vddl_src 0 pwl(0 0 10u {vddl})
 RL vddl_src vddl 1k
 
-* load in uA, stepped at 2 ms
-VIL iload_ua 0 pwl(0 0.1 2m 0.1 2.001m 5)
+* load in uA, up at 2 ms and down at 3 ms
+VIL iload_ua 0 pwl(0 0.1 2m 0.1 2.001m 5 3m 5 3.001m 0.1)
 BLOAD vout 0 i=v(iload_ua)*1u*0.5*(1+tanh((v(vout)-50m)/10m))
 CLOAD vout 0 20p
 
@@ -17,7 +17,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vout) v(xdut.vref) i(vh)
-tran 0.2u 2.5m 0 0.5u
+tran 0.2u 3.5m 0 0.5u
 let vref = v(xdut.vref)
 let iddh = -i(vh)
 wrdata droop.txt vout vref iddh

@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. The table keeps every finding that held for the plan, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16). The table keeps every finding that held, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -26,11 +26,11 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The start-up leak cannot be sized for 0 to 70 C, since an off HV NMOS changes by a factor of hundreds. Sized for ss_cold it beats the I0 copy at ff_hot and the injector never releases. Sized for ff_hot it cannot discharge isu after a fast ramp when cold.
      - serious
      - The leak is sized at ff_hot, under a third of the isu copy. A MIM capacitor holds isu low on any ramp, so start-up no longer relies on the leak. The isu copy is a strong one and keeps the injector off after start-up.
-     - ``bias_start`` (1 ms ramp) and ``startup`` (10 us ramp) at every corner, with the injector current as the project's own row ``injector``. The VDDH dip-and-return run at ss_cold belongs to the crossing runs of the corner work.
+     - ``bias_start`` (1 ms ramp) and ``startup`` (10 us ramp) at every corner, with the injector current as the project's own row ``injector``, and ``bias_start_mismatch`` with 20 samples at each corner. The own row ``vddh_dip`` (VDDH at zero for 100 us, output error 2 ms after it returns) at every corner and at every crossing of ``make crossings``.
    * - 4
      - A dead generator passes. A settling error against the run's own final value reads 0% when nothing starts, and an .ac run whose operating point fell into the zero-current state shows a rejection far below -40 dB.
      - serious
-     - Every bench checks vref (0.45 to 0.75 V) and the VDDH current (above 20 nA) where it measures, and prints nan otherwise. The .ac benches start from nodesets on the bias lines and check the operating point they got.
+     - Every bench checks vref (0.45 to 0.75 V) and the VDDH current (above 20 nA) where it measures, and prints nan otherwise. The .ac benches take their operating point from the end of a 4 ms transient from zero (ngspice's ``optran``), so the generator starts through its own start-up circuit, and check the state they got.
      - Every bench, through ``satreg.post``. The planted circuit fault that disconnects the injector is part of the fault work and is listed as pending.
    * - 5
      - Phase margin at ff_hot. I0 spans 0.7 to 1.7 times its typical value, and with the MIM at bcs and Cc of 2.5 pF the crossover sits at 0.6 of the 22 kHz light-load pole.
@@ -67,3 +67,28 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The case held: with a copy of I0/4 the run at tt gave 260 nA from the injector, vref at 0.80 V and a 62 mV output excursion. The isu copy is now 4 I0, so it slews the isu capacitor as fast as the supply moves, and the iref shield has a well of its own so that the edge does not couple into vref.
      - The project's own row ``vddh_step`` (VDDH 1.8 to 3.3 V in 10 us at both loads, output excursion at most 20 mV) at every corner.
+   * - 12
+     - Brown-out. VDDL sags just under the output for 1 ms and returns in 1 us. vg winds up to the replica clamp's trip, and the output then overshoots by about n VT ln(I_trip / I_load), 274 mV at ff_hot and 0.1 uA. No bench reached the case.
+     - serious
+     - A small PMOS beside the OTA's reference input, with its gate on VDDL, makes the loop regulate to just under VDDL in dropout instead of winding up. The overshoot fell to at most 47 mV, at ff_hot. The design note on the brown-out has the numbers.
+     - The project's own row ``brownout`` (at most 150 mV) at every corner, both loads, and at every crossing.
+   * - 13
+     - The comments and README gave the clamp trip as 50 uA, while it spans about 20 uA at ss_cold to 325 uA at ff_hot.
+     - minor
+     - Comments and README corrected. The trip is now measured as the highest load for which the output stays within 10 mV of its value at 5 uA.
+     - The project's own rows ``clamp_trip`` (at least 10 uA) at every corner and ``clamp_trip_mismatch`` with 20 samples at each corner.
+   * - 14
+     - Load release from 5 to 0.1 uA in 1 us lifts the output by 108 mV at ff_hot, and no row covered the falling edge.
+     - minor
+     - ``droop`` now releases the load at 3 ms.
+     - The project's own row ``release_overshoot`` (at most 150 mV) at every corner.
+   * - 15
+     - ngspice stopped with "timestep too small" on the npn13G2 at some crossings and on a 100 ms VDDH ramp.
+     - minor
+     - Every simulation runs with ``trtol=1``. The design note on the npn13G2 gives the cause.
+     - ``make crossings``, recorded in ``doc/crossings.md``.
+   * - 16
+     - The README said that the loop takes over without overshoot when VDDL returns, and entry 4 said that the .ac benches start from nodesets.
+     - minor
+     - Both corrected.
+     - Reading.

@@ -8,8 +8,8 @@ XSTART VDDH isu ngate VSS satreg_startup
 XREF vref VSS satreg_ref
 
 * error amplifier and gate clamp
-XOTA VDDH itail vref VSENSE vg VSS satreg_ota
-XCLAMP VDDH ilim vg VOUT VSS satreg_clamp
+XOTA VDDH itail vref VSENSE VDDL vg VSS satreg_ota
+XCLAMP ilim vg VOUT VSS satreg_clamp
 
 * pass device on VDDL, weak inversion up to 5 uA so dropout stays near 4 VT
 XMP VDDL vg VOUT VSS sg13_hv_nmos w=200u l=0.45u ng=20

@@ -1,10 +1,14 @@
 * satreg error amplifier, current-mirror OTA on I0
-.subckt satreg_ota vddh itail inp inn out vss
+.subckt satreg_ota vddh itail inp inn headroom out vss
 
 * input pair
 * Wells sit on the common source to avoid body effect, since a cascoded tail does not fit at 1.8 V.
 XM1 sink_gate inp itail itail sg13_hv_pmos w=10u l=10u ng=1  $ 100 um2 for offset, near weak inversion at I0/2
 XM2 leg_gate inn itail itail sg13_hv_pmos w=10u l=10u ng=1   $ matches XM1
+
+* dropout: once VDDL falls within about 30 mV of the target, this device takes
+* over from XM1, so the loop regulates VOUT just under VDDL instead of winding vg up
+XM1B sink_gate headroom itail itail sg13_hv_pmos w=0.6u l=1u ng=1  $ tiny, so VDDL edges barely couple into itail
 
 * inp side, mirrored straight to out
 XM3_1 sink_gate sink_gate sink_diode_1 vss sg13_hv_nmos w=1u l=10u ng=1  $ 40 um stack, gate node under 250 fF

@@ -172,10 +172,36 @@ def droop(time, values, before, after):
     return mean_over(time, values, before) - minimum_over(time, values, after)
 
 
+def overshoot(time, values, before, after):
+    """Highest point after the event minus the mean before it, so a rise is positive."""
+    return maximum_over(time, values, after) - mean_over(time, values, before)
+
+
 def excursion(time, values, before, after):
     """Largest departure in either direction from the mean before the step."""
     baseline = mean_over(time, values, before)
     return float(np.abs(within(time, values, after)[1] - baseline).max())
+
+
+def last_level_within(levels, deviations, limit):
+    """Level at which a rising deviation first reaches the limit, interpolated in log level.
+
+    Levels must rise. The first level is the reference and its deviation must lie
+    within the limit. When no level reaches it, the highest level is returned.
+    """
+    levels, deviations = np.asarray(levels, float), np.asarray(deviations, float)
+    if levels.size < 2 or levels.shape != deviations.shape:
+        raise MeasureError("need two or more levels, each with its deviation")
+    if np.any(levels <= 0) or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must be positive and rising")
+    if deviations[0] > limit:
+        raise MeasureError(f"the reference level already deviates by {deviations[0]:g}")
+    beyond = np.flatnonzero(deviations > limit)
+    if beyond.size == 0:
+        return float(levels[-1])
+    i = beyond[0]
+    share = (limit - deviations[i - 1]) / (deviations[i] - deviations[i - 1])
+    return float(np.exp(np.log(levels[i - 1]) + share * (np.log(levels[i]) - np.log(levels[i - 1]))))
 
 
 def settling_error(time, values, at, final):

@@ -18,6 +18,11 @@ LIGHT_HEAVY = ("light", "heavy")
 # Settled ends of the five supply or load levels of the line and load benches
 LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
 
+# Load levels of the trip bench, 5 uA until 2 ms and then one every 250 us,
+# each taken over its last 50 us
+TRIP_LEVELS = [(1.95, 2.0)] + [(2.2 + 0.25 * step, 2.25 + 0.25 * step) for step in range(14)]
+TRIP_DEVIATION_V = 10e-3
+
 # Windows are in ms. A "state" list names the windows in which the generator
 # must run, and every other entry is a window (a pair) or a time (a number).
 BENCHES = {
@@ -54,8 +59,22 @@ BENCHES = {
     "droop": {
         "files": ["droop.txt"],
         "columns": ["vout", "vref", "iddh"],
-        "figures": ["droop_mv"],
-        "windows": {"before": (1.95, 2.0), "after": (2.0, 2.5), "state": [(1.95, 2.0), (2.45, 2.5)]},
+        "figures": ["droop_mv", "release_mv"],
+        "windows": {"before": (1.95, 2.0), "after": (2.0, 2.5),
+                    "before_release": (2.95, 3.0), "after_release": (3.0, 3.5),
+                    "state": [(1.95, 2.0), (2.95, 3.0), (3.45, 3.5)]},
+    },
+    "brownout": {
+        "files": [f"brownout_{load}.txt" for load in LIGHT_HEAVY],
+        "columns": ["vout", "vref", "iddh", "vddl"],
+        "figures": ["overshoot_mv"],
+        "windows": {"before": (1.9, 1.99), "after": (3.0, 4.0), "state": [(1.9, 1.99), (3.9, 4.0)]},
+    },
+    "trip": {
+        "files": ["trip.txt"],
+        "columns": ["vout", "vref", "iddh", "iload"],
+        "figures": ["trip_ua"],
+        "windows": {"levels": TRIP_LEVELS, "state": [TRIP_LEVELS[0], TRIP_LEVELS[-1]]},
     },
     "startup": {
         "files": [f"startup_{load}.txt" for load in LIGHT_HEAVY],
@@ -68,6 +87,12 @@ BENCHES = {
         "columns": ["vout", "vref", "iddh", "iinj"],
         "figures": ["error_pct", "injector_na"],
         "windows": {"at": 1.2, "final": (1.9, 2.0), "injector": (1.9, 2.0), "state": [(1.9, 2.0)]},
+    },
+    "vddh_dip": {
+        "files": ["vddh_dip.txt"],
+        "columns": ["vout", "vref", "iddh", "iinj"],
+        "figures": ["error_pct", "injector_na"],
+        "windows": {"at": 4.12, "final": (4.8, 5.0), "injector": (4.8, 5.0), "state": [(1.9, 2.0), (4.8, 5.0)]},
     },
     "sequence": {
         "files": [f"sequence_{load}.txt" for load in LIGHT_HEAVY],
@@ -132,7 +157,20 @@ def output_change(wave, windows):
 
 
 def droop(wave, windows):
-    return [1e3 * measure.droop(wave.scale, wave["vout"], windows["before"], windows["after"])]
+    vout = wave["vout"]
+    return [1e3 * measure.droop(wave.scale, vout, windows["before"], windows["after"]),
+            1e3 * measure.overshoot(wave.scale, vout, windows["before_release"], windows["after_release"])]
+
+
+def brownout(wave, windows):
+    return [1e3 * measure.overshoot(wave.scale, wave["vout"], windows["before"], windows["after"])]
+
+
+def trip(wave, windows):
+    means = [measure.mean_over(wave.scale, wave["vout"], window) for window in windows["levels"]]
+    loads = [measure.mean_over(wave.scale, wave["iload"], window) for window in windows["levels"]]
+    deviations = [abs(mean - means[0]) for mean in means]
+    return [1e6 * measure.last_level_within(loads, deviations, TRIP_DEVIATION_V)]
 
 
 def start_up(wave, windows, settling):
@@ -165,8 +203,11 @@ FIGURES = {
     "line": output_change,
     "load": output_change,
     "droop": droop,
+    "brownout": brownout,
+    "trip": trip,
     "startup": partial(start_up, settling="vout"),
     "bias_start": partial(start_up, settling="vref"),
+    "vddh_dip": partial(start_up, settling="vout"),
     "sequence": sequence,
     "vddh_step": vddh_step,
     "ripple": ripple,

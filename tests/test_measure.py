@@ -226,6 +226,45 @@ def test_droop_is_negative_on_a_rising_output():
     assert measure.droop(time, rising, before, after) == pytest.approx(-slope * 0.025 * MS)
 
 
+@pytest.mark.parametrize("first, second", [(0.07, 0.04), (0.04, 0.07)])
+def test_overshoot_takes_the_higher_peak_above_the_mean_before(first, second):
+    time = bump_time()
+    values = bumps(time, first, second) + np.where(time < 2.02 * MS, 0.01, 0)
+    # Baseline 0.61, then 0.60 with its higher bump at 0.67
+    assert measure.overshoot(time, values, (1.9 * MS, 2 * MS), (2 * MS, 3 * MS)) == pytest.approx(0.06)
+
+
+def test_overshoot_is_negative_on_a_falling_output():
+    time = np.linspace(0, 3 * MS, 301)
+    falling = 0.6 - 10.0 * (time - 1.95 * MS)
+    assert measure.overshoot(time, falling, (1.95 * MS, 2 * MS), (2 * MS, 2.5 * MS)) == pytest.approx(-10.0 * 0.025 * MS)
+
+
+# Level at which a deviation reaches its limit
+
+def test_level_interpolates_in_log_between_the_straddling_levels():
+    levels = [5, 10, 20, 40, 80]
+    deviations = [0, 0.001, 0.005, 0.015, 0.04]
+    assert measure.last_level_within(levels, deviations, 0.010) == pytest.approx(math.sqrt(20 * 40))
+
+
+def test_level_takes_the_first_crossing_not_a_later_one():
+    levels = [5, 10, 20, 40, 80]
+    assert measure.last_level_within(levels, [0, 0.02, 0.001, 0.001, 0.03], 0.010) == pytest.approx(
+        5 * 2 ** ((0.010 - 0) / 0.02))
+
+
+def test_level_is_the_highest_when_no_level_reaches_the_limit():
+    assert measure.last_level_within([5, 10, 20], [0, 0.002, 0.009], 0.010) == 20
+
+
+@pytest.mark.parametrize("levels, deviations", [
+    ([5], [0]), ([5, 10], [0]), ([10, 5], [0, 0.02]), ([0, 5], [0, 0.02]), ([5, 10], [0.02, 0.03])])
+def test_level_refuses_bad_input(levels, deviations):
+    with pytest.raises(MeasureError):
+        measure.last_level_within(levels, deviations, 0.010)
+
+
 # Settling
 
 @pytest.mark.parametrize("tau", [2e-6, 4e-6])

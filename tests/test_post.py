@@ -89,9 +89,35 @@ def load(folder, **state):
 
 
 def droop(folder, **state):
-    vout = shape([0, 1.5, 1.6, 1.7, 2.0, 2.05, 2.3, 3.0], [0.6, 0.5, 0.6, 0.6, 0.6, 0.56, 0.6, 0.6])
-    write_wave(folder, "droop.txt", 3.0, vout, **state)
-    return [("droop_mv", 40.0)]
+    # a dip of 40 mV after the step up, a peak of 60 mV after the release
+    vout = shape([0, 1.5, 1.6, 1.7, 2.0, 2.05, 2.3, 3.0, 3.05, 3.3, 3.5],
+                 [0.6, 0.5, 0.6, 0.6, 0.6, 0.56, 0.6, 0.6, 0.66, 0.6, 0.6])
+    write_wave(folder, "droop.txt", 3.5, vout, **state)
+    return [("droop_mv", 40.0), ("release_mv", 60.0)]
+
+
+def brownout(folder, **state):
+    # peaks during the dip do not count, only those after VDDL returns at 3 ms
+    vddl = shape([0, 2.0, 2.001, 3.0, 3.001], [1.0, 1.0, 0.59, 0.59, 1.0])
+    write_wave(folder, "brownout_light.txt", 4.0,
+               shape([0, 2.0, 2.5, 3.0, 3.2, 3.6], [0.6, 0.6, 0.7, 0.56, 0.65, 0.6]), vddl=vddl, **state)
+    write_wave(folder, "brownout_heavy.txt", 4.0,
+               shape([0, 2.0, 2.5, 3.0, 3.2, 3.6], [0.6, 0.6, 0.75, 0.56, 0.62, 0.6]), vddl=vddl, **state)
+    return [("overshoot_mv", 50.0), ("overshoot_mv", 20.0)]
+
+
+def trip(folder, **state):
+    # loads of the bench, output 5 mV down at 28.3 uA and 15 mV down at 40 uA
+    starts = [2.0 + 0.25 * step for step in range(14)]
+    loads = [5 * 2 ** (step / 2) * 1e-6 for step in range(15)]
+    drops = [0, 0, 0.001, 0.002, 0.003, 0.005, 0.015, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.5, 0.5]
+    anchors, iload, vout = [0], [loads[0]], [0.6]
+    for step, start in enumerate(starts):
+        anchors += [start, start + 0.01]
+        iload += [loads[step], loads[step + 1]]
+        vout += [0.6 - drops[step], 0.6 - drops[step + 1]]
+    write_wave(folder, "trip.txt", 5.5, shape(anchors, vout), iload=shape(anchors, iload), **state)
+    return [("trip_ua", math.sqrt(5 * 2 ** 2.5 * 40))]
 
 
 def startup(folder, **state):
@@ -106,6 +132,17 @@ def bias_start(folder, **state):
     state.setdefault("vref", lambda time: 0.6 * (1 - np.exp(-np.maximum(time - 1 * MS, 0) / 50e-6)))
     write_wave(folder, "bias_start.txt", 2.0, 0.6, iinj=12e-9, extra_ms=[1.2], **state)
     return [("error_pct", 100 * math.exp(-4)), ("injector_na", 12.0)]
+
+
+def vddh_dip(folder, **state):
+    # back from zero at 2.12 ms with a 0.5 ms time constant, final mean taken over 4.8 to 5 ms
+    tau = 0.5
+    def vout(time):
+        rise = 0.6 * (1 - np.exp(-np.maximum(time - 2.12 * MS, 0) / (tau * MS)))
+        return np.where(time < 2.0 * MS, 0.6, rise)
+    write_wave(folder, "vddh_dip.txt", 5.0, vout, iinj=7e-12, extra_ms=[4.12], **state)
+    final = 1 - tau / 0.2 * (math.exp(-2.68 / tau) - math.exp(-2.88 / tau))
+    return [("error_pct", 100 * abs(1 - math.exp(-2 / tau) - final) / final), ("injector_na", 0.007)]
 
 
 def sequence(folder, **state):
@@ -140,7 +177,8 @@ def stability(folder, op=(0.6, 45e-9)):
 
 
 BENCHES = {bench.__name__: bench for bench in [
-    output, function, quiescent, line, load, droop, startup, bias_start, sequence, vddh_step, ripple, stability]}
+    output, function, quiescent, line, load, droop, brownout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
+    ripple, stability]}
 AC_BENCHES = {"ripple", "stability"}
 
 
@@ -198,7 +236,10 @@ STATE_WINDOWS_MS = {
     "quiescent": [(1.8, 2.0)],
     "line": [(1.9, 2.0), (3.9, 4.0)],
     "load": [(1.9, 2.0), (3.9, 4.0)],
-    "droop": [(1.95, 2.0), (2.45, 2.5)],
+    "droop": [(1.95, 2.0), (2.95, 3.0), (3.45, 3.5)],
+    "brownout": [(1.9, 1.99), (3.9, 4.0)],
+    "trip": [(1.95, 2.0), (5.45, 5.5)],
+    "vddh_dip": [(1.9, 2.0), (4.8, 5.0)],
     "startup": [(3.8, 4.0)],
     "bias_start": [(1.9, 2.0)],
     "sequence": [(2.9, 3.0)],

@@ -27,10 +27,10 @@ def transient(points_ms, **columns):
 
 
 def droop():
-    # 0.6 V before the step, a dip to 0.53 V at 2.05 ms
-    points = [0, 1.95, 2.0, 2.05, 2.3, 2.5]
-    vout = [0.6, 0.6, 0.6, 0.53, 0.6, 0.6]
-    return {"droop.txt": transient(points, vout=vout, **STATE)}, [("droop_mv", 70.0)]
+    # 0.6 V before the step, a dip to 0.53 V at 2.05 ms and a peak of 0.69 V after the release
+    points = [0, 1.95, 2.0, 2.05, 2.3, 2.95, 3.0, 3.1, 3.3, 3.5]
+    vout = [0.6, 0.6, 0.6, 0.53, 0.6, 0.6, 0.6, 0.69, 0.6, 0.6]
+    return {"droop.txt": transient(points, vout=vout, **STATE)}, [("droop_mv", 70.0), ("release_mv", 90.0)]
 
 
 def line():

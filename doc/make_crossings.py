@@ -1,0 +1,131 @@
+"""Writes doc/crossings.md from the run folders of `make crossings`.
+
+Usage: python3 doc/make_crossings.py RUNS > doc/crossings.md, where RUNS holds one
+sign-off output folder a corner (build/crossings/CORNER). Every run that the
+crossing grid asks for is listed, with its figures from the bench's post script,
+or with the simulator's error when it gave none.
+"""
+
+import itertools
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIGS = [ROOT / "signoff/satreg.limits.toml", ROOT / "signoff/satreg.toml"]
+
+BENCHES = ["function", "line", "startup", "bias_start", "vddh_dip", "stability", "sequence", "brownout"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
+TEMPS = ["0.0", "70.0"]
+VDDH = ["1.8", "3.3"]
+VDDL = ["0.75", "3.3"]
+
+CORNER_NOTES = {
+    "tt": "typical transistors and passives",
+    "ss_cold": "slow transistors, slow passives",
+    "ff_hot": "fast transistors, fast passives",
+    "ss_bcs": "slow transistors, fast passives",
+    "ff_wcs": "fast transistors, slow passives",
+}
+
+ERROR = re.compile(r"Timestep too small.*|[Ee]rror.*|.*aborted.*")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def limits():
+    """Bounds of every binding figure, the strictest where several rows share one."""
+    bounds = {}
+    for path in CONFIGS:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            if row.get("stretch"):
+                continue
+            low, high = bounds.get(row["figure"], (None, None))
+            if "min" in row:
+                low = row["min"] if low is None else max(low, row["min"])
+            if "max" in row:
+                high = row["max"] if high is None else min(high, row["max"])
+            bounds[row["figure"]] = (low, high)
+    return bounds
+
+
+def run_folder(runs, corner, bench, temp, vddh, vddl):
+    return runs / corner / "spec" / bench / f"{corner}_temp_{temp}_vdd_{vddh}_vddl_{vddl}"
+
+
+def read_run(folder):
+    """Figures printed by the post script, or the simulator's first error line."""
+    post = folder / "post.log"
+    figures = []
+    if post.exists():
+        for line in post.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures.append((match.group(1), float(match.group(2))))
+    if figures:
+        return figures, None
+    log = folder / "run.log"
+    if not log.exists():
+        return [], "not run"
+    for line in log.read_text(errors="replace").splitlines():
+        match = ERROR.search(line)
+        if match:
+            return [], match.group(0).strip()[:120]
+    return [], "no figure printed"
+
+
+def verdict(bench, figures, bounds):
+    misses = []
+    for name, value in figures:
+        low, high = bounds.get(f"{bench}.{name}", (None, None))
+        if value != value or (low is not None and value < low) or (high is not None and value > high):
+            misses.append(f"{name} {value:.4g}")
+    return misses
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 doc/make_crossings.py RUNS", file=sys.stderr)
+        return 2
+    runs = Path(argv[1])
+    if not runs.is_dir():
+        print(f"make_crossings: {runs} is not a folder", file=sys.stderr)
+        return 1
+
+    bounds = limits()
+    tables, problems, total = [], [], 0
+    for bench in BENCHES:
+        lines = [f"### {bench}", "", "| Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |",
+                 "|---|---|---|---|---|---|"]
+        for corner, temp, vddh, vddl in itertools.product(CORNERS, TEMPS, VDDH, VDDL):
+            total += 1
+            figures, error = read_run(run_folder(runs, corner, bench, temp, vddh, vddl))
+            if error:
+                result = f"no value: {error}"
+            else:
+                misses = verdict(bench, figures, bounds)
+                result = "missed: " + ", ".join(misses) if misses else "met"
+            if result != "met":
+                problems.append(f"- `{bench}` at {corner}, {temp} C, VDDH {vddh} V, VDDL {vddl} V: {result}")
+            shown = ", ".join(f"{name} {value:.4g}" for name, value in figures) or "none"
+            lines.append(f"| {corner} | {temp} | {vddh} | {vddl} | {shown} | {result} |")
+        tables.append("\n".join(lines))
+
+    out = ["# Crossing runs", "",
+           "This file is written by `doc/make_crossings.py` from the runs of `make crossings`. "
+           "Each block's shortest bench ran on the schematic at every combination of the corners below, "
+           "0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. "
+           "A figure is judged against the bound of the binding or own row that uses it. "
+           "Where a light and a heavy load both print a figure, both are shown in that order.", "",
+           "| Corner | Transistors and passives |", "|---|---|"]
+    out += [f"| {corner} | {CORNER_NOTES[corner]} |" for corner in CORNERS]
+    out += ["", "## Summary", "",
+            f"{total - len(problems)} of {total} runs met every bound."]
+    out += ["The runs that did not:", ""] + problems if problems else ["No run missed a bound or failed."]
+    out += ["", "## Runs", ""] + ["\n\n".join(tables)]
+    print("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -38,13 +38,15 @@ Each block is one hand-written subcircuit in `ip/`.
 | `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4) and isu (4 I0) |
 | `satreg_startup` | MIM hold capacitor on isu, PMOS injector into ngate, off HV NMOS leak |
 | `satreg_ref` | Rs of seven rhigh units in series with a diode-connected npn13G2, vref = VBE + I0 Rs |
-| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
+| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, a small dropout device on VDDL beside the reference input, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
 | `satreg_clamp` | replica of the pass device at about 1/25000 of its W/L, fed from ilim, and a PMOS that pulls vg down once the replica trips |
 | `satreg` | the blocks, the 200 um pass device, Cc of 4 pF, Cout of 5 pF, estimated wire loads |
 
 I0 is 8.1 nA at tt and spans about 5.5 to 13.9 nA over the corners. R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-The clamp is a current limit rather than a fixed level. When VDDL is missing or late, the OTA winds vg up, and the replica, which sees the same vg and VOUT as the pass device, trips near 50 uA and holds vg about one VGS above VOUT. When VDDL returns, VOUT rises at a limited rate and the loop takes over without overshoot. Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
+When VDDL falls to within about 30 mV of the target, whether it dips under the reader's modulation or arrives after VDDH, the OTA's dropout device takes over from the reference input. The pair then follows the lower of vref and VDDL, so the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+
+The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to about 20 uA at ss_cold, 40 uA at tt and 160 uA at ff_hot. Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Results
 

@@ -33,3 +33,21 @@ With the isu copy at a quarter of I0, as first planned, the same 10 us edge leav
 ## OTA mirror poles too low with 80 um loads
 
 NMOS mirror loads 80 um long, as in the reference design, put about 750 fF on each mirror node and placed its pole at 26 kHz, only 5.4 times the unity-gain frequency. At 40 um the nodes stay under 200 fF, the lowest mirror pole is at least 12 times the unity-gain frequency and the gain is still above 73 dB.
+
+## Output overshoot after a VDDL brown-out
+
+With VDDL held 10 mV under the output for 1 ms and brought back in 1 us (`brownout`), the first cut's output rose 165 mV above its value at tt and 0.1 uA, and the review of the first cut saw 274 mV at ff_hot. While VDDL sits under the target, the OTA winds vg up until the replica clamp trips, so vg ends near VOUT plus the VGS of the trip current. When VDDL returns, the pass device starts at the trip current and VOUT climbs by about n VT ln(I_trip / I_load). The trip must stay above twice the largest load, so no setting of the clamp alone keeps the light-load overshoot under 150 mV.
+
+A small PMOS (XM1B) now sits beside XM1 in the OTA with its gate on VDDL. The pair then follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT to about 30 to 40 mV under VDDL instead of winding vg up. The pass device stays just out of deep triode, so when VDDL comes back vg is already close to where it must be. The overshoot fell to 0 mV at tt and ss_cold and 47 mV at ff_hot (`signoff sim ... brownout`, schematic). Late VDDL benefits too, because vg now stays low while VDDL is missing.
+
+## VDDL edges coupled into vref through the dropout device
+
+The first XM1B was two 10u/10u devices, as large as XM1. Its gate sits on VDDL and its well on itail, so every VDDL edge reached itail through about 0.5 pF of gate capacitance and vref through XM1. At ff_hot the 2.8 V edge of the brown-out took vref to -0.09 V, and ngspice stopped with "timestep too small". A 1u/0.5u device cut the kick to about 30 mV, most of which the input pair's own coupling makes.
+
+## Dropout device shifted the output at ss_cold
+
+XM1B at 1u/0.5u conducts like a device about 13 times its W/L at the pair's current, because the short HV PMOS has a lower threshold than the 10 um long XM1. At ss_cold, where VDDL is 0.75 V and the output 0.644 V, it took 13 mV from the output in normal operation. At equal current density the 1 um long device is 21 to 27 mV from XM1 over the process corners, against 46 to 77 mV for 0.5 um (block runs of the kit's HV PMOS). XM1B is now 0.6u/1u, which leaves 3.2 mV at ss_cold and still keeps the brown-out overshoot under 50 mV.
+
+## Timestep too small on the npn13G2
+
+`function` at ff with 0 C, VDDH 3.3 V and VDDL 0.75 V stopped at 0.485 ms with "timestep too small" on the reference transistor, in steady operation. A 100 ms VDDH ramp at tt and ss_cold stopped the same way at 27 and 44 ms, just as the generator took off. In both cases the step had grown to its ceiling (10 and 100 us) while the truncation estimate of the npn13G2's charges stayed small, because at nA its junction charges are a few fC. When the reference drifted or the generator's regenerative start set in, the next step missed by so much that each retry cut it by eight until it hit the floor. Changing chgtol, abstol or reltol did not help, and neither did trapezoidal integration. A tighter voltage tolerance (vntol 0.1 uV) cured the first case but not the ramp, and a smaller step ceiling cured the ramp at several times the run time. The option `trtol=1` (default 7) makes the step control trust its truncation estimate instead of discounting it sevenfold, and it cured both cases at no cost in run time. It is now in every simulation.
