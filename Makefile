@@ -5,7 +5,7 @@ CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all typical corners crossings test signoff check
+.PHONY: all typical corners crossings gds picture rules test signoff check
 
 all: typical
 
@@ -34,10 +34,21 @@ crossings:
 	done
 	$(PYTHON) doc/make_crossings.py build/crossings > doc/crossings.md
 
+# the core's layout, and the picture of it in doc/
+gds:
+	$(PYTHON) layout/satreg.py build/gds
+
+picture:
+	$(PYTHON) layout/satreg.py build/gds --png doc/satreg_layout.png
+
+# the two rules that the kit's deck misses, measured on the built core
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/satreg.gds --top satreg
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
-check: test signoff
+check: test gds rules signoff

@@ -21,12 +21,4 @@ XCC vg VSS cap_cmim w=52u l=52u
 * local charge for carrier ripple
 XCOUT VOUT VSS cap_cmim w=58u l=58u
 
-* estimated wire loads
-XWREF vref VSS cparasitic c=15f
-XWG vg VSS cparasitic c=30f
-XWOUT VOUT VSS cparasitic c=40f
-XWSENSE VSENSE VSS cparasitic c=20f
-XWNGATE ngate VSS cparasitic c=10f
-XWTAIL itail VSS cparasitic c=10f
-
 .ends satreg
