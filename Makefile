@@ -5,7 +5,7 @@ CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all typical corners crossings gds picture rules test signoff check
+.PHONY: all typical corners crossings results gds picture rules test signoff check
 
 all: typical
 
@@ -33,6 +33,13 @@ crossings:
 			> build/crossings-$$corner.log 2>&1 || echo "== some crossing runs at $$corner missed, see doc/crossings.md"; \
 	done
 	$(PYTHON) doc/make_crossings.py build/crossings > doc/crossings.md
+
+# every row on the schematic and on the extracted layout, recorded in doc/results.md
+results: gds
+	@mkdir -p build
+	-signoff sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/results/schematic > build/results-schematic.log 2>&1
+	-signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/results/extracted > build/results-extracted.log 2>&1
+	$(PYTHON) doc/make_results.py build/results > doc/results.md
 
 # the core's layout, and the picture of it in doc/
 gds:

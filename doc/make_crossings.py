@@ -6,6 +6,7 @@ crossing grid asks for is listed, with its figures from the bench's post script,
 or with the simulator's error when it gave none.
 """
 
+import csv
 import itertools
 import re
 import sys
@@ -74,6 +75,16 @@ def read_run(folder):
     return [], "no figure printed"
 
 
+def netlists(runs, corner):
+    """Netlists that the corner's runs simulated, as signoff's table of values names them."""
+    path = runs / corner / "spec" / "values.csv"
+    if not path.exists():
+        return "none"
+    with path.open() as table:
+        kinds = sorted({row["netlist"] for row in csv.DictReader(table)})
+    return ", ".join(kinds) or "none"
+
+
 def verdict(bench, figures, bounds):
     misses = []
     for name, value in figures:
@@ -113,12 +124,13 @@ def main(argv):
 
     out = ["# Crossing runs", "",
            "This file is written by `doc/make_crossings.py` from the runs of `make crossings`. "
-           "Each block's shortest bench ran on the schematic at every combination of the corners below, "
+           "Each block's shortest bench ran at every combination of the corners below, "
            "0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. "
            "A figure is judged against the bound of the binding or own row that uses it. "
+           "The netlist column gives what signoff simulated: the schematic, or the extracted layout (configured). "
            "Where a light and a heavy load both print a figure, both are shown in that order.", "",
-           "| Corner | Transistors and passives |", "|---|---|"]
-    out += [f"| {corner} | {CORNER_NOTES[corner]} |" for corner in CORNERS]
+           "| Corner | Transistors and passives | Netlist |", "|---|---|---|"]
+    out += [f"| {corner} | {CORNER_NOTES[corner]} | {netlists(runs, corner)} |" for corner in CORNERS]
     out += ["", "## Summary", "",
             f"{total - len(problems)} of {total} runs met every bound."]
     out += ["The runs that did not:", ""] + problems if problems else ["No run missed a bound or failed."]

@@ -1,0 +1,101 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+
+import make_crossings  # noqa: E402
+import make_results  # noqa: E402
+
+
+# Crossing runs
+
+def run_folder(runs, bench="function", corner="tt", point=("0.0", "1.8", "0.75")):
+    folder = make_crossings.run_folder(runs, corner, bench, *point)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def test_crossing_figures_come_from_the_post_script(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "post.log").write_text("error_mv = 3.5\nerror_mv = 12\n")
+    assert make_crossings.read_run(folder) == ([("error_mv", 3.5), ("error_mv", 12.0)], None)
+
+
+def test_crossing_without_figures_reports_the_simulator_error(tmp_path):
+    folder = run_folder(tmp_path)
+    (folder / "run.log").write_text("Circuit: x\ndoAnalyses: TRAN:  Timestep too small; time = 0.00048\n")
+    figures, error = make_crossings.read_run(folder)
+    assert figures == [] and error.startswith("Timestep too small")
+
+
+def test_crossing_that_did_not_run_is_reported(tmp_path):
+    assert make_crossings.read_run(tmp_path / "nothing") == ([], "not run")
+
+
+@pytest.mark.parametrize("figures, misses", [
+    ([("error_mv", 3.0), ("error_mv", 9.9)], []),
+    ([("error_mv", 12.0), ("error_mv", 3.0)], ["error_mv 12"]),
+    ([("error_mv", 3.0), ("error_mv", math.nan)], ["error_mv nan"]),
+])
+def test_crossing_verdict_uses_the_row_bounds(figures, misses):
+    assert make_crossings.verdict("function", figures, make_crossings.limits()) == misses
+
+
+def test_crossing_verdict_checks_a_lower_bound():
+    bounds = make_crossings.limits()
+    assert make_crossings.verdict("stability", [("phase_margin_deg", 44.0)], bounds) == ["phase_margin_deg 44"]
+    assert make_crossings.verdict("stability", [("phase_margin_deg", 46.0)], bounds) == []
+
+
+def test_crossings_document_lists_every_missing_run(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    (folder / "post.log").write_text("error_mv = 3\nerror_mv = 4\n")
+    assert make_crossings.main(["make_crossings", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    total = len(make_crossings.BENCHES) * len(make_crossings.CORNERS) * 8
+    assert f"1 of {total} runs met every bound." in text
+    assert "`line` at tt, 0.0 C, VDDH 1.8 V, VDDL 0.75 V: no value: not run" in text
+
+
+def test_crossings_need_their_folder(tmp_path):
+    assert make_crossings.main(["make_crossings", str(tmp_path / "absent")]) == 1
+
+
+# Results table
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def write_runs(root, schematic_rows, extracted_rows):
+    for name, rows in (("schematic", schematic_rows), ("extracted", extracted_rows)):
+        folder = root / name / "spec"
+        folder.mkdir(parents=True)
+        (folder / "table.md").write_text(HEADER + "".join(rows))
+
+
+def test_results_join_both_runs_row_by_row(tmp_path, capsys):
+    write_runs(tmp_path,
+               ["| Line | at most 4 | 0.4 | mV | ff_hot | 0.1 | 0.4 | met on the schematic |\n"],
+               ["| Line | at most 4 | 0.26 | mV | ss_cold | 0.1 | 0.26 | met |\n"])
+    assert make_results.main(["make_results", str(tmp_path)]) == 0
+    assert "| Line | at most 4 | 0.4 mV at ff_hot | 0.26 mV at ss_cold | met |" in capsys.readouterr().out
+
+
+def test_results_refuse_runs_with_different_rows(tmp_path):
+    write_runs(tmp_path,
+               ["| Line | at most 4 | 0.4 | mV | ff_hot | 0.1 | 0.4 | met |\n"],
+               ["| Load | at most 5 | 0.5 | mV | ss_cold | 0.1 | 0.5 | met |\n"])
+    with pytest.raises(SystemExit, match="rows differ"):
+        make_results.main(["make_results", str(tmp_path)])
+
+
+def test_results_refuse_a_missing_or_garbled_table(tmp_path):
+    write_runs(tmp_path, ["| Line | at most 4 | 0.4 | mV |\n"], [])
+    with pytest.raises(SystemExit, match="cannot read"):
+        make_results.main(["make_results", str(tmp_path)])
+    with pytest.raises(SystemExit, match="missing"):
+        make_results.main(["make_results", str(tmp_path / "absent")])

@@ -51,3 +51,11 @@ XM1B at 1u/0.5u conducts like a device about 13 times its W/L at the pair's curr
 ## Timestep too small on the npn13G2
 
 `function` at ff with 0 C, VDDH 3.3 V and VDDL 0.75 V stopped at 0.485 ms with "timestep too small" on the reference transistor, in steady operation. A 100 ms VDDH ramp at tt and ss_cold stopped the same way at 27 and 44 ms, just as the generator took off. In both cases the step had grown to its ceiling (10 and 100 us) while the truncation estimate of the npn13G2's charges stayed small, because at nA its junction charges are a few fC. When the reference drifted or the generator's regenerative start set in, the next step missed by so much that each retry cut it by eight until it hit the floor. Changing chgtol, abstol or reltol did not help, and neither did trapezoidal integration. A tighter voltage tolerance (vntol 0.1 uV) cured the first case but not the ramp, and a smaller step ceiling cured the ramp at several times the run time. The option `trtol=1` (default 7) makes the step control trust its truncation estimate instead of discounting it sevenfold, and it cured both cases at no cost in run time. It is now in every simulation.
+
+## npn13G2 lost under the thick-oxide marker
+
+The first generator layout laid one ThickGateOx region over the whole cell, as the HV devices need. Magic then found no npn13G2 and LVS failed on the reference. The region now has a hole over the transistor, which the kit's DRC accepts.
+
+## Top plates of Cc and Cout too close
+
+With Cc and Cout placed side by side over the generator and the OTA, 0.6 um apart on Metal5, their TopMetal1 plates came 1.37 um apart, and the kit's DRC flagged TM1.b (1.64 um). Cout moved 0.5 um to the right.
