@@ -268,7 +268,7 @@ OTA_ROW_X = 1.0
 OTA_GAP = 0.6
 OTA_ROW_WIDTH = 3 * OTA_DEVICE + OTA_PITCH + 2 * OTA_GAP
 OTA_WIDTH = OTA_ROW_WIDTH + 2 * OTA_ROW_X
-OTA_HEIGHT = 35.0
+OTA_HEIGHT = 35.6
 OTA_PAIR_X = OTA_ROW_X + OTA_DEVICE + OTA_GAP
 OTA_CHAIN_X = OTA_ROW_X + (OTA_ROW_WIDTH - 4 * OTA_PITCH - 0.3) / 2
 OTA_TRACKS = {
@@ -451,7 +451,7 @@ def draw_ota_pair(cell, pmos_half, pmos_headroom, well_y, link_x):
     right = OTA_ROW_X + OTA_ROW_WIDTH
     pair = OTA_PAIR_X
     dummy_right = pair + OTA_PITCH + OTA_DEVICE + OTA_GAP
-    row1 = well_y + 1.9
+    row1 = well_y + 2.5
     row2 = row1 + 5.7
     top = row2 + 5.0
     for row_y in (row1, row2):
@@ -462,22 +462,29 @@ def draw_ota_pair(cell, pmos_half, pmos_headroom, well_y, link_x):
     # (pSD.b) between the dummies and the pair.
     ota_rect(cell, "psd", left - 0.18, row1 - 0.4, right + 0.18, top + 0.4)
 
-    # XM1B under the left dummy
-    # Its gate is contacted below so that its Metal2 stays clear of the inp wire under row 1.
+    # XM1B under the left dummy, four devices in one row sharing their diffusions:
+    # itail, XM1B_2, dropout_1, XM1B_1, sink_gate, XM1B_3, dropout_2, XM1B_4, itail.
+    # The gates are contacted below so that their Metal2 stays clear of the inp wire under row 1.
     headroom_x = 7.0
+    pitch = 1.38
     tie_y = well_y + 0.62
-    ota_place(cell, pmos_headroom, headroom_x, tie_y)
-    ota_rect(cell, "poly", headroom_x + 0.34, well_y + 0.16, headroom_x + 1.34, tie_y)
-    ota_rect(cell, "cont", headroom_x + 0.76, well_y + 0.23, headroom_x + 0.92, well_y + 0.39)
-    ota_rect(cell, "metal1", headroom_x + 0.4, well_y + 0.18, headroom_x + 1.3, well_y + 0.44)
-    ota_rect(cell, "metal1", headroom_x + 1.38, tie_y, headroom_x + 1.68, tie_y + 0.6)
-    ota_to_track(cell, "headroom", headroom_x + 0.85, well_y + 0.31)
-    ota_to_track(cell, "sink_gate", headroom_x + 1.53, tie_y + 0.3)
+    ends = [headroom_x + index * pitch for index in range(5)]
+    for device_x in ends[:-1]:
+        ota_place(cell, pmos_headroom, device_x, tie_y)
+    ota_rect(cell, "psd", ends[0] - 0.18, tie_y - 0.4, ends[4] + 0.48, row1 - 0.4)
+    ota_rect(cell, "poly", ends[0] + 0.34, well_y + 0.16, ends[3] + 1.34, tie_y - 0.1)
+    for device_x in ends[:-1]:
+        ota_rect(cell, "cont", device_x + 0.76, well_y + 0.23, device_x + 0.92, well_y + 0.39)
+    ota_rect(cell, "metal1", ends[0] + 0.4, well_y + 0.18, ends[3] + 1.3, well_y + 0.44)
+    ota_to_track(cell, "headroom", ends[0] + 0.85, well_y + 0.31)
+    ota_rect(cell, "metal1", ends[2], tie_y + 0.2, ends[2] + 0.3, tie_y + 0.8)
+    ota_to_track(cell, "sink_gate", ends[2] + 0.15, tie_y + 0.5)
 
-    # well ties, the left part ending on the XM1B source
-    ota_ntie(cell, left, headroom_x - 0.3, tie_y)
-    ota_rect(cell, "metal1", headroom_x - 0.3, tie_y + 0.07, headroom_x + 0.23, tie_y + 0.33)
-    ota_ntie(cell, headroom_x + 2.1, right, tie_y)
+    # well ties, each part ending on an itail end of the XM1B row
+    ota_ntie(cell, left, ends[0] - 0.3, tie_y)
+    ota_rect(cell, "metal1", ends[0] - 0.3, tie_y + 0.07, ends[0] + 0.23, tie_y + 0.33)
+    ota_ntie(cell, ends[4] + 0.65, right, tie_y)
+    ota_rect(cell, "metal1", ends[4] + 0.07, tie_y + 0.07, ends[4] + 0.65, tie_y + 0.33)
     ota_ntie(cell, left, right, top + 0.57)
     ota_rect(cell, "metal1", link_x, tie_y - 1.1, link_x + 0.3, tie_y + 0.33)
 
@@ -546,7 +553,7 @@ def draw_ota(layout):
     nmos = ota_pcell(layout, "nmosHV", "1u", "10u")
     nmos_cascode = ota_pcell(layout, "nmosHV", "2u", "10u")
     pmos_half = ota_pcell(layout, "pmosHV", "5u", "10u")
-    pmos_headroom = ota_pcell(layout, "pmosHV", "0.6u", "1u")
+    pmos_headroom = ota_pcell(layout, "pmosHV", "1u", "1u")
     pmos_load = ota_pcell(layout, "pmosHV", "1u", "10u")
     right = OTA_ROW_X + OTA_ROW_WIDTH
 
@@ -1230,8 +1237,8 @@ def draw_satreg(layout):
     # VDDH from the generator's top edge to the OTA's supply strap
     stack(top, 80.0, 71.5, 3, 4)
     strap(top, METAL4, 79.25, 71.2, 140.3, 71.8)
-    strap(top, METAL4, 139.7, 33.5, 140.3, 71.8)
-    stack(top, 140.0, 33.81, 2, 4)
+    strap(top, METAL4, 139.7, OTA_HEIGHT - 1.5, 140.3, 71.8)
+    stack(top, 140.0, OTA_HEIGHT - 1.19, 2, 4)
 
     # ilim over the top of Cout and down onto the pass cell's replica
     stack(top, 55.35, 64.0, 3, 4)
@@ -1240,7 +1247,7 @@ def draw_satreg(layout):
     stack(top, 112.0, 39.65, 2, 4, half=0.2)
 
     # vg: OTA output to the pass gate, and on to Cc's pad
-    strap(top, METAL3, 108.85, 34.0, 109.15, 42.55)
+    strap(top, METAL3, 108.85, OTA_HEIGHT - 1.0, 109.15, 42.55)
     stack(top, 109.0, 42.3, 2, 4, half=0.15)
     strap(top, METAL4, 54.2, 42.05, 109.15, 42.55)
 

@@ -70,6 +70,12 @@ BENCHES = {
         "figures": ["overshoot_mv"],
         "windows": {"before": (1.9, 1.99), "after": (3.0, 4.0), "state": [(1.9, 1.99), (3.9, 4.0)]},
     },
+    "dropout": {
+        "files": ["dropout.txt"],
+        "columns": ["vout", "vref", "iddh", "vddl"],
+        "figures": ["overshoot_mv"],
+        "windows": {"before": (1.9, 1.99), "after": (12.0, 13.0), "state": [(1.9, 1.99), (12.9, 13.0)]},
+    },
     "trip": {
         "files": ["trip.txt"],
         "columns": ["vout", "vref", "iddh", "iload"],
@@ -204,6 +210,7 @@ FIGURES = {
     "load": output_change,
     "droop": droop,
     "brownout": brownout,
+    "dropout": brownout,
     "trip": trip,
     "startup": partial(start_up, settling="vout"),
     "bias_start": partial(start_up, settling="vref"),
