@@ -106,6 +106,14 @@ def brownout(folder, **state):
     return [("overshoot_mv", 50.0), ("overshoot_mv", 20.0)]
 
 
+def dropout(folder, **state):
+    # the peak during the 10 ms dip does not count, the one after VDDL returns at 12 ms does
+    vddl = shape([0, 2.0, 2.001, 12.0, 12.001], [1.0, 1.0, 0.53, 0.53, 1.0])
+    write_wave(folder, "dropout.txt", 13.0,
+               shape([0, 2.0, 5.0, 12.0, 12.2, 12.6], [0.6, 0.6, 0.75, 0.53, 0.63, 0.6]), vddl=vddl, **state)
+    return [("overshoot_mv", 30.0)]
+
+
 def trip(folder, **state):
     # loads of the bench, output 5 mV down at 28.3 uA and 15 mV down at 40 uA
     starts = [2.0 + 0.25 * step for step in range(14)]
@@ -177,7 +185,7 @@ def stability(folder, op=(0.6, 45e-9)):
 
 
 BENCHES = {bench.__name__: bench for bench in [
-    output, function, quiescent, line, load, droop, brownout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
+    output, function, quiescent, line, load, droop, brownout, dropout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
     ripple, stability]}
 AC_BENCHES = {"ripple", "stability"}
 
@@ -238,6 +246,7 @@ STATE_WINDOWS_MS = {
     "load": [(1.9, 2.0), (3.9, 4.0)],
     "droop": [(1.95, 2.0), (2.95, 3.0), (3.45, 3.5)],
     "brownout": [(1.9, 1.99), (3.9, 4.0)],
+    "dropout": [(1.9, 1.99), (12.9, 13.0)],
     "trip": [(1.95, 2.0), (5.45, 5.5)],
     "vddh_dip": [(1.9, 2.0), (4.8, 5.0)],
     "startup": [(3.8, 4.0)],
