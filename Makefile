@@ -1,6 +1,6 @@
 CONFIG   := signoff/satreg.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := output function quiescent line load droop brownout trip startup bias_start ripple stability sequence vddh_step
+BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step
 CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 PYTHON   ?= python3
@@ -21,7 +21,7 @@ corners:
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory typical CORNER=$$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout
+CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout dropout
 CROSSING_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
 JOBS ?= 4
 

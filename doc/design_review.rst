@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16). The table keeps every finding that held, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). The table keeps every finding that held, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - Both corrected.
      - Reading.
+   * - 17
+     - The dropout device's own offset. As first drawn (one 0.6u/1u PMOS), it held VOUT only 8.5 to 24 mV under VDDL in deep dropout, while its threshold mismatch is about 5.8 mV sigma. In kit mismatch samples at ss and 70 C, 22 of 200 lost the margin and wound vg up to the clamp again, and one reached 148 mV of overshoot after a 20 ms dip 73 mV deep.
+     - serious
+     - The device is now four 1u/1u PMOS, two in series in each of two branches, which doubles its W/L and quadruples its area. The review's decks gave a margin of 25.6 mV mean, 3.1 mV sigma and 19.2 mV at least over 40 samples at ss and 70 C. The cost is about 1 mV more output error at VDDL 0.75 V and 0 C.
+     - The project's own row ``dropout_mismatch`` (VDDL 70 mV under the output for 10 ms, 0.1 uA, at 70 C, 20 samples at each corner, at most 150 mV).
+   * - 18
+     - With VDDL 1 ms late, the dropout device holds vg near 0.1 V instead of the clamp's 0.66 V, so the output reaches 1% of its value about 0.55 ms later (1.18 ms after VDDL at ss and 0 C with 0.1 uA, against 0.63 ms before).
+     - minor
+     - None, since no row is near its limit. The design note no longer says that a late VDDL benefits.
+     - ``sequence`` at every corner.
+   * - 19
+     - The documents described a sharper takeover than the circuit has. At ss and 0 C with 5 uA the output is already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V.
+     - minor
+     - README and notes corrected.
+     - Reading.
+   * - 20
+     - Near the bottom of VDDL's range the output follows VDDL a little, 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. No row covers it, and the load row sees only 0.4 mV through the 1 kOhm source.
+     - minor
+     - None. The README states it.
+     - The review's own decks. No row.

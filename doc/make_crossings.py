@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/satreg.limits.toml", ROOT / "signoff/satreg.toml"]
 
-BENCHES = ["function", "line", "startup", "bias_start", "vddh_dip", "stability", "sequence", "brownout"]
+BENCHES = ["function", "line", "startup", "bias_start", "vddh_dip", "stability", "sequence", "brownout", "dropout"]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
 TEMPS = ["0.0", "70.0"]
 VDDH = ["1.8", "3.3"]

@@ -1,6 +1,6 @@
 # satreg
 
-satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on about 42 nA. There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
+satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on about 42 nA at tt. There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
 
 The design follows "Ultra-Low-Power Series Voltage Regulator for Passive Microwave RFID Transponders" (G. De Vita and G. Iannaccone, University of Pisa), Sections 2 and 3, on SG13G2 devices.
 
@@ -38,40 +38,72 @@ Each block is one hand-written subcircuit in `ip/`.
 | `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4) and isu (4 I0) |
 | `satreg_startup` | MIM hold capacitor on isu, PMOS injector into ngate, off HV NMOS leak |
 | `satreg_ref` | Rs of seven rhigh units in series with a diode-connected npn13G2, vref = VBE + I0 Rs |
-| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, a small dropout device on VDDL beside the reference input, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
+| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, a dropout device of four 1u/1u PMOS on VDDL beside the reference input, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
 | `satreg_clamp` | replica of the pass device at about 1/25000 of its W/L, fed from ilim, and a PMOS that pulls vg down once the replica trips |
-| `satreg` | the blocks, the 200 um pass device, Cc of 4 pF, Cout of 5 pF, estimated wire loads |
+| `satreg` | the blocks, the 200 um pass device, Cc of 4 pF and Cout of 5 pF |
 
 I0 is 8.1 nA at tt and spans about 5.5 to 13.9 nA over the corners. R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-When VDDL falls to within about 30 mV of the target, whether it dips under the reader's modulation or arrives after VDDH, the OTA's dropout device takes over from the reference input. The pair then follows the lower of vref and VDDL, so the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25 to 39 mV under VDDL (60 mismatch samples at 70 C, extracted, `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+
+The takeover is soft. At ss and 0 C with 5 uA the output is already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V, and near the bottom of VDDL's range the output follows VDDL by about 0.08 V/V at DC. With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C.
 
 The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to about 20 uA at ss_cold, 40 uA at tt and 160 uA at ff_hot. Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
+## Layout
+
+The core is drawn by `layout/satreg.py`, one klayout.db script that places the kit's PCells (library SG13_dev) and chooses every strap by hand. It writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 77.6 um (11,953 um2).
+
+![satreg core layout](doc/satreg_layout.png)
+
+The generator and reference fill the left of the core, inside one ring of substrate ties. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
+
+| What | How it is drawn |
+|---|---|
+| M1, M2A, M2B | one column of five 10u/10u devices, dummy, M2A, M1, M2B, dummy, with the cascodes beside M1 |
+| R and Rs | the nine rhigh units in one row, equal and in one direction, in the order dummy, Rs7, Rs6, Rs5, R2, Rs4, R1, Rs3, Rs2, Rs1, dummy, so R and Rs share a centroid |
+| PMOS copies of I0 | one row on a shared VDDH well, the cascodes in a column beside it; the iref shield in a well of its own |
+| OTA input pair | each device as two 5u/10u halves in a 2 by 2 common-centroid group with dummies at the row ends, the dropout device in the same well |
+| OTA mirrors | the four-device NMOS stacks in adjacent rows, dummy rows at both ends |
+| Pass device and clamp | 20 fingers of 10 um between a VDDL strap and a VOUT strap, the replica in a strip under them in the same orientation |
+| Pins | VDDH on the top edge, VDDL on the right, VOUT, VSENSE and VSS on the bottom; VOUT and VSENSE meet only outside the core. vref, vg, ngate and isu are labelled for probing |
+
+The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS matches 84 devices and 5 ports. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
+
 ## Results
 
-All figures are from `signoff run signoff/satreg.toml` on the schematic netlists of this revision (kit models at tt, ss_cold and ff_hot, with the 20 fixed-seed mismatch samples at each corner for the output row). None is extracted and none comes from the model yet. The worst value over the corners is given.
+All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The worst value over the corners is given, with where it occurred. The schematic has no wire loads of its own since the core was drawn.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Quiescent current from VDDH, 2.5 V, 27 C | at most 100 nA | 41.7 nA | tt | schematic |
-| Output at 27 C | 0.55 to 0.65 V | 0.602 to 0.605 V | all corners | schematic |
-| Output at 27 C, 20 mismatch samples a corner | 0.55 to 0.65 V | 0.593 to 0.615 V | all corners | schematic |
-| Output change, VDDH 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.40 mV | ff_hot | schematic |
-| Output change, load 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.15 mV | ss_cold | schematic |
-| Rejection of VDDL ripple at 915 MHz | at most -40 dB | -82.4 dB | tt | schematic |
-| Droop, 0.1 to 5 uA step with 1 us edges | at most 150 mV | 124 mV | ff_hot | schematic |
-| Output error 2 ms after a 10 us VDDH ramp | at most 1% | 0.0002% | ss_cold | schematic |
-| Output minus reference after power-up | at most 10 mV | 0.15 mV | ss_cold | schematic |
-| Phase margin, loads 0.1 and 5 uA | at least 45 deg | 70.9 deg | ff_hot | schematic |
-| Reference error 200 us after a 1 ms VDDH ramp | at most 1% | 0.16% | ss_cold | schematic |
-| Peak output, VDDL late and dipping (own row) | at most 0.9 V | 0.644 V | ss_cold | schematic |
-| Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.6 mV | ff_hot | schematic |
-| Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.00006 nA | ff_hot | schematic |
-| Model against extracted output | at most 3 mV | not built | | model |
-| Temperature coefficient (stretch) | -2.5 to -1.5 mV/C | not built | | model |
+| Row | Limit | Schematic | Extracted |
+|---|---|---|---|
+| Quiescent current from VDDH, 2.5 V, 27 C | at most 100 nA | 41.7 nA | 41.7 nA |
+| Output at 27 C | 0.55 to 0.65 V | 0.602 to 0.605 V | 0.602 to 0.605 V |
+| Output at 27 C, 20 mismatch samples a corner | 0.55 to 0.65 V | up to 0.616 V | up to 0.613 V |
+| Output change, VDDH 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.40 mV (ff_hot) | 0.26 mV (ff_hot) |
+| Output change, load 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.58 mV (ss_cold) | 0.63 mV (ss_cold) |
+| Rejection of VDDL ripple at 915 MHz | at most -40 dB | -64.4 dB (ff_hot) | -58.5 dB (ff_hot) |
+| Droop, 0.1 to 5 uA step with 1 us edges | at most 150 mV | 124 mV (ff_hot) | 124 mV (ff_hot) |
+| Output error 2 ms after a 10 us VDDH ramp | at most 1% | 0.0001% (ss_cold) | 0.0002% (ss_cold) |
+| Output minus reference after power-up | at most 10 mV | 4.4 mV (ss_cold) | 4.4 mV (ss_cold) |
+| Phase margin, loads 0.1 and 5 uA | at least 45 deg | 70.8 deg (ff_hot) | 70.2 deg (ff_hot) |
+| Reference error 200 us after a 1 ms VDDH ramp | at most 1% | 0.20% (ss_cold) | 0.07% (ss_cold) |
+| the same, 20 mismatch samples a corner (own row) | at most 1% | 0.38% (ss_cold) | 0.31% (ss_cold) |
+| Peak output, VDDL late and dipping (own row) | at most 0.9 V | 0.640 V (ss_cold) | 0.640 V (ss_cold) |
+| Overshoot after a 1 ms brown-out 10 mV deep (own row) | at most 150 mV | 32.5 mV (ff_hot) | 30.1 mV (ff_hot) |
+| Overshoot after 10 ms in dropout 70 mV deep, 70 C, 20 samples a corner (own row) | at most 150 mV | 9.2 mV (ff_hot) | 6.0 mV (ff_hot) |
+| Rise on a 5 to 0.1 uA release with a 1 us edge (own row) | at most 150 mV | 108 mV (ff_hot) | 108 mV (ff_hot) |
+| Clamp trip, output within 10 mV of its value at 5 uA (own row) | at least 10 uA | 20.1 uA (ss_cold) | 20.1 uA (ss_cold) |
+| the same, 20 mismatch samples a corner (own row) | at least 10 uA | 14.2 uA (ss_cold) | 14.2 uA (ss_cold) |
+| Output error 2 ms after VDDH returns from 100 us at zero (own row) | at most 1% | 0.000001% (ff_hot) | 0.000002% (ff_hot) |
+| Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.7 mV (ff_hot) | 10.8 mV (ff_hot) |
+| Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.0029 nA (ff_hot) | 0.0029 nA (ff_hot) |
+| Core area (own row, `signoff/satreg_core.toml`) | at most 20000 um2 | | 11953 um2 |
+| Model against extracted output | at most 3 mV | not built | |
+| Temperature coefficient (stretch) | -2.5 to -1.5 mV/C | not built | |
 
-What is not built yet is listed in `signoff/pending`: the layout and its extracted runs, the model, the planted faults and the datasheet.
+The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
+
+What is not built yet is listed in `signoff/pending`: the model, the fault that must move one of its figures, and the datasheet.
 
 ## Verification
 
@@ -83,12 +115,20 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 |---|---|
 | `make` | every bench at tt, figures printed |
 | `make corners` | every bench at tt, ss_cold and ff_hot |
-| `make test` | the pytest tests of the measurement code |
-| `make check` | the tests, then `signoff run` on each configuration in `signoff/` |
+| `make gds` | the core's layout, `build/gds/satreg.gds` |
+| `make picture` | the layout picture in `doc/` |
+| `make rules` | the project's own check of LU.b and wide-metal spacing on the built core |
+| `make test` | the pytest tests of the measurement code, the rule check and the record generators |
+| `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
+| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (about 10 minutes) |
+| `make crossings` | the crossing runs, written to `doc/crossings.md` (about 15 minutes on 4 cores) |
 
-The test command is `make check`. CI runs `.ci/run`, which installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`.
+`signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. Each configuration plants one fault of `tests/faults/` in a copy of the project: the start-up injector's drain via left out, which `bias_start` must catch, and the VSENSE strap dropped on the OTA's itail port, which the LVS must catch.
+
+The test command is `make check`. CI runs `.ci/run`, which installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
 ## Documents
 
 - `doc/design_review.rst` keeps the findings of the plan reviews, their fixes and the runs that cover them.
 - `doc/design_notes.md` records each design failure met on the way, with its cause and fix.
+- `doc/results.md` and `doc/crossings.md` are the records of `make results` and `make crossings`.

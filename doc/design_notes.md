@@ -38,7 +38,7 @@ NMOS mirror loads 80 um long, as in the reference design, put about 750 fF on ea
 
 With VDDL held 10 mV under the output for 1 ms and brought back in 1 us (`brownout`), the first cut's output rose 165 mV above its value at tt and 0.1 uA, and the review of the first cut saw 274 mV at ff_hot. While VDDL sits under the target, the OTA winds vg up until the replica clamp trips, so vg ends near VOUT plus the VGS of the trip current. When VDDL returns, the pass device starts at the trip current and VOUT climbs by about n VT ln(I_trip / I_load). The trip must stay above twice the largest load, so no setting of the clamp alone keeps the light-load overshoot under 150 mV.
 
-A small PMOS (XM1B) now sits beside XM1 in the OTA with its gate on VDDL. The pair then follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT to about 30 to 40 mV under VDDL instead of winding vg up. The pass device stays just out of deep triode, so when VDDL comes back vg is already close to where it must be. The overshoot fell to 0 mV at tt and ss_cold and 47 mV at ff_hot (`signoff sim ... brownout`, schematic). Late VDDL benefits too, because vg now stays low while VDDL is missing.
+A small PMOS (XM1B) now sits beside XM1 in the OTA with its gate on VDDL. The pair then follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT to about 30 to 40 mV under VDDL instead of winding vg up. The pass device stays just out of deep triode, so when VDDL comes back vg is already close to where it must be. The overshoot fell to 0 mV at tt and ss_cold and 47 mV at ff_hot (`signoff sim ... brownout`, schematic). While VDDL is missing altogether, vg now stays near 0.1 V, so after a late VDDL the output comes up about 0.55 ms later than it did with vg at the clamp.
 
 ## VDDL edges coupled into vref through the dropout device
 
@@ -59,3 +59,7 @@ The first generator layout laid one ThickGateOx region over the whole cell, as t
 ## Top plates of Cc and Cout too close
 
 With Cc and Cout placed side by side over the generator and the OTA, 0.6 um apart on Metal5, their TopMetal1 plates came 1.37 um apart, and the kit's DRC flagged TM1.b (1.64 um). Cout moved 0.5 um to the right.
+
+## Dropout margin lost to the dropout device's own offset
+
+The 0.6u/1u dropout device held VOUT only 8.5 mV under VDDL in deep dropout at ss and 70 C, and its threshold mismatch is about 5.8 mV sigma. A review deck with the kit's mismatch at ss and 70 C found 22 of 200 samples in which the margin was gone and vg wound up to the clamp as in the first cut. One sample overshot by 148 mV after a 20 ms dip 73 mV deep. The device is now four 1u/1u PMOS in two branches of two in series, so its W/L is doubled and its area quadrupled. The same review deck gave a margin of 19.2 mV at least over 40 samples. The own row `dropout_mismatch` now runs a 10 ms dip 70 mV deep at 70 C with 20 samples at each corner.
