@@ -24,6 +24,12 @@ let iddh = -i(vh)
 wrdata ripple_op.txt vref iddh
 ac dec 20 10 2g
 wrdata ripple.txt vout vddl
+
+* VDDH ripple for the datasheet, from the same operating point
+alter vl acmag = 0
+alter vh acmag = 1
+ac dec 20 10 2g
+wrdata ripple_vddh.txt vout vddh
 .endc
 
 .end

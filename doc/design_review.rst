@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). The table keeps every finding that held, what was changed and which run covers it. Where the covering run belongs to a later part of the project, the column says so, and the part stands in ``signoff/pending`` until it is built.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). The table keeps every finding that held, what was changed and which run covers it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A dead generator passes. A settling error against the run's own final value reads 0% when nothing starts, and an .ac run whose operating point fell into the zero-current state shows a rejection far below -40 dB.
      - serious
      - Every bench checks vref (0.45 to 0.75 V) and the VDDH current (above 20 nA) where it measures, and prints nan otherwise. The .ac benches take their operating point from the end of a 4 ms transient from zero (ngspice's ``optran``), so the generator starts through its own start-up circuit, and check the state they got.
-     - Every bench, through ``satreg.post``. The planted circuit fault that disconnects the injector is part of the fault work and is listed as pending.
+     - Every bench, through ``satreg.post``, and every point of the ``model`` bench. The planted fault ``cut_injector`` (the injector's drain via left out), which ``bias_start`` catches.
    * - 5
      - Phase margin at ff_hot. I0 spans 0.7 to 1.7 times its typical value, and with the MIM at bcs and Cc of 2.5 pF the crossover sits at 0.6 of the 22 kHz light-load pole.
      - serious
@@ -45,8 +45,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 7
      - The output coefficient comes out near -1.5 mV/C, at the edge of the stretch window, because I0 rises with temperature and flattens VBE.
      - minor
-     - None. The binding window comes first.
-     - Stretch row ``tc`` from the model, a later part.
+     - None adopted. The model bench gives -1.49 mV/C at every corner. At a fixed output the slope does not depend on how the output is split between VBE and I0 Rs, and schematic copies confirmed it. Only a share of rppd in R reached the window (20% gave -1.52 to -1.55 mV/C), at the cost of R and Rs no longer tracking over the resistor corners. The generator keeps its rhigh R, and the design note on the temperature coefficient gives the figures.
+     - Stretch row ``tc`` from the ``model`` bench at every corner, printed as missed.
    * - 8
      - Start-up time at ss_cold is about 1 ms rather than 0.5 ms, with the lowest I0 slewing Cc.
      - minor

@@ -63,3 +63,21 @@ With Cc and Cout placed side by side over the generator and the OTA, 0.6 um apar
 ## Dropout margin lost to the dropout device's own offset
 
 The 0.6u/1u dropout device held VOUT only 8.5 mV under VDDL in deep dropout at ss and 70 C, and its threshold mismatch is about 5.8 mV sigma. A review deck with the kit's mismatch at ss and 70 C found 22 of 200 samples in which the margin was gone and vg wound up to the clamp as in the first cut. One sample overshot by 148 mV after a 20 ms dip 73 mV deep. The device is now four 1u/1u PMOS in two branches of two in series, so its W/L is doubled and its area quadrupled. The same review deck gave a margin of 19.2 mV at least over 40 samples. The own row `dropout_mismatch` now runs a 10 ms dip 70 mV deep at 70 C with 20 samples at each corner.
+
+## Temperature coefficient just outside the stretch window
+
+The model bench gives -1.49 mV/C at tt and ff_hot and -1.485 mV/C at ss_cold, at the corner's VDDH, VDDL 1.2 V and 1 uA (`signoff sim signoff/satreg.toml model`), just short of the stretch window of -2.5 to -1.5 mV/C. At a fixed output the slope is close to (VOUT - VG0)/T - (XTI - α) k/q, where VG0 and XTI are the diode's fitted constants (about 0.95 V and 4.5 at tt) and α is the temperature exponent of I0, about 1.7 because rhigh falls by 2300 ppm/K. The share of the output carried by I0 Rs drops out of this expression, so no choice of Rs or R moves the slope without moving the output. We tried three changes on schematic copies of the netlists, at 0, 27 and 70 C and all three corners (study runs kept outside the repository):
+
+| Change | tc, tt / ss_cold / ff_hot (mV/C) | Output at 27 C over the corners (V) |
+|---|---|---|
+| none | -1.491 / -1.486 / -1.480 | 0.6023 to 0.6047 |
+| Rs one unit shorter, R shortened to restore the output | -1.489 / -1.484 / -1.478 | 0.6027 to 0.6052 |
+| 20% of R in rppd (+170 ppm/K) | -1.541 / -1.524 / -1.549 | 0.6011 to 0.6061 |
+| 60% of R in rppd | -1.638 / -1.608 / -1.662 | 0.5944 to 0.6110 |
+| core pair W/L times 4, R retrimmed | -1.499 / -1.488 / -1.502 | 0.6023 to 0.6042 |
+
+Only a resistor with a higher temperature coefficient in R works, because it lowers α and lets Rs/R fall with temperature. We kept R in rhigh. The generator is specified with an rhigh resistor, and R and Rs of one material are what keeps the output spread over the resistor corners at 2 mV. With rppd in R the two stop tracking, the spread grows to 5 mV (20%) or 17 mV (60%) before mismatch, and the 20% version clears the window by only 0.024 mV/C at ss_cold with no mismatch run behind it. The row stays printed as missed.
+
+## DC sweeps of the self-biased regulator
+
+The first model decks swept temperature and VDDH with `.dc` after an `optran` operating point. ngspice repeats the transient operating point at the first point of every sweep and stopped there with "timestep too small" on VDDH and on the npn13G2, and a plain `.dc` without `optran` landed in the zero-current state (vref 0.06 V). Every point of the model decks is now its own `op` from a 4 ms transient, stepped with `alter` and `option temp`, and each is held to the generator's state check.
