@@ -5,7 +5,7 @@ CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all typical corners crossings results gds picture rules test signoff check
+.PHONY: all typical corners crossings results datasheet gds picture rules test signoff check
 
 all: typical
 
@@ -40,6 +40,10 @@ results: gds
 	-signoff sim $(CONFIG) $(BENCHES) --schematic -j $(JOBS) --out build/results/schematic > build/results-schematic.log 2>&1
 	-signoff sim $(CONFIG) $(BENCHES) -j $(JOBS) --out build/results/extracted > build/results-extracted.log 2>&1
 	$(PYTHON) doc/make_results.py build/results > doc/results.md
+
+# doc/datasheet.md and its plots from the runs of results, with an op run at light load a corner
+datasheet: results
+	$(PYTHON) doc/make_datasheet.py build/results --work build/w_ds
 
 # the core's layout, and the picture of it in doc/
 gds:

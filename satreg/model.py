@@ -221,9 +221,12 @@ def least_squares(function, x, y, guess, bounds=(-np.inf, np.inf), scale=None):
         raise ModelError(f"{y.size} points for {len(guess)} parameters")
     if not np.all(np.isfinite(y)) or not np.all(np.isfinite(x)):
         raise ModelError("a fit was given a value that is not a number")
+    # Residuals are weighed by the spread of y, because the solver's gradient
+    # tolerance is absolute and stops at once on the uV-sized terms.
+    spread = float(np.ptp(y)) or 1.0
     try:
-        parameters, _ = optimize.curve_fit(function, x, y, p0=guess, bounds=bounds, x_scale=scale if scale is not None else 1.0,
-                                           method="trf", max_nfev=20000)
+        parameters, _ = optimize.curve_fit(function, x, y, p0=guess, sigma=np.full(y.shape, spread), bounds=bounds,
+                                           x_scale=scale if scale is not None else "jac", method="trf", max_nfev=20000)
     except (RuntimeError, ValueError, optimize.OptimizeWarning) as error:
         raise ModelError(f"fit did not converge: {error}") from None
     residuals = y - function(x, *parameters)

@@ -205,3 +205,15 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     assert model_bench.main() != 0
     assert "runs under signoff" in capsys.readouterr().err
+
+
+def test_fit_load_recovers_ohms_from_microvolts():
+    # a few uV over the load range, as the regulator shows
+    load = np.array([0.1, 0.3, 1, 2, 5]) * 1e-6
+    fit = model.fit_load(load, -80e-6 - 4.3 * load)
+    assert fit.parameters[1] == pytest.approx(4.3, rel=1e-4)
+
+
+def test_fit_offset_recovers_microvolt_slope():
+    fit = model.fit_offset(TEMPS, -85e-6 + 2e-7 * (TEMPS - 27))
+    assert fit.parameters == pytest.approx([-85e-6, 2e-7, 0.0], rel=1e-4, abs=1e-12)

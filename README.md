@@ -98,12 +98,26 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.7 mV (ff_hot) | 10.8 mV (ff_hot) |
 | Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.0029 nA (ff_hot) | 0.0029 nA (ff_hot) |
 | Core area (own row, `signoff/satreg_core.toml`) | at most 20000 um2 | | 11953 um2 |
-| Model against extracted output | at most 3 mV | not built | |
-| Temperature coefficient (stretch) | -2.5 to -1.5 mV/C | not built | |
+| Model against the run's own core, 0 to 70 C and the supply corners | at most 3 mV | 0.28 mV (ff_hot) | 0.28 mV (ff_hot) |
+| Temperature coefficient, model (stretch) | -2.5 to -1.5 mV/C | -1.48 mV/C (ff_hot), missed | -1.48 mV/C (ff_hot), missed |
 
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
 
-What is not built yet is listed in `signoff/pending`: the model, the fault that must move one of its figures, and the datasheet.
+The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`).
+
+## Model
+
+`satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
+
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block alone for I0 over temperature, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at 0 to 70 C and at the ends of both supply ranges and prints the largest difference as `vout_error_mv`. Every operating point is the end of a transient start-up and is held to the generator's state check, and a failed run or fit ends the bench with an error. Because the model is fitted on the schematic, a slip in the drawing shows up as disagreement: the planted fault `rs_link_top` draws one series link of Rs across the wrong ends, Rs loses two units, and `model_agreement` reads about 21 mV at every corner.
+
+| Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
+|---|---|---|---|
+| tt | 0.085 | -1.491 | 164 uV rms |
+| ss_cold | 0.127 | -1.485 | 138 uV rms |
+| ff_hot | 0.278 | -1.482 | 181 uV rms |
+
+These figures are from `signoff sim signoff/satreg.toml model` at the three corners. The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window by about 0.01 mV/C. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
 
 ## Verification
 
@@ -120,10 +134,11 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make rules` | the project's own check of LU.b and wide-metal spacing on the built core |
 | `make test` | the pytest tests of the measurement code, the rule check and the record generators |
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
-| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (about 10 minutes) |
+| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (about 40 minutes with `JOBS=2`) |
+| `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
 | `make crossings` | the crossing runs, written to `doc/crossings.md` (about 15 minutes on 4 cores) |
 
-`signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. Each configuration plants one fault of `tests/faults/` in a copy of the project: the start-up injector's drain via left out, which `bias_start` must catch, and the VSENSE strap dropped on the OTA's itail port, which the LVS must catch.
+`signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project: the start-up injector's drain via left out, which `bias_start` must catch, and an Rs link drawn across the wrong ends, which `model_agreement` must catch, in `satreg.toml`, and the VSENSE strap dropped on the OTA's itail port, which the LVS must catch, in `satreg_core.toml`.
 
 The test command is `make check`. CI runs `.ci/run`, which installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
@@ -131,4 +146,5 @@ The test command is `make check`. CI runs `.ci/run`, which installs Python's pac
 
 - `doc/design_review.rst` keeps the findings of the plan reviews, their fixes and the runs that cover them.
 - `doc/design_notes.md` records each design failure met on the way, with its cause and fix.
+- `doc/datasheet.md` is the datasheet, generated from `make results`.
 - `doc/results.md` and `doc/crossings.md` are the records of `make results` and `make crossings`.
