@@ -22,7 +22,7 @@ from matplotlib import pyplot  # noqa: E402
 
 from satreg import measure  # noqa: E402
 from satreg.measure import MeasureError  # noqa: E402
-from satreg.model import Model, ModelError  # noqa: E402
+from satreg.model import Model, ModelError, dropout_voltage  # noqa: E402
 from satreg.post import LEVELS  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -505,7 +505,7 @@ def dropout_lines(models, corners):
     for name in CORNERS:
         model, corner = models[name]["model"], corners[name]
         regulator = model.regulator
-        vd = [regulator.vd0 + regulator.vd_t * (corner["temp"] - 27) + regulator.vd_i * math.log10(load / 1e-6) for load in (0.1e-6, 5e-6)]
+        vd = [float(dropout_voltage(corner["temp"], load, regulator.vd0, regulator.vd_t, regulator.vd_i)) for load in (0.1e-6, 5e-6)]
         sweep = np.linspace(0.3, 1.5, 2401)
         vout = model.vout(corner["temp"], corner["vdd"], sweep, 5e-6)
         clear = float(model.vout(corner["temp"], corner["vdd"], 3.3, 5e-6))
