@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+import tempfile
 from types import SimpleNamespace
 
 import klayout.db as db
@@ -14,7 +15,17 @@ def load_kit_pcells():
                  os.path.join(klayout_dir, "python", "pycell4klayout-api", "source", "python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's loader writes each preprocessed PCell module to
+    # gettempdir()/<module>_pre.py and deletes it after import, so two builds
+    # loading it at once delete each other's files.  Each load gets its own
+    # directory.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="satreg_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
 
 
 # Output stage: pass device, gate clamp and the MIM capacitors

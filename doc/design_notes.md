@@ -81,3 +81,7 @@ Only a resistor with a higher temperature coefficient in R works, because it low
 ## DC sweeps of the self-biased regulator
 
 The first model decks swept temperature and VDDH with `.dc` after an `optran` operating point. ngspice repeats the transient operating point at the first point of every sweep and stopped there with "timestep too small" on VDDH and on the npn13G2, and a plain `.dc` without `optran` landed in the zero-current state (vref 0.06 V). Every point of the model decks is now its own `op` from a 4 ms transient, stepped with `alter` and `option temp`, and each is held to the generator's state check.
+
+## Two layout builds at once lost the kit's PCell modules
+
+The clean-clone CI failed twice in the fault stage, once with FileNotFoundError on `rfcmim_code.py` and once on `/tmp/via_stack_code_pre.py` (build log of the cut_injector fault). signoff builds the two faults' copies of the layout at the same time. The kit's PCell loader writes each preprocessed module to the temporary directory as `<module>_pre.py`, imports it and deletes it, so one build deleted the file the other was about to import. `load_kit_pcells` in the layout script now points Python's temporary directory at a private folder while the kit loads, and restores it after. Three builds started together all finished, each with the same 154.00 x 77.62 um core. `tests/test_layout.py` checks that the kit's files land in a private folder that is gone afterwards.
