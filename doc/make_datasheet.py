@@ -23,6 +23,7 @@ from matplotlib import pyplot  # noqa: E402
 from satreg import measure  # noqa: E402
 from satreg.measure import MeasureError  # noqa: E402
 from satreg.model import Model, ModelError, dropout_voltage  # noqa: E402
+from satreg import post  # noqa: E402
 from satreg.post import LEVELS  # noqa: E402
 
 DOC = ROOT / "doc"
@@ -516,16 +517,23 @@ def dropout_lines(models, corners):
     return lines
 
 
+def overshoot_mv(wave, bench):
+    """The overshoot that signoff's post step prints for this bench, from the same windows."""
+    try:
+        return post.brownout(wave, post.seconds(post.BENCHES[bench]["windows"]))[0]
+    except MeasureError as error:
+        raise DatasheetError(f"{wave.path}: {error}") from None
+
+
 def brownout_lines(runs):
     lines = ["| Corner | Load | VDDL in the dip | Lowest VOUT in the dip | Overshoot after |", "|---|---|---|---|---|"]
     for name in CORNERS:
         folder = run_folder(runs, "extracted", "brownout", name)
         for load, current in (("light", "0.1 uA"), ("heavy", "5 uA")):
             wave = read_wave(folder, f"brownout_{load}.txt", "tran", ["vout", "vddl"])
-            dip, before, after = window(wave, 2.1, 3.0), window(wave, 1.9, 1.99), window(wave, 3.0, 4.0)
-            rise = wave["vout"][after].max() - wave["vout"][before].mean()
+            dip = window(wave, 2.1, 3.0)
             lines.append(f"| {name} | {current} | {wave['vddl'][dip].min():.3f} V | {wave['vout'][dip].min():.3f} V "
-                         f"| {max(rise, 0) * 1e3:.1f} mV |")
+                         f"| {max(overshoot_mv(wave, 'brownout'), 0):.1f} mV |")
     return lines
 
 
@@ -538,11 +546,11 @@ def dropout_bench_lines(runs):
             raise DatasheetError(f"{Path(runs) / 'extracted' / 'spec' / 'dropout'}: no run folders at {name}")
         for point in points:
             wave = read_wave(run_folder(runs, "extracted", "dropout", point), "dropout.txt", "tran", ["vout", "vddl"])
-            late, before, after = window(wave, 11.0, 11.99), window(wave, 1.9, 1.99), window(wave, 12.0, 13.0)
+            late = window(wave, 11.0, 11.99)
             gaps.append(np.mean(wave["vddl"][late] - wave["vout"][late]))
-            rises.append(wave["vout"][after].max() - wave["vout"][before].mean())
+            rises.append(overshoot_mv(wave, "dropout"))
         lines.append(f"| {name}, 70 C | {len(points)} | {min(gaps) * 1e3:.1f} to {max(gaps) * 1e3:.1f} mV "
-                     f"| up to {max(max(rises), 0) * 1e3:.1f} mV |")
+                     f"| up to {max(max(rises), 0):.1f} mV |")
     return lines
 
 
