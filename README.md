@@ -98,7 +98,7 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.7 mV (ff_hot) | 10.8 mV (ff_hot) |
 | Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.0029 nA (ff_hot) | 0.0029 nA (ff_hot) |
 | Core area (own row, `signoff/satreg_core.toml`) | at most 20000 um2 | | 11953 um2 |
-| Model against the run's own core, 0 to 70 C and the supply corners | at most 3 mV | 0.28 mV (ff_hot) | 0.28 mV (ff_hot) |
+| Model against the run's own core, 0 to 70 C and the supply corners | at most 3 mV | 0.27 mV (ff_hot) | 0.27 mV (ff_hot) |
 | Temperature coefficient, model (stretch) | -2.5 to -1.5 mV/C | -1.48 mV/C (ff_hot), missed | -1.48 mV/C (ff_hot), missed |
 
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
@@ -113,11 +113,11 @@ The command bench `model` (`satreg/model_bench.py` with the decks in `benches/mo
 
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
 |---|---|---|---|
-| tt | 0.085 | -1.491 | 164 uV rms |
-| ss_cold | 0.127 | -1.485 | 138 uV rms |
-| ff_hot | 0.278 | -1.482 | 181 uV rms |
+| tt | 0.080 | -1.491 | 164 uV rms |
+| ss_cold | 0.125 | -1.485 | 138 uV rms |
+| ff_hot | 0.266 | -1.482 | 181 uV rms |
 
-These figures are from `signoff sim signoff/satreg.toml model` at the three corners. The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window by about 0.01 mV/C. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
+These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window by about 0.01 mV/C. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
 
 ## Verification
 

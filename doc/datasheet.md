@@ -69,7 +69,7 @@ Each row of signoff's table is given with the limit, the worst value over its co
 | Output minus reference after power-up at the corner's supplies, loads 0.1 and 5 uA (transistors) | at most 10 mV | 4.3802 mV (ss_cold), extracted | 4.3987 mV (ss_cold), schematic | met |
 | Regulation loop phase margin at loads 0.1 and 5 uA (transistors) | at least 45 deg | 70.232 deg (ff_hot), extracted | 70.761 deg (ff_hot), schematic | met |
 | Reference error 200 us after a slow 1 ms VDDH ramp ends, as a share of its final value (transistors) | at most 1 % | 0.073744 % (ss_cold), extracted | 0.1989 % (ss_cold), schematic | met |
-| Model against extracted transistors, output voltage over 0 to 70 C (model) | at most 3 mV | 0.2784 mV (ff_hot), model against extracted | 0.2784 mV (ff_hot), model against schematic | met |
+| Model against extracted transistors, output voltage over 0 to 70 C (model) | at most 3 mV | 0.2657 mV (ff_hot), model against extracted | 0.2657 mV (ff_hot), model against schematic | met |
 | Output temperature coefficient over 0 to 70 C (model) | at least -2.5, at most -1.5 mV/C | -1.4818 mV/C (ff_hot), model against extracted | -1.4818 mV/C (ff_hot), model against schematic | missed (stretch) |
 | Quiescent current from VDDH, VDDH 2.5 V, 27 C (extracted) | at most 50 nA | 41.685 nA (tt), extracted | 41.685 nA (tt), schematic | met (stretch) |
 | Highest output with VDDL 1 ms after VDDH and a 10 us VDDL dip to 0.4 V, loads 0.1 and 5 uA (transistors) | at most 0.9 V | 0.6398 V (ss_cold), extracted | 0.63996 V (ss_cold), schematic | met |
@@ -194,22 +194,22 @@ The output model (the model bench) is fitted at each corner on the schematic's b
 
 | Corner | Least VOUT | at | Greatest VOUT | at | Noise rms, 10 Hz to 100 kHz | tc | Model less extracted core, worst |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6423 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 163.7 uV | -1.491 mV/C | 0.085 mV |
-| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.6 uV | -1.485 mV/C | 0.127 mV |
-| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.482 mV/C | 0.278 mV |
+| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6423 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 163.7 uV | -1.491 mV/C | 0.080 mV |
+| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.6 uV | -1.485 mV/C | 0.125 mV |
+| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.482 mV/C | 0.266 mV |
 
 The output at a few grid points, from the model of each corner's devices:
 
 | Temperature | VDDH | VDDL | Load | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| 0 C | 1.8 V | 0.75 V | 5 uA | 0.6382 V | 0.6399 V | 0.6396 V |
+| 0 C | 1.8 V | 0.75 V | 5 uA | 0.6381 V | 0.6399 V | 0.6396 V |
 | 0 C | 2.5 V | 1 V | 1 uA | 0.6423 V | 0.6437 V | 0.6445 V |
 | 27 C | 2.5 V | 1 V | 1 uA | 0.6023 V | 0.6039 V | 0.6047 V |
 | 27 C | 1.8 V | 0.75 V | 5 uA | 0.6002 V | 0.6019 V | 0.6023 V |
 | 27 C | 3.3 V | 3.3 V | 0.1 uA | 0.6024 V | 0.6039 V | 0.6048 V |
 | 70 C | 2.5 V | 1 V | 1 uA | 0.5379 V | 0.5397 V | 0.5407 V |
 | 70 C | 3.3 V | 0.75 V | 5 uA | 0.5371 V | 0.5389 V | 0.5398 V |
-| 70 C | 3.3 V | 3.3 V | 0.1 uA | 0.5379 V | 0.5397 V | 0.5408 V |
+| 70 C | 3.3 V | 3.3 V | 0.1 uA | 0.5380 V | 0.5398 V | 0.5408 V |
 
 ## Layout
 

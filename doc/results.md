@@ -21,7 +21,7 @@ The worst value of each row is given with where it occurred. The status is that 
 | Output minus reference after power-up at the corner's supplies, loads 0.1 and 5 uA (transistors) | at most 10 | 4.3987 mV at ss_cold | 4.3802 mV at ss_cold | met |
 | Regulation loop phase margin at loads 0.1 and 5 uA (transistors) | at least 45 | 70.761 deg at ff_hot | 70.232 deg at ff_hot | met |
 | Reference error 200 us after a slow 1 ms VDDH ramp ends, as a share of its final value (transistors) | at most 1 | 0.1989 % at ss_cold | 0.073744 % at ss_cold | met |
-| Model against extracted transistors, output voltage over 0 to 70 C (model) | at most 3 | 0.2784 mV at ff_hot | 0.2784 mV at ff_hot | met |
+| Model against extracted transistors, output voltage over 0 to 70 C (model) | at most 3 | 0.2657 mV at ff_hot | 0.2657 mV at ff_hot | met |
 | Output temperature coefficient over 0 to 70 C (model) | at least -2.5, at most -1.5 | -1.4818 mV/C at ff_hot | -1.4818 mV/C at ff_hot | missed (stretch) |
 | Quiescent current from VDDH, VDDH 2.5 V, 27 C (extracted) | at most 50 | 41.685 nA at tt | 41.685 nA at tt | met (stretch) |
 | Highest output with VDDL 1 ms after VDDH and a 10 us VDDL dip to 0.4 V, loads 0.1 and 5 uA (transistors) | at most 0.9 | 0.63996 V at ss_cold | 0.6398 V at ss_cold | met |
