@@ -3,8 +3,6 @@ import subprocess
 import sys
 import textwrap
 
-import pytest
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
@@ -12,17 +10,18 @@ def test_kit_pcells_load_in_a_private_temporary_directory(tmp_path):
     # The kit's loader writes <module>_pre.py into gettempdir() and deletes it;
     # two builds at once sharing /tmp deleted each other's files.
     script = textwrap.dedent(f"""
-        import os, sys, tempfile
-        sys.path.insert(0, {os.path.join(ROOT, 'layout')!r})
+        import importlib.util, os, sys, tempfile
         removed = []
         real_remove = os.remove
         def remove(path, *a, **k):
             removed.append(path)
             return real_remove(path, *a, **k)
         os.remove = remove
-        import satreg
+        spec = importlib.util.spec_from_file_location('satreg_layout', {os.path.join(ROOT, 'layout', 'satreg.py')!r})
+        layout = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(layout)
         before = tempfile.gettempdir()
-        satreg.load_kit_pcells()
+        layout.load_kit_pcells()
         os.remove = real_remove
         pre = [p for p in removed if p.endswith('_pre.py')]
         assert pre, 'the kit wrote no preprocessed module'
