@@ -5,7 +5,6 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -23,11 +22,13 @@ from matplotlib import pyplot  # noqa: E402
 from satreg import measure  # noqa: E402
 from satreg.measure import MeasureError  # noqa: E402
 from satreg.model import Model, ModelError, dropout_voltage  # noqa: E402
-from satreg import post  # noqa: E402
+from satreg import model_bench, post  # noqa: E402
 from satreg.post import LEVELS  # noqa: E402
 
 DOC = ROOT / "doc"
 LIMITS = ROOT / "signoff" / "satreg.limits.toml"
+DECKS = ROOT / "benches" / "datasheet"
+GDS = ROOT / "build" / "gds" / "satreg.gds"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RUNS = {"extracted": "extracted, make results", "schematic": "schematic, make results"}
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -189,6 +190,20 @@ def read_corners(path=LIMITS):
     return corners
 
 
+def core_size(path=GDS):
+    """Width and height of the drawn core in um, from the GDS that make results built."""
+    import klayout.db as db
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing file")
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("satreg")
+    if top is None:
+        raise DatasheetError(f"{path}: no cell satreg")
+    box = top.dbbox()
+    return box.width(), box.height()
+
+
 # Figures from the waveforms
 
 def level_means(wave, column):
@@ -222,41 +237,11 @@ def settling_time(time, values, after, share=0.01):
 
 # Zero-load runs
 
-ZERO_LOAD_DECK = """satreg output at light and zero load, extracted core
+def light_load(runs, work, corners):
+    """Output of the extracted core at the loads of LIGHT_LOADS_NA, one op run a corner.
 
-.include "{header}"
-.include "{netlist}"
-
-VH vddh_src 0 {{vdd}}
-RH vddh_src vddh 10k
-VL vddl_src 0 {{vddl}}
-RL vddl_src vddl 1k
-
-VIL iload_na 0 0
-BLOAD vout 0 i=v(iload_na)*1n*0.5*(1+tanh((v(vout)-50m)/10m))
-CLOAD vout 0 20p
-
-XDUT vddh vddl vout vout 0 satreg
-
-.control
-option numdgt=7
-optran 0 0 0 2u 4m 0
-foreach load {loads}
-  alter vil dc = $load
-  op
-  let vout = v(vout)
-  let vref = v(xdut.vref)
-  let iddh = -i(vh)
-  echo "light_load $load $&vout $&vref $&iddh"
-end
-.endc
-
-.end
-"""
-
-
-def light_load(runs, work):
-    """Output of the extracted core at the loads of LIGHT_LOADS_NA, one op run a corner."""
+    The deck is benches/datasheet/light_load.sp, run and held to the generator's
+    state check by the model bench's own functions."""
     # ngspice loads the kit's OSDI models from a .spiceinit in its working folder, so
     # take the one that signoff wrote for the extracted run
     init = Path(runs) / "extracted" / "spice" / ".spiceinit"
@@ -270,34 +255,23 @@ def light_load(runs, work):
                 raise DatasheetError(f"{source / name}: missing file")
         folder = Path(work) / "light_load" / corner
         folder.mkdir(parents=True, exist_ok=True)
-        deck = ZERO_LOAD_DECK.format(header=(source / "header.spice").resolve(), netlist=(source / "cells.spice").resolve(),
-                                     loads=" ".join(str(load) for load in LIGHT_LOADS_NA))
-        (folder / "light_load.sp").write_text(deck)
         (folder / ".spiceinit").write_text(init.read_text())
-        with open(folder / "light_load.out", "w") as out:
-            done = subprocess.run(["ngspice", "-b", "light_load.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-        text = (folder / "light_load.out").read_text(errors="replace")
-        if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|no such vector", text):
-            raise DatasheetError(f"{folder / 'light_load.out'}: the ngspice run failed")
-        results[corner] = read_light_load(text, folder / "light_load.out")
+        place = {"dir": folder, "header": (source / "header.spice").resolve(), "netlist": (source / "cells.spice").resolve()}
+        try:
+            text = model_bench.simulate("light_load", place, DECKS)
+            table = model_bench.points(text, "light", corners[corner]["temp"])
+        except (model_bench.BenchError, ModelError) as error:
+            raise DatasheetError(f"{folder}: {error}") from None
+        results[corner] = read_light_load(table, folder / "light_load.out")
     return results
 
 
-def read_light_load(text, place):
-    rows = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] != "light_load":
-            continue
-        if len(words) != 5:
-            raise DatasheetError(f"{place}: can't read '{line.strip()}'")
-        load, vout, vref, iddh = (number_of(word, place) for word in words[1:])
-        rows[load] = {"vout": vout, "vref": vref, "iddh": iddh}
+def read_light_load(table, place):
+    """The light-load points by load in nA, each as vout, vref and iddh."""
+    rows = {round(float(load) * 1e3, 6): {key: float(table[key][index]) for key in ("vout", "vref", "iddh")}
+            for index, load in enumerate(table["load_ua"])}
     if sorted(rows) != sorted(float(load) for load in LIGHT_LOADS_NA):
         raise DatasheetError(f"{place}: expected loads {LIGHT_LOADS_NA} nA, found {sorted(rows)}")
-    for load, row in rows.items():
-        if not (0.45 <= row["vref"] <= 0.75 and row["iddh"] > 20e-9):
-            raise DatasheetError(f"{place}: the generator is not running at {load:g} nA")
     return rows
 
 
@@ -625,8 +599,7 @@ def find_row(rows, start):
     return found[0]
 
 
-def write(runs, work, light):
-    corners = read_corners()
+def write(runs, work, light, corners):
     tables = {run: read_table(Path(runs) / run / "spec" / "table.md") for run in RUNS}
     for run in RUNS:
         read_values(Path(runs) / run / "spec" / "values.csv")
@@ -635,6 +608,7 @@ def write(runs, work, light):
         if models[name]["corner"] != name:
             raise DatasheetError(f"the model run of {name} names the corner {models[name]['corner']}")
     extracted = tables["extracted"]
+    width, height = core_size()
 
     plots = {
         "temperature": plot_temperature(models, corners),
@@ -761,7 +735,8 @@ def write(runs, work, light):
         "The output at a few grid points, from the model of each corner's devices:", "",
         *grid_points(models), "",
         "## Layout", "",
-        "The core measures 154.0 x 77.6 um (11,953 um2). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS "
+        f"The core measures {width:.1f} x {height:.1f} um ({width * height:,.0f} um2, `{GDS.relative_to(ROOT)}` as `make results` "
+        "built it). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS "
         "on the bottom. VOUT and VSENSE meet only outside the core.", "",
         "![satreg core layout](satreg_layout.png)", "",
         "## What is not simulated", "",
@@ -788,8 +763,9 @@ def main(argv=None):
         for run in RUNS:
             if not (Path(arguments.runs) / run / "spec").is_dir():
                 raise DatasheetError(f"{Path(arguments.runs) / run / 'spec'}: missing run folder")
-        light = light_load(arguments.runs, arguments.work)
-        plots = write(arguments.runs, arguments.work, light)
+        corners = read_corners()
+        light = light_load(arguments.runs, arguments.work, corners)
+        plots = write(arguments.runs, arguments.work, light, corners)
     except DatasheetError as error:
         print(f"make_datasheet: {error}", file=sys.stderr)
         return 1

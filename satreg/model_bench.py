@@ -12,12 +12,12 @@ import numpy as np
 
 from satreg import model
 from satreg.model import ModelError
+from satreg.post import IDDH_MIN_A, VREF_RANGE_V
 
 DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 
-# Generator state, as every bench checks it
-VREF_RANGE_V = (0.45, 0.75)
-IDDH_MIN_A = 20e-9
+# The generator's state is checked with the limits of the post step, and the
+# bias block alone must carry at least this much
 I0_MIN_A = 2e-9
 
 # The kit's resistors can run silent in .noise, so the reference's own noise must
@@ -49,9 +49,9 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
 
 
-def simulate(name, place):
-    """Run one deck of benches/model in the run folder, and return what it printed."""
-    deck = (DECKS / f"{name}.sp").read_text()
+def simulate(name, place, decks=DECKS):
+    """Run one deck of benches/model (or of decks) in the run folder, and return what it printed."""
+    deck = (Path(decks) / f"{name}.sp").read_text()
     deck = deck.replace(".include header.spice", f'.include "{place["header"]}"').replace(".include cells.spice", f'.include "{place["netlist"]}"')
     folder = Path(place["dir"])
     (folder / f"{name}.sp").write_text(deck)

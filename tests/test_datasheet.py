@@ -9,6 +9,7 @@ make_datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(make_datasheet)
 
 DatasheetError = make_datasheet.DatasheetError
+model_bench = make_datasheet.model_bench
 
 TABLE = """\
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -80,14 +81,22 @@ def test_model_missing_key(tmp_path):
 
 
 def test_light_load_lines():
-    text = "\n".join(["light_load 0 0.63 0.602 4.2e-08", "light_load 10 0.6023 0.602 4.2e-08",
-                      "light_load 100 0.6023 0.602 4.2e-08"])
-    rows = make_datasheet.read_light_load(text, "light_load.out")
+    text = "\n".join(["light corner 2.5 1.0 0 0.63 0.602 4.2e-08", "light corner 2.5 1.0 0.01 0.6023 0.602 4.2e-08",
+                      "light corner 2.5 1.0 0.1 0.6023 0.602 4.2e-08"])
+    rows = make_datasheet.read_light_load(model_bench.points(text, "light", 27.0), "light_load.out")
+    assert sorted(rows) == [0.0, 10.0, 100.0]
     assert rows[0.0]["vout"] == pytest.approx(0.63)
     with pytest.raises(DatasheetError, match="expected loads"):
-        make_datasheet.read_light_load(text.splitlines()[0], "light_load.out")
-    with pytest.raises(DatasheetError, match="not running"):
-        make_datasheet.read_light_load(text.replace("0.602 4.2e-08", "0.1 4.2e-08"), "light_load.out")
+        make_datasheet.read_light_load(model_bench.points(text.splitlines()[0], "light", 27.0), "light_load.out")
+    with pytest.raises(model_bench.BenchError, match="not in the running state"):
+        model_bench.points(text.replace("0.602 4.2e-08", "0.1 4.2e-08"), "light", 27.0)
+
+
+def test_light_load_deck_prints_the_model_bench_table():
+    deck = (make_datasheet.DECKS / "light_load.sp").read_text()
+    assert ".include header.spice" in deck and ".include cells.spice" in deck
+    echo = [line for line in deck.splitlines() if line.strip().startswith('echo "light ')]
+    assert len(echo) == 1 and len(echo[0].split()) == len(model_bench.POINT_COLUMNS) + 2
 
 
 def test_settling_time():
@@ -95,3 +104,8 @@ def test_settling_time():
     values = make_datasheet.np.array([0.0, 0.5, 0.98, 0.999, 1.0])
     assert make_datasheet.settling_time(time, values, 0.0) == 3.0
     assert make_datasheet.settling_time(time, values, 3.5) == 0.0
+
+
+def test_core_size_missing_gds(tmp_path):
+    with pytest.raises(DatasheetError, match="missing file"):
+        make_datasheet.core_size(tmp_path / "satreg.gds")

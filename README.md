@@ -103,7 +103,7 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
 
-The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`).
+The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`). Its zero-load operating points come from the deck in `benches/datasheet/`, which only the datasheet generator runs.
 
 ## Model
 
@@ -121,7 +121,7 @@ These figures are from the model bench of the extracted run of `make results` (`
 
 ## Verification
 
-`signoff` is the project's sign-off tool, and the project needs it installed. It runs every bench of `benches/` at the three corners of the specification and holds each figure to the limits in `signoff/satreg.limits.toml`, the unchanged copy of the locked specification limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+`signoff` is the project's sign-off tool, and the project needs it installed. It runs every bench that `signoff/satreg.toml` lists at the three corners of the specification and holds each figure to the limits in `signoff/satreg.limits.toml`, the unchanged copy of the locked specification limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Each bench is a plain ngspice deck that writes its waveforms into its own run folder. `satreg/post.py` turns them into figures with the functions of `satreg/measure.py`, and prints nan for any figure taken while the generator is not running (vref outside 0.45 to 0.75 V or less than 20 nA from VDDH), so that a dead generator never passes.
 

@@ -213,7 +213,7 @@ The output at a few grid points, from the model of each corner's devices:
 
 ## Layout
 
-The core measures 154.0 x 77.6 um (11,953 um2). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS on the bottom. VOUT and VSENSE meet only outside the core.
+The core measures 154.0 x 77.6 um (11,953 um2, `build/gds/satreg.gds` as `make results` built it). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS on the bottom. VOUT and VSENSE meet only outside the core.
 
 ![satreg core layout](satreg_layout.png)
 
