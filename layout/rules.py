@@ -9,21 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-LAYERS = {
-    "Activ": (1, 0),
-    "nSD.block": (7, 21),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "PWell.block": (46, 21),
-    "DigiSub": (60, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-    "IND": (27, 0),
-}
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from drawing import LAYERS  # noqa: E402  the layer table the layout draws with
 
 # Values of "SG13G2 Layout Rules", sections 5.16, 5.17, 5.25 and 7.2.2
 LU_B_DISTANCE = 20.0

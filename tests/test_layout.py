@@ -17,7 +17,7 @@ def test_kit_pcells_load_in_a_private_temporary_directory(tmp_path):
             removed.append(path)
             return real_remove(path, *a, **k)
         os.remove = remove
-        spec = importlib.util.spec_from_file_location('satreg_layout', {os.path.join(ROOT, 'layout', 'satreg.py')!r})
+        spec = importlib.util.spec_from_file_location('satreg_drawing', {os.path.join(ROOT, 'layout', 'drawing.py')!r})
         layout = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(layout)
         before = tempfile.gettempdir()

@@ -143,12 +143,12 @@ KIT_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.te
 
 
 def test_layers_match_the_kit_deck():
+    # the layout's one layer table, which the rules also read
     text = (KIT_DRC / "rule_decks" / "layers_def.drc").read_text()
     deck = {name: (int(layer), int(datatype))
             for name, layer, datatype in re.findall(r"^(\w+) = get_polygons\((\d+), (\d+)\)", text, re.M)}
-    names = {"Activ": "activ_drw", "nSD.block": "nsd_block", "pSD": "psd_drw", "NWell": "nwell_drw",
-             "PWell.block": "pwell_block", "DigiSub": "digisub_drw", "TopMetal2": "topmetal2_drw",
-             "IND": "ind_drw", **{f"Metal{n}": f"metal{n}_drw" for n in range(1, 6)}}
+    names = {layer: layer.lower().replace(".block", "_block") if layer.endswith(".block") else layer.lower() + "_drw"
+             for layer in rules.LAYERS}
     assert {layer: deck[name] for layer, name in names.items()} == rules.LAYERS
 
 
