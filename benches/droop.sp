@@ -5,8 +5,9 @@ RH vddh_src vddh 10k
 VL vddl_src 0 pwl(0 0 10u {vddl})
 RL vddl_src vddl 1k
 
-* load in uA, up at 2 ms and down at 3 ms
-VIL iload_ua 0 pwl(0 0.1 2m 0.1 2.001m 5 3m 5 3.001m 0.1)
+* load in uA
+.include benches/droop_edges.inc
+VIL iload_ua 0 pwl(0 0.1 {step_at} 0.1 {step_at+edge} 5 {release_at} 5 {release_at+edge} 0.1)
 BLOAD vout 0 i=v(iload_ua)*1u*0.5*(1+tanh((v(vout)-50m)/10m))
 CLOAD vout 0 20p
 

@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). The table keeps every finding that held, what was changed and which run covers it.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), and a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31). Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 7
      - The output coefficient comes out near -1.5 mV/C, at the edge of the stretch window, because I0 rises with temperature and flattens VBE.
      - minor
-     - None adopted. The model bench gives -1.49 mV/C at every corner. At a fixed output the slope does not depend on how the output is split between VBE and I0 Rs, and schematic copies confirmed it. Only a share of rppd in R reached the window (20% gave -1.52 to -1.55 mV/C), at the cost of R and Rs no longer tracking over the resistor corners. The generator keeps its rhigh R, and the design note on the temperature coefficient gives the figures.
+     - None adopted. The model bench of ``make results`` gives -1.491, -1.485 and -1.482 mV/C at tt, ss_cold and ff_hot, so the row misses its window by 0.009 to 0.018 mV/C. At a fixed output the slope does not depend on how the output is split between VBE and I0 Rs. Only a resistor with a higher temperature coefficient in R moves it, at the cost of R and Rs no longer tracking over the resistor corners, so the generator keeps its rhigh R. The design note on the temperature coefficient gives the analysis.
      - Stretch row ``tc`` from the ``model`` bench at every corner, printed as missed.
    * - 8
      - Start-up time at ss_cold is about 1 ms rather than 0.5 ms, with the lowest I0 slewing Cc.
@@ -108,7 +108,62 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - README and notes corrected.
      - Reading.
    * - 20
-     - Near the bottom of VDDL's range the output follows VDDL a little, 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. No row covers it, and the load row sees only 0.4 mV through the 1 kOhm source.
+     - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. The extracted core follows at 0.11 V/V (-19.2 dB) from 10 to 100 Hz at ss_cold and VDDL 0.75 V (entry 28), so the schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
      - minor
-     - None. The README states it.
-     - The review's own decks. No row.
+     - None in this release. The README states the extracted figure. The takeover of the next release answers it, with entries 23 and 28.
+     - The review's own decks. Next release: ``vddl_line`` and ``vddl_line_mismatch``.
+   * - 21
+     - Down-step of the planned output step, 0.75 to 0.6 V, at 0.1 and 5 uA. A limit on vg leaves the pass device carrying the whole light load, a replica spreads too far over the corners, and the OTA alone slews Cc too slowly, so the output undershoots by 30 to 200 mV.
+     - serious
+     - In the plan: a sink on VOUT that conducts only while VOUT is well above its target, or a tail boost while VOUT and vref are far apart.
+     - Next release (the output step is not built).
+   * - 22
+     - Stability in the takeover. A VDDL detector that steers the tail has up to three times the pair's gain across its transition, which can take the phase margin from 70 to about 35 to 43 degrees. ``stability`` breaks only VSENSE and runs where the detector is off.
+     - serious
+     - In the plan: the detector reads VSENSE, so it sits inside the loop that the bench breaks, and stability is also shown with VDDL 70 and 45 mV above VOUT.
+     - Next release: ``takeover_stability`` at every corner and both loads.
+   * - 23
+     - Takeover window against the output's spread at ss, 0 C and VDDL 0.75 V. A sample 3 sigma high leaves about 90 mV between VDDL and VOUT, where 1 to 2% of the tail is already steered.
+     - serious
+     - In the plan: the takeover is off at 90 mV and complete at 25 mV, with the detector's 3 sigma offset.
+     - Next release: ``vddl_line`` and ``vddl_line_mismatch`` (20 samples at every corner).
+   * - 24
+     - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
+     - serious
+     - In the plan: -40 dB with VDDL 0.16 V or more above VOUT, with a longer pass device, and -30 dB at 0.75 V.
+     - Next release: ``vddl_rejection`` and ``vddl_rejection_low``.
+   * - 25
+     - Input of the planned level shifter at 70 C, VDDH 3.3 V and ss. STEP high equals the output, which can sit as low as 0.486 V, while a shifter sized for 0.54 V keeps only a fraction of its current.
+     - serious
+     - In the plan: the shifter toggles with STEP high from 0.48 to 0.83 V, sized at ss, 70 C and VDDH 3.3 V.
+     - Next release (the shifter is not built).
+   * - 26
+     - OTA tail in step mode at ss, 0 C and VDDH 1.8 V. The common source sits at about 1.53 V, while the tail's cascode holds I0 only to about 1.5 V.
+     - minor
+     - In the plan: a tail of less drop.
+     - Next release: ``function`` in step mode at ss_cold.
+   * - 27
+     - Carrier ripple rectified in the dropout devices. At ss_cold, VDDL 0.75 V and 5 uA, 196 mV pp at 10 MHz on VDDL pulls the output down by 8.2 mV, because the devices already conduct and their mean current grows with the ripple.
+     - serious
+     - In the plan: a takeover that is off at the bottom of VDDL's range, with a VDDL input that averages the carrier.
+     - Next release: ``carrier_shift`` at every corner.
+   * - 28
+     - The extracted core follows VDDL at 0.11 V/V (-19.2 dB) from 10 to 100 Hz at ss_cold and VDDL 0.75 V, and at -25.5 to -27.4 dB from 7 to 30 kHz. Entry 20 understated it.
+     - moderate
+     - Entry 20 corrected to the extracted figure. The takeover of entry 27 is the fix.
+     - Next release: ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low``.
+   * - 29
+     - Function under mismatch at ss_cold and VDDL 0.75 V. Over 6 samples of the extracted core the output sat 0.27 to 7.98 mV under vref, against the row's 10 mV, and no row combines 0 C, VDDL 0.75 V and mismatch.
+     - moderate
+     - As entry 27.
+     - Next release: ``function_mismatch`` (20 samples at every corner).
+   * - 30
+     - VDDH step on the extracted core at ff_hot. The output moved by 10.8 mV against 4.7 mV on the schematic, and vref kicked by 22.9 mV against 12.4 mV, because the extracted couplings moved the null that XCFF was sized for on the schematic.
+     - minor
+     - The cause was 11.9 fF from the PMOS mirror's gate line to VSS and about 6 fF onto xr, not the four couplings named. A VDDH guard beside the gate line, xr moved to Metal4 and XCFF at 7u by 7u bring vref's kick to 11.4 mV extracted (12.2 mV schematic) and the output's excursion to 7.2 mV. The OTA's mirror gate keeps 3.4 mV of the gap to the schematic, within the 20 mV limit.
+     - The project's own row ``vddh_step`` at every corner, on the extracted core.
+   * - 31
+     - 915 MHz rejection falls from -64.4 dB on the schematic to -58.5 dB extracted, because 14.2 fF of wiring couple VDDL to VOUT.
+     - minor
+     - None in this release, since the row holds 18 dB of margin. The VDDL and VOUT straps are to be kept apart when the pass device is redrawn in the next release.
+     - ``ripple`` at every corner, on the extracted core.

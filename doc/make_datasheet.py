@@ -19,6 +19,8 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import make_results  # noqa: E402
 from satreg import measure  # noqa: E402
 from satreg.measure import MeasureError  # noqa: E402
 from satreg.model import Model, ModelError, dropout_voltage  # noqa: E402
@@ -383,15 +385,15 @@ def plot_droop(runs):
     figure, axes = new_figure(1, 2, sharey=True)
     for corner in CORNERS:
         wave = read_wave(run_folder(runs, "extracted", "droop", corner), "droop.txt", "tran", ["vout"])
-        for axis, start in zip(axes, (2.0, 3.0)):
+        for axis, start in zip(axes, (post.DROOP["step_at"], post.DROOP["release_at"])):
             keep = window(wave, start - 0.02, start + 0.2)
             axis.plot((wave.scale[keep] * 1e3 - start) * 1e3, wave["vout"][keep], color=COLORS[corner], label=corner)
-    axes[0].set(xlabel="time after 2 ms (us)", ylabel="VOUT (V)", title="0.1 to 5 uA step")
-    axes[1].set(xlabel="time after 3 ms (us)", title="5 to 0.1 uA release")
+    axes[0].set(xlabel=f"time after {post.DROOP['step_at']:g} ms (us)", ylabel="VOUT (V)", title="0.1 to 5 uA step")
+    axes[1].set(xlabel=f"time after {post.DROOP['release_at']:g} ms (us)", title="5 to 0.1 uA release")
     for axis in axes:
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.suptitle("Load step with 1 us edges, 20 pF (extracted, make results)", fontsize=9)
+    figure.suptitle(f"Load step with {post.DROOP['edge'] * 1e3:g} us edges, 20 pF (extracted, make results)", fontsize=9)
     return save(figure, "droop")
 
 
@@ -417,12 +419,61 @@ def quantity(value, unit):
     return f"{value:.4g} {unit}"
 
 
+# The datasheet's text for each row, and the format of its figures
+ROWS = {
+    "iq": ("Quiescent current from VDDH at 2.5 V and 27 C", ".1f"),
+    "vout": ("Output voltage at 27 C, 0.1 and 5 uA, untrimmed", ".3f"),
+    "vout_mismatch": ("Output voltage at 27 C, 20 mismatch samples a corner", ".3f"),
+    "line": ("Output change for VDDH from 1.8 to 3.3 V at 5 uA", ".2f"),
+    "load": ("Output change for a load from 0.1 to 5 uA at VDDL 0.75 V", ".2f"),
+    "ripple": ("Rejection of VDDL ripple at 915 MHz", ".1f"),
+    "droop": ("Droop on a 0.1 to 5 uA load step with 1 us edges", ".0f"),
+    "startup": ("Output error 2 ms after a 10 us VDDH ramp", ".5f"),
+    "function_typical": ("Output less reference after power-up, at tt", ".2f"),
+    "function": ("Output less reference after power-up, at every corner", ".2f"),
+    "stability": ("Phase margin of the loop at 0.1 and 5 uA", ".1f"),
+    "bias_start": ("Reference error 200 us after a 1 ms VDDH ramp", ".3f"),
+    "model_agreement": ("Model less the core, 0 to 70 C and the supply ends", ".2f"),
+    "tc": ("Temperature coefficient of the output from 0 to 70 C, stretch", ".3f"),
+    "iq_stretch": ("Quiescent current from VDDH at 2.5 V and 27 C, stretch", ".1f"),
+    "sequence_peak": ("Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V", ".3f"),
+    "brownout": ("Overshoot after a 1 ms brown-out 10 mV under the output", ".1f"),
+    "dropout_mismatch": ("Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner", ".1f"),
+    "release_overshoot": ("Rise of the output on a 5 to 0.1 uA release with a 1 us edge", ".0f"),
+    "clamp_trip": ("Clamp trip, the highest load with the output within 10 mV", ".1f"),
+    "clamp_trip_mismatch": ("Clamp trip, 20 mismatch samples a corner", ".1f"),
+    "bias_start_mismatch": ("Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner", ".3f"),
+    "vddh_dip": ("Output error 2 ms after VDDH returns from 100 us at zero", ".6f"),
+    "vddh_step": ("Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us", ".1f"),
+    "injector": ("Start-up injector current after a 1 ms VDDH ramp", ".4f"),
+    "injector_fast": ("Start-up injector current after a 10 us VDDH ramp", ".4f"),
+}
+
+
+def named(rows):
+    """The rows with the names of the configuration's rows, checked row by row."""
+    try:
+        return make_results.named(rows, make_results.row_names())
+    except SystemExit as error:
+        raise DatasheetError(str(error)) from None
+
+
+def row_text(row):
+    if row["Name"] not in ROWS:
+        raise DatasheetError(f"row {row['Name']} has no text in the datasheet")
+    return ROWS[row["Name"]][0]
+
+
+def figure(row, key="Worst"):
+    return f"{row[key]:{ROWS[row['Name']][1]}}"
+
+
 def limit_text(row):
     return f"{row['Limit']} {row['Unit']}"
 
 
 def worst_text(row):
-    return f"{row['Worst']:.5g} {row['Unit']} ({row['Where']})"
+    return f"{figure(row)} {row['Unit']} ({row['Where']})"
 
 
 def kind_of(row, run):
@@ -435,13 +486,31 @@ def kind_of(row, run):
 def results_table(extracted, schematic):
     if len(extracted) != len(schematic):
         raise DatasheetError(f"the extracted run holds {len(extracted)} rows and the schematic run {len(schematic)}")
-    lines = ["| Row | Limit | Extracted, worst | Schematic, worst | Status (extracted) |", "|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |", "|---|---|---|---|---|---|"]
     for ours, theirs in zip(extracted, schematic):
         if ours["Row"] != theirs["Row"] or ours["Limit"] != theirs["Limit"]:
             raise DatasheetError(f"the runs' rows differ: '{ours['Row']}' and '{theirs['Row']}'")
-        lines.append(f"| {ours['Row']} | {limit_text(ours)} | {worst_text(ours)}, {kind_of(ours, 'extracted')} "
+        lines.append(f"| `{ours['Name']}` | {row_text(ours)} | {limit_text(ours)} | {worst_text(ours)}, {kind_of(ours, 'extracted')} "
                      f"| {worst_text(theirs)}, {kind_of(theirs, 'schematic')} | {ours['Status']} |")
     return lines
+
+
+def model_table(models):
+    lines = ["| Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |", "|---|---|---|---|"]
+    for name in CORNERS:
+        data = models[name]
+        error = max(abs(value) for value in data["core"]["error_v"])
+        lines.append(f"| {name} | {error * 1e3:.3f} | {data['tc_v_per_c'] * 1e3:.3f} | {data['noise_rms_v'] * 1e6:.0f} uV rms |")
+    return lines
+
+
+def readme_section(text, name, lines):
+    """The README with the part between its two markers for name replaced by lines."""
+    start, end = f"<!-- {name}: written by doc/make_datasheet.py -->", f"<!-- end of {name} -->"
+    if text.count(start) != 1 or text.count(end) != 1 or text.index(start) > text.index(end):
+        raise DatasheetError(f"README.md: no single section '{name}' between its markers")
+    head, rest = text.split(start)
+    return head + start + "\n" + "\n".join(lines) + "\n" + end + rest.split(end, 1)[1]
 
 
 def grid_record(models, corners):
@@ -507,7 +576,7 @@ def brownout_lines(runs):
             wave = read_wave(folder, f"brownout_{load}.txt", "tran", ["vout", "vddl"])
             dip = window(wave, 2.1, 3.0)
             lines.append(f"| {name} | {current} | {wave['vddl'][dip].min():.3f} V | {wave['vout'][dip].min():.3f} V "
-                         f"| {max(overshoot_mv(wave, 'brownout'), 0):.1f} mV |")
+                         f"| {overshoot_mv(wave, 'brownout'):.1f} mV |")
     return lines
 
 
@@ -524,7 +593,7 @@ def dropout_bench_lines(runs):
             gaps.append(np.mean(wave["vddl"][late] - wave["vout"][late]))
             rises.append(overshoot_mv(wave, "dropout"))
         lines.append(f"| {name}, 70 C | {len(points)} | {min(gaps) * 1e3:.1f} to {max(gaps) * 1e3:.1f} mV "
-                     f"| up to {max(max(rises), 0):.1f} mV |")
+                     f"| up to {max(rises):.1f} mV |")
     return lines
 
 
@@ -592,15 +661,28 @@ DIAGRAM = """\
                                                    source ─┴── VOUT ═══ Cout ── VSS"""
 
 
-def find_row(rows, start):
-    found = [row for row in rows if row["Row"].startswith(start)]
+def tc_sentence(row):
+    """What the tc row says against its stretch window, from the bounds in its limit text."""
+    bounds = [float(value) for value in re.findall(r"-?[0-9.]+", row["Limit"])]
+    if len(bounds) != 2:
+        raise DatasheetError(f"the tc row's limit '{row['Limit']}' is not a window")
+    low, high = min(bounds), max(bounds)
+    if low <= row["Least"] and row["Greatest"] <= high:
+        return f"Every corner lies in the stretch window of {low:g} to {high:g} mV/C."
+    miss = max(low - row["Least"], row["Greatest"] - high)
+    return (f"The stretch window of {low:g} to {high:g} mV/C is missed by {miss:.3f} mV/C at worst "
+            f"({row['Where']}, model).")
+
+
+def find_row(rows, name):
+    found = [row for row in rows if row["Name"] == name]
     if not found:
-        raise DatasheetError(f"no row starting '{start}' in the extracted table")
+        raise DatasheetError(f"no row {name} in the extracted table")
     return found[0]
 
 
 def write(runs, work, light, corners):
-    tables = {run: read_table(Path(runs) / run / "spec" / "table.md") for run in RUNS}
+    tables = {run: named(read_table(Path(runs) / run / "spec" / "table.md")) for run in RUNS}
     for run in RUNS:
         read_values(Path(runs) / run / "spec" / "values.csv")
     models = {name: read_model(run_folder(runs, "extracted", "model", name)) for name in CORNERS}
@@ -624,12 +706,12 @@ def write(runs, work, light, corners):
         "noise": plot_noise(models),
     }
 
-    iq = find_row(extracted, "Quiescent current")
-    ripple = find_row(extracted, "Rejection of VDDL ripple")
-    release = find_row(extracted, "Rise of the output for a 5 to 0.1 uA")
-    brownout = find_row(extracted, "Highest output after VDDL returns from 1 ms")
-    dropout = find_row(extracted, "Highest output after VDDL returns from 10 ms")
-    dip = find_row(extracted, "Output error 2 ms after VDDH returns")
+    iq = find_row(extracted, "iq")
+    ripple = find_row(extracted, "ripple")
+    release = find_row(extracted, "release_overshoot")
+    brownout = find_row(extracted, "brownout")
+    dropout = find_row(extracted, "dropout_mismatch")
+    dip = find_row(extracted, "vddh_dip")
 
     out = [
         "# satreg datasheet", "",
@@ -671,7 +753,7 @@ def write(runs, work, light, corners):
         f"![Output against temperature]({plots['temperature']})", "",
         f"The output falls by {-max(models[name]['tc_v_per_c'] for name in CORNERS) * 1e3:.2f} to "
         f"{-min(models[name]['tc_v_per_c'] for name in CORNERS) * 1e3:.2f} mV/C (model). The lines are the model at 1 uA, the points the extracted core at 0.1 and 5 uA "
-        "(the model bench of the extracted run).", "",
+        "(the model bench of the extracted run). " + tc_sentence(find_row(extracted, "tc")), "",
         "### Line and load regulation", "",
         f"![Line and load]({plots['line_load']})", "",
         "The top row steps VDDH from 1.8 to 3.3 V at 5 uA and the corner's VDDL, the bottom row steps the load from 0.1 to 5 uA "
@@ -684,11 +766,14 @@ def write(runs, work, light, corners):
         "reached by a 4 ms power-up.", "",
         "### Start-up", "",
         f"![Start-up]({plots['startup']})", "",
-        "VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector, and VOUT follows vref.", "",
+        "VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector, and VOUT follows vref. "
+        "The table gives the settling time read from the waves of the startup bench in the extracted run of `make results`, "
+        "at each corner's supplies and temperature.", "",
         *startup_lines(runs), "",
         "### Load step", "",
         f"![Load step]({plots['droop']})", "",
-        "The load steps from 0.1 to 5 uA at 2 ms and back at 3 ms, each edge in 1 us. The output droops on the step and rises "
+        f"The load steps from 0.1 to 5 uA at {post.DROOP['step_at']:g} ms and back at {post.DROOP['release_at']:g} ms, "
+        f"each edge in {post.DROOP['edge'] * 1e3:g} us. The output droops on the step and rises "
         f"on the release by up to {release['Worst']:.0f} mV ({release['Where']}, extracted), because only the 0.1 uA load "
         "discharges the 25 pF on VOUT once the pass device has turned off.", "",
         "### Output noise", "",
@@ -719,13 +804,14 @@ def write(runs, work, light, corners):
         "### VDDH dip", "",
         "The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The generator stops, VOUT falls with "
         "it, and on return the start-up circuit restarts the generator without help. "
-        f"The output error 2 ms after VDDH returns is at most {dip['Worst']:.2g}% ({dip['Where']}, extracted).", "",
+        f"The output error 2 ms after VDDH returns is at most {figure(dip)} % ({dip['Where']}, extracted).", "",
         f"![VDDH dip]({plots['vddh_dip']})", "",
         *dip_lines(runs), "",
         "## Model record", "",
         "The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the "
-        "reference alone and the whole regulator, and then held against the extracted core at both supply ends, both loads "
-        "and five temperatures. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the "
+        "reference alone and the whole regulator, and then held against the extracted core at the ends of both supply ranges "
+        "with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's "
+        "supplies. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the "
         "model only, because the grid would take far too long to simulate in CI. The grid is "
         f"{len(GRID_TEMP)} temperatures from 0 to 70 C, {len(GRID_VDDH)} values of VDDH from 1.8 to 3.3 V, VDDL at "
         f"{', '.join(f'{value:g}' for value in GRID_VDDL)} V and loads of {', '.join(f'{value * 1e6:g}' for value in GRID_LOAD)} uA "
@@ -745,12 +831,20 @@ def write(runs, work, light, corners):
         "- The grid of the model record and the tc are from the model. Only the points of the model bench were held against "
         "the extracted core.",
         "- The noise is the schematic's .noise at one load. The extracted netlist's noise was not simulated.",
+        "- The kit's density and antenna rules were not run. The DRC is the kit's deck as `signoff run signoff/satreg_core.toml` "
+        "runs it, and `make rules` adds the latch-up tie distance and wide-metal spacing.",
+        "- The extraction is capacitance only, with no wire resistance or inductance.",
         "- Corners beyond the three of the specification, for example fast devices with slow passives, are not in `make results`.",
         "- Load releases below 0.1 uA, VDDL transients other than the brown-out, dropout and ripple benches, and the multiplier's "
         "own source impedance beyond the benches' resistors were not simulated.",
         "",
     ]
     (DOC / "datasheet.md").write_text("\n".join(out))
+
+    readme = (ROOT / "README.md").read_text()
+    readme = readme_section(readme, "results", results_table(extracted, tables["schematic"]))
+    readme = readme_section(readme, "model", model_table(models))
+    (ROOT / "README.md").write_text(readme)
     return plots
 
 

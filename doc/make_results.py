@@ -1,12 +1,16 @@
 """Writes doc/results.md from the two runs of `make results`.
 
-Usage: python3 doc/make_results.py RUNS > doc/results.md, where RUNS holds the
-sign-off output folders schematic/ and extracted/. Each row of signoff's own
-table is shown once, with its worst value from each run.
+Usage: python3 doc/make_results.py RUNS [CONFIG] > doc/results.md, where RUNS
+holds the sign-off output folders schematic/ and extracted/. Each row of
+signoff's own table is shown once, under its name, with its worst value from
+each run.
 """
 
 import sys
+import tomllib
 from pathlib import Path
+
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "satreg.toml"
 
 RUNS = {
     "schematic": "signoff sim signoff/satreg.toml BENCHES --schematic",
@@ -31,6 +35,28 @@ def read_table(path):
     return rows
 
 
+def row_names(config=CONFIG):
+    """Name and text of every row, in the order signoff lists them: the included limits first."""
+    config = Path(config)
+    try:
+        own = tomllib.loads(config.read_text())
+        included = [tomllib.loads((config.parent.parent / own["include"]).read_text())] if "include" in own else []
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SystemExit(f"make_results: {config}: {error}") from None
+    return [(spec["name"], spec.get("about", "")) for part in included + [own] for spec in part.get("spec", [])]
+
+
+def named(rows, names):
+    """The table's rows with their names, which must follow the configuration row for row."""
+    if len(rows) != len(names):
+        raise SystemExit(f"make_results: the table holds {len(rows)} rows and the configuration {len(names)}")
+    for row, (name, about) in zip(rows, names):
+        if row["Row"] != about:
+            raise SystemExit(f"make_results: row '{row['Row']}' is not {name}, '{about}'")
+        row["Name"] = name
+    return rows
+
+
 def worst(row):
     if not row["Worst"]:
         return row["Status"]
@@ -38,11 +64,12 @@ def worst(row):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 doc/make_results.py RUNS", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 doc/make_results.py RUNS [CONFIG]", file=sys.stderr)
         return 2
     runs = Path(argv[1])
-    tables = {name: read_table(runs / name / "spec" / "table.md") for name in RUNS}
+    names = row_names(argv[2] if len(argv) == 3 else CONFIG)
+    tables = {name: named(read_table(runs / name / "spec" / "table.md"), names) for name in RUNS}
     if len(tables["schematic"]) != len(tables["extracted"]):
         raise SystemExit("make_results: the two runs hold different rows")
 
@@ -52,11 +79,11 @@ def main(argv):
     out += [f"- {name}: `{command}`" for name, command in RUNS.items()]
     out += ["", "The worst value of each row is given with where it occurred. "
             "The status is that of the extracted run.", "",
-            "| Row | Limit | Schematic | Extracted | Status |", "|---|---|---|---|---|"]
+            "| Row | Figure | Limit | Schematic | Extracted | Status |", "|---|---|---|---|---|---|"]
     for schematic, extracted in zip(tables["schematic"], tables["extracted"]):
         if schematic["Row"] != extracted["Row"]:
             raise SystemExit(f"make_results: rows differ: '{schematic['Row']}' and '{extracted['Row']}'")
-        out.append(f"| {extracted['Row']} | {extracted['Limit']} | {worst(schematic)} | {worst(extracted)} "
+        out.append(f"| `{extracted['Name']}` | {extracted['Row']} | {extracted['Limit']} | {worst(schematic)} | {worst(extracted)} "
                    f"| {extracted['Status']} |")
     print("\n".join(out))
     return 0

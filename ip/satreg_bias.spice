@@ -52,7 +52,7 @@ XNBB nbx nbx vss vss sg13_hv_nmos w=20u l=10u ng=2 $ tracks VGS of M1, gives M1 
 
 * A VDDH edge couples into ngate through the PMOS drain junctions and lifts I0.
 * This cap feeds the same edge into the top of R, which holds M2 back by about as much.
-XCFF vddh rtop cap_cmim w=6u l=6u $ about 55 fF, nulls the coupling at 1 kHz
+XCFF vddh rtop cap_cmim w=7u l=7u $ about 75 fF, sized for a 10 us edge on the extracted core
 
 * copies of I0
 XPREF pr pgate vddh vddh sg13_hv_pmos w=10u l=10u ng=1 $ unit, iref = I0

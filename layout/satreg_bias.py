@@ -15,6 +15,8 @@ NCAS_LINE, PCAS_LINE = 88.99, 101.69
 XR_TRACK, ITAIL_TRACK, PGATE_TRACK, X1_TRACK = 96.5, 100.5, 94.1, 95.83
 # rows of the horizontal M3 runs
 RTOP_ROW, NCAS_ROW = 56.4, 23.4
+# xr drops from Metal4 to Metal3 here, under the core's vg strap
+XR_HOP = (41.6, 43.0)
 
 
 def draw_bias(pen, plan):
@@ -120,6 +122,14 @@ def draw_bias(pen, plan):
     bars = [pen.gate_bar(device, "bottom", "pgate") for device in mirror.values()]
     pen.box("Metal1", bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top, "pgate")
     pgate_y = bars[0].center().y
+
+    # VDDH guard in poly and Metal1 between the gate line and the tie row. The gate
+    # line sits on the well edge, and without the guard about 7 fF of its fringe
+    # lands on VSS, holds pgate back on a VDDH edge and lifts every copy of I0.
+    pen.box("GatPoly", 2.0, 58.12, 90.3, 58.58)
+    pen.contacts(2.1, 58.27, 90.2, 58.43)
+    pen.box("Metal1", 2.0, 58.13, ntap_x + 0.4, 58.65, "VDDH")
+
     for device in mirror.values():
         for index in range(0, len(device.strips), 2):
             strip = pen.strip(device, index, "VDDH")
@@ -222,8 +232,20 @@ def draw_bias(pen, plan):
     pen.box("Metal1", 93.85, 0.5, 94.15, bar.top, "VSS")
     strip = pen.strip(xpsref, 1, "xr")
     pen.box("Metal1", strip.left, xpsref.activ.bottom, 97.3, xpsref.activ.top, "xr")
-    pen.via(1, XR_TRACK, 5.5, "xr")
-    pen.vertical("Metal2", XR_TRACK, 5.5, cascode["XPCREF"].strips[3].center().y, "xr")
+
+    # xr runs down on Metal4 under the VSS plate of Cout. On Metal2 it would pass
+    # over the pcas plate of the stack and beside isu, which both follow VDDH, and
+    # every VDDH edge would push charge into iref.
+    xr_low, xr_high = (cascode["XPCREF"].strips[index].center().y for index in (1, 3))
+    pen.vertical("Metal2", XR_TRACK, xr_low, xr_high, "xr")
+    pen.via(2, XR_TRACK, xr_low, "xr", 4)
+    pen.vertical("Metal4", XR_TRACK, XR_HOP[1], xr_low, "xr")
+    pen.via(3, XR_TRACK, XR_HOP[1], "xr")
+    pen.vertical("Metal3", XR_TRACK, XR_HOP[0], XR_HOP[1], "xr")
+    pen.via(3, XR_TRACK, XR_HOP[0], "xr")
+    pen.vertical("Metal4", XR_TRACK, 5.5, XR_HOP[0], "xr")
+    pen.via(1, XR_TRACK, 5.5, "xr", 4)
+
     drain_x, _ = pen.strip_via(xpsref, 0, 4.5, "vref")
     pen.vertical("Metal2", drain_x, plan.vref_row, 4.5, "vref")
     pen.via(2, drain_x, plan.vref_row, "vref")
@@ -242,9 +264,9 @@ def draw_bias(pen, plan):
     pen.tie(97.1, 4.0, 97.5, 6.0, "xr", substrate=False)
 
     # XCFF over the mirror row: bottom plate (rtop) to the rtop row below, top plate (VDDH) to the well tie above
-    pen.pcell("cmim", {"w": "6u", "l": "6u"}, 47.0, 62.6)
-    pen.via(4, 46.7, 62.3, "rtop")
-    pen.vertical("Metal4", 46.7, RTOP_ROW, 62.3, "rtop")
+    pen.pcell("cmim", {"w": "7u", "l": "7u"}, 47.0, 61.6)
+    pen.via(4, 46.7, 61.3, "rtop")
+    pen.vertical("Metal4", 46.7, RTOP_ROW, 61.3, "rtop")
     pen.via(3, 46.7, RTOP_ROW, "rtop")
     pen.box("Metal5", 49.5, 69.9, 51.3, 70.8, "VDDH")
     pen.box("TopVia1", 49.69, 70.14, 50.11, 70.56, "VDDH")

@@ -5,7 +5,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,11 +30,19 @@ CLEAR_VDDL_V = 1.15
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|aborted|timestep too small|transient op failed|"
                      r"no such vector|could not find|unable to open|cannot open")
 
-# ngspice runs at once, one thread each
-WORKERS = 3
 DECK_NAMES = ["regulator", "temperature", "core", "bias", "reference", "noise"]
 
 POINT_COLUMNS = ["temp", "vddh", "vddl", "load_ua", "vout", "vref", "iddh"]
+
+# Points that each deck prints under each tag, from the loops of benches/model
+POINT_COUNTS = {
+    ("regulator", "load"): 5, ("regulator", "vddl"): 16, ("regulator", "vddh"): 4,
+    ("temperature", "temperature"): 14, ("temperature", "vddl"): 20,
+    ("core", "core"): 36,
+    ("bias", "bias"): 9, ("bias", "bias_nodes"): 9,
+    ("reference", "reference"): 81, ("reference", "reference_noise"): 1,
+    ("noise", "noise"): 1,
+}
 
 
 class BenchError(Exception):
@@ -65,6 +72,23 @@ def simulate(name, place, decks=DECKS):
     return text
 
 
+def counted(table, deck, tag):
+    """The table, which must hold as many rows as the deck's loops make."""
+    expected = POINT_COUNTS[(deck, tag)]
+    found = len(next(iter(table.values())))
+    if found != expected:
+        raise BenchError(f"the {deck} deck printed {found} {tag} points, not {expected}")
+    return table
+
+
+def table_of(texts, deck, tag, columns):
+    return counted(model.read_points(texts[deck], tag, columns), deck, tag)
+
+
+def deck_points(texts, deck, tag, corner_temp):
+    return counted(points(texts[deck], tag, corner_temp), deck, tag)
+
+
 def points(text, tag, corner_temp):
     table = model.read_points(text, tag, POINT_COLUMNS)
     table["temp"] = np.where(np.isnan(table["temp"]), corner_temp, table["temp"])
@@ -86,9 +110,7 @@ def select(table, keep):
 
 
 def simulate_all(place):
-    with ThreadPoolExecutor(WORKERS) as pool:
-        runs = {name: pool.submit(simulate, name, place) for name in DECK_NAMES}
-    return {name: run.result() for name, run in runs.items()}
+    return {name: simulate(name, place) for name in DECK_NAMES}
 
 
 def fit(place, texts):
@@ -97,18 +119,19 @@ def fit(place, texts):
     record = {}
 
     # generator alone
-    bias = model.read_points(texts["bias"], "bias", ["temp", "i0", "itail", "iddh"])
+    bias = table_of(texts, "bias", "bias", ["temp", "i0", "itail", "iddh"])
     if np.any(bias["i0"] < I0_MIN_A):
         raise BenchError("the bias block did not start at every temperature")
     generator = model.fit_generator(bias["temp"], bias["i0"])
-    record["generator"] = {"temp_c": bias["temp"], "i0_a": bias["i0"], "residual_a": generator.residuals}
+    nodes = table_of(texts, "bias", "bias_nodes", ["temp", "tail_v", "ilim_v", "vref_v"])
+    record["generator"] = {"temp_c": bias["temp"], "i0_a": bias["i0"], "residual_a": generator.residuals,
+                           "tail_v": nodes["tail_v"], "ilim_v": nodes["ilim_v"]}
 
     # reference alone
-    text = texts["reference"]
-    table = model.read_points(text, "reference", ["temp", "current_na", "vref", "vbe"])
+    table = table_of(texts, "reference", "reference", ["temp", "current_na", "vref", "vbe"])
     reference, residuals = model.fit_reference(table["temp"], table["current_na"] * 1e-9, table["vref"], table["vbe"])
     record["reference"] = {"temp_c": table["temp"], "current_a": table["current_na"] * 1e-9, "vref_v": table["vref"], "residual_v": residuals}
-    noise_check = model.read_points(text, "reference_noise", ["temp", "current_na", "density"])
+    noise_check = table_of(texts, "reference", "reference_noise", ["temp", "current_na", "density"])
     expected = float(reference.noise_density(noise_check["current_na"][0] * 1e-9, corner_temp))
     simulated = float(noise_check["density"][0])
     if abs(simulated / expected - 1) > REFERENCE_NOISE_TOLERANCE:
@@ -117,11 +140,10 @@ def fit(place, texts):
     record["reference_noise"] = {"simulated_v_rthz": simulated, "expected_v_rthz": expected}
 
     # whole regulator
-    text = texts["regulator"]
-    load = points(text, "load", corner_temp)
-    vddh = points(text, "vddh", corner_temp)
-    vddl = join(points(text, "vddl", corner_temp), points(texts["temperature"], "vddl", corner_temp))
-    temperature = points(texts["temperature"], "temperature", corner_temp)
+    load = deck_points(texts, "regulator", "load", corner_temp)
+    vddh = deck_points(texts, "regulator", "vddh", corner_temp)
+    vddl = join(deck_points(texts, "regulator", "vddl", corner_temp), deck_points(texts, "temperature", "vddl", corner_temp))
+    temperature = deck_points(texts, "temperature", "temperature", corner_temp)
 
     rout = model.fit_load(load["load"], load["vout"] - load["vref"])
     vddh0 = float(np.median(temperature["vddh"]))
@@ -144,8 +166,7 @@ def fit(place, texts):
                            "offset_residual_v": offset.residuals, "dropout_residual_v": dropout.residuals}
 
     # output noise
-    text = texts["noise"]
-    state = model.read_points(text, "noise", ["temp", "vout", "vref", "iddh"])
+    state = table_of(texts, "noise", "noise", ["temp", "vout", "vref", "iddh"])
     if not (VREF_RANGE_V[0] < state["vref"][0] < VREF_RANGE_V[1] and state["iddh"][0] > IDDH_MIN_A):
         raise BenchError("the noise run's operating point is not in the running state")
     spectrum = read_spectrum(Path(place["dir"]) / "noise.txt")
@@ -170,7 +191,7 @@ def read_spectrum(path):
 
 def compare(whole, place, texts):
     """The extracted core at the supply corners and over temperature, against the model."""
-    core = points(texts["core"], "core", float(place["temp"]))
+    core = deck_points(texts, "core", "core", float(place["temp"]))
     predicted = whole.vout(core["temp"], core["vddh"], core["vddl"], core["load"])
     return core, predicted - core["vout"]
 

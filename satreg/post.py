@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from functools import partial
 from pathlib import Path
@@ -22,6 +23,26 @@ LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
 # each taken over its last 50 us
 TRIP_LEVELS = [(1.95, 2.0)] + [(2.2 + 0.25 * step, 2.25 + 0.25 * step) for step in range(14)]
 TRIP_DEVIATION_V = 10e-3
+
+# Load edges of the droop bench, in ms, from the deck's own include
+DROOP_EDGES_FILE = Path(__file__).resolve().parent.parent / "benches" / "droop_edges.inc"
+SPICE_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+def droop_edges(path=DROOP_EDGES_FILE):
+    """The droop bench's step and release times and edge length, in ms."""
+    text = Path(path).read_text()
+    found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(line for line in text.splitlines() if line.startswith(".param"))))
+    edges = {}
+    for name in ("step_at", "release_at", "edge"):
+        match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([mun]?)", found.get(name, ""))
+        if not match:
+            raise MeasureError(f"{path}: no plain value for {name}")
+        edges[name] = float(match.group(1)) * SPICE_SCALE[match.group(2)] * 1e3
+    return edges
+
+
+DROOP = droop_edges()
 
 # Windows are in ms. A "state" list names the windows in which the generator
 # must run, and every other entry is a window (a pair) or a time (a number).
@@ -60,9 +81,13 @@ BENCHES = {
         "files": ["droop.txt"],
         "columns": ["vout", "vref", "iddh"],
         "figures": ["droop_mv", "release_mv"],
-        "windows": {"before": (1.95, 2.0), "after": (2.0, 2.5),
-                    "before_release": (2.95, 3.0), "after_release": (3.0, 3.5),
-                    "state": [(1.95, 2.0), (2.95, 3.0), (3.45, 3.5)]},
+        "windows": {"before": (DROOP["step_at"] - 0.05, DROOP["step_at"]),
+                    "after": (DROOP["step_at"], DROOP["step_at"] + 0.5),
+                    "before_release": (DROOP["release_at"] - 0.05, DROOP["release_at"]),
+                    "after_release": (DROOP["release_at"], DROOP["release_at"] + 0.5),
+                    "state": [(DROOP["step_at"] - 0.05, DROOP["step_at"]),
+                              (DROOP["release_at"] - 0.05, DROOP["release_at"]),
+                              (DROOP["release_at"] + 0.45, DROOP["release_at"] + 0.5)]},
     },
     "brownout": {
         "files": [f"brownout_{load}.txt" for load in LIGHT_HEAVY],

@@ -12,7 +12,7 @@ import make_cases  # noqa: E402
 
 
 def expected_figures(folder):
-    lines = (folder / "expected.txt").read_text().splitlines()
+    lines = [line for line in (folder / "expected.txt").read_text().splitlines() if not line.startswith("#")]
     return [(name, float(value)) for name, value in (line.split(" = ") for line in lines)]
 
 

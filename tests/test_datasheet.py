@@ -109,3 +109,60 @@ def test_settling_time():
 def test_core_size_missing_gds(tmp_path):
     with pytest.raises(DatasheetError, match="missing file"):
         make_datasheet.core_size(tmp_path / "satreg.gds")
+
+
+def test_results_table_names_each_row_with_its_own_text(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = make_datasheet.read_table(path)
+    rows[0]["Name"], rows[1]["Name"] = "iq", "tc"
+    lines = make_datasheet.results_table(rows, rows)
+    assert lines[2].startswith("| `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt)")
+    assert "-1.482 mV/C (ff_hot)" in lines[3]
+
+
+def test_a_tiny_figure_reads_in_plain_decimals():
+    row = {"Name": "vddh_dip", "Worst": 1.7896e-06, "Unit": "%", "Where": "ff_hot"}
+    assert make_datasheet.worst_text(row) == "0.000002 % (ff_hot)"
+
+
+def test_a_row_without_datasheet_text_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    rows = make_datasheet.read_table(path)
+    rows[0]["Name"], rows[1]["Name"] = "nothing_like_it", "tc"
+    with pytest.raises(DatasheetError, match="no text"):
+        make_datasheet.results_table(rows, rows)
+
+
+def test_rows_that_do_not_follow_the_configuration_fail(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    with pytest.raises(DatasheetError, match="configuration"):
+        make_datasheet.named(make_datasheet.read_table(path))
+
+
+def test_every_configured_row_has_datasheet_text():
+    names = [name for name, _ in make_datasheet.make_results.row_names()]
+    assert sorted(set(names) - set(make_datasheet.ROWS)) == []
+
+
+@pytest.mark.parametrize("least, greatest, said", [
+    (-1.4914, -1.4818, "missed by 0.018 mV/C at worst (ff_hot, model)"),
+    (-1.9, -1.6, "Every corner lies in the stretch window of -2.5 to -1.5 mV/C."),
+])
+def test_tc_sentence_gives_the_miss_exactly(least, greatest, said):
+    row = {"Limit": "at least -2.5, at most -1.5", "Least": least, "Greatest": greatest, "Where": "ff_hot"}
+    assert said in make_datasheet.tc_sentence(row)
+
+
+def test_readme_section_is_replaced_between_its_markers():
+    text = "intro\n<!-- model: written by doc/make_datasheet.py -->\nold\n<!-- end of model -->\nafter\n"
+    out = make_datasheet.readme_section(text, "model", ["| a |", "| b |"])
+    assert out == "intro\n<!-- model: written by doc/make_datasheet.py -->\n| a |\n| b |\n<!-- end of model -->\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", "<!-- end of model -->\n<!-- model: written by doc/make_datasheet.py -->\n"])
+def test_readme_without_its_section_fails(text):
+    with pytest.raises(DatasheetError, match="no single section"):
+        make_datasheet.readme_section(text, "model", ["| a |"])

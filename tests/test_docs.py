@@ -77,25 +77,60 @@ def write_runs(root, schematic_rows, extracted_rows):
         (folder / "table.md").write_text(HEADER + "".join(rows))
 
 
-def test_results_join_both_runs_row_by_row(tmp_path, capsys):
-    write_runs(tmp_path,
-               ["| Line | at most 4 | 0.4 | mV | ff_hot | 0.1 | 0.4 | met on the schematic |\n"],
-               ["| Line | at most 4 | 0.26 | mV | ss_cold | 0.1 | 0.26 | met |\n"])
-    assert make_results.main(["make_results", str(tmp_path)]) == 0
-    assert "| Line | at most 4 | 0.4 mV at ff_hot | 0.26 mV at ss_cold | met |" in capsys.readouterr().out
+CONFIG = """include = "limits.toml"
+
+[[spec]]
+name = "{own}"
+about = "Load"
+"""
+LIMITS = """[[spec]]
+name = "line"
+about = "Line"
+"""
+
+
+def write_config(root, own="load"):
+    (root / "signoff").mkdir()
+    (root / "limits.toml").write_text(LIMITS)
+    (root / "signoff" / "own.toml").write_text(CONFIG.format(own=own))
+    return str(root / "signoff" / "own.toml")
+
+
+LINE = ("| Line | at most 4 | 0.4 | mV | ff_hot | 0.1 | 0.4 | met on the schematic |\n",
+        "| Line | at most 4 | 0.26 | mV | ss_cold | 0.1 | 0.26 | met |\n")
+LOAD = "| Load | at most 5 | 0.5 | mV | ss_cold | 0.1 | 0.5 | met |\n"
+
+
+def test_results_join_both_runs_row_by_row_under_their_names(tmp_path, capsys):
+    write_runs(tmp_path, [LINE[0], LOAD], [LINE[1], LOAD])
+    config = write_config(tmp_path)
+    assert make_results.main(["make_results", str(tmp_path), config]) == 0
+    out = capsys.readouterr().out
+    assert "| `line` | Line | at most 4 | 0.4 mV at ff_hot | 0.26 mV at ss_cold | met |" in out
+    assert "| `load` | Load | at most 5 |" in out
+
+
+def test_results_refuse_a_row_that_is_not_the_configuration_s(tmp_path):
+    write_runs(tmp_path, [LOAD, LINE[0]], [LOAD, LINE[1]])
+    with pytest.raises(SystemExit, match="is not line"):
+        make_results.main(["make_results", str(tmp_path), write_config(tmp_path)])
 
 
 def test_results_refuse_runs_with_different_rows(tmp_path):
-    write_runs(tmp_path,
-               ["| Line | at most 4 | 0.4 | mV | ff_hot | 0.1 | 0.4 | met |\n"],
-               ["| Load | at most 5 | 0.5 | mV | ss_cold | 0.1 | 0.5 | met |\n"])
-    with pytest.raises(SystemExit, match="rows differ"):
-        make_results.main(["make_results", str(tmp_path)])
+    write_runs(tmp_path, [LINE[0], LOAD], [LINE[1], LINE[1]])
+    with pytest.raises(SystemExit, match="is not load"):
+        make_results.main(["make_results", str(tmp_path), write_config(tmp_path)])
 
 
 def test_results_refuse_a_missing_or_garbled_table(tmp_path):
+    config = write_config(tmp_path)
     write_runs(tmp_path, ["| Line | at most 4 | 0.4 | mV |\n"], [])
     with pytest.raises(SystemExit, match="cannot read"):
-        make_results.main(["make_results", str(tmp_path)])
+        make_results.main(["make_results", str(tmp_path), config])
     with pytest.raises(SystemExit, match="missing"):
-        make_results.main(["make_results", str(tmp_path / "absent")])
+        make_results.main(["make_results", str(tmp_path / "absent"), config])
+
+
+def test_results_names_follow_the_project_configuration():
+    names = [name for name, _ in make_results.row_names()]
+    assert names[:2] == ["iq", "vout"] and "vddh_step" in names

@@ -30,6 +30,8 @@ make_cases = import_file("layout_make_cases", CASES / "make_cases.py")
 def expected_rows():
     table = {}
     for line in (CASES / "expected.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
         name, rule, count, worst = line.split()
         figure = None if worst == "none" else float(worst)
         table.setdefault(name, {})[rule] = (int(count), figure)

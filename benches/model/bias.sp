@@ -1,26 +1,40 @@
-satreg model fit, bias block and start-up alone over temperature
+satreg model fit, bias block and start-up over temperature, each output on its next stage
 
 .include header.spice
 .include ip/satreg_bias.spice
 .include ip/satreg_startup.spice
+.include ip/satreg_ref.spice
+.include ip/satreg_ota.spice
+.include ip/satreg_clamp.spice
 
 VH vddh_src 0 {vdd}
 RH vddh_src vddh 10k
+VL vddl 0 {vddl}
 
 XBIAS vddh ngate isu iref itail ilim 0 satreg_bias
 XSTART vddh isu ngate 0 satreg_startup
 
-* outputs held where the reference, the OTA tail and the clamp hold them
-VREF iref 0 0.6
-VTAIL itail 0 1.0
-VLIM ilim 0 0.6
+* iref into the reference, through an ammeter
+VREF iref vref 0
+XREF vref 0 satreg_ref
+
+* itail into the OTA with both inputs on vref, so that the tail sits where the
+* pair holds it; the OTA's output held near where the loop holds the pass gate
+VTAIL itail tail 0
+XOTA vddh tail vref vref vddl vg 0 satreg_ota
+VG vg 0 0.95
+
+* ilim into the clamp, which leaves it near VDDH while the output regulates
+XCLAMP ilim vg vout 0 satreg_clamp
+VOUT vout 0 0.6
 
 .control
 option numdgt=7
 
-* every operating point is the end of a 4 ms power-up from zero, because a
-* plain one lands in the generator's zero-current state
-optran 0 0 0 2u 4m 0
+* every operating point is the end of a 2.5 ms power-up from zero, because a
+* plain one lands in the generator's zero-current state. At ss_cold a 2 ms
+* power-up lands within 12 uV of a 4 ms one, and 1 ms is not yet settled
+optran 0 0 0 2u 2.5m 0
 
 foreach t 0 10 20 27 35 40 50 60 70
   option temp=$t
@@ -28,7 +42,11 @@ foreach t 0 10 20 27 35 40 50 60 70
   let i0 = i(vref)
   let itail = i(vtail)
   let iddh = -i(vh)
+  let vtail = v(tail)
+  let vlim = v(ilim)
   echo "bias $t $&i0 $&itail $&iddh"
+  let vr = v(vref)
+  echo "bias_nodes $t $&vtail $&vlim $&vr"
 end
 .endc
 

@@ -18,9 +18,10 @@ XDUT vddh vddl vout vout 0 satreg
 .control
 option numdgt=7
 
-* every operating point is the end of a 4 ms power-up from zero, because a
-* plain one lands in the generator's zero-current state
-optran 0 0 0 2u 4m 0
+* every operating point is the end of a 2.5 ms power-up from zero, because a
+* plain one lands in the generator's zero-current state. At ss_cold a 2 ms
+* power-up lands within 12 uV of a 4 ms one, and 1 ms is not yet settled
+optran 0 0 0 2u 2.5m 0
 
 * the corner's own point, both loads
 foreach load 0.1 5
@@ -34,24 +35,27 @@ foreach load 0.1 5
   echo "core corner $&vh $&vl $load $&vout $&vref $&iddh"
 end
 
-* ends of both supply ranges at the corner's temperature
+* ends of both supply ranges, both loads, at 0, 27 and 70 C
 let vdd = v(vddh_src)
 set vdd = "$&vdd"
 let vddl = v(vddl_src)
 set vddl = "$&vddl"
-foreach vh 1.8 3.3
-  alter vh dc = $vh
-  foreach vl 0.75 3.3
-    alter vl dc = $vl
-    foreach load 0.1 5
-      alter vil dc = $load
-      op
-      let vh = v(vddh)
-      let vl = v(vddl)
-      let vout = v(vout)
-      let vref = v(xdut.vref)
-      let iddh = -i(vh)
-      echo "core corner $&vh $&vl $load $&vout $&vref $&iddh"
+foreach t 0 27 70
+  option temp=$t
+  foreach vh 1.8 3.3
+    alter vh dc = $vh
+    foreach vl 0.75 3.3
+      alter vl dc = $vl
+      foreach load 0.1 5
+        alter vil dc = $load
+        op
+        let vh = v(vddh)
+        let vl = v(vddl)
+        let vout = v(vout)
+        let vref = v(xdut.vref)
+        let iddh = -i(vh)
+        echo "core $t $&vh $&vl $load $&vout $&vref $&iddh"
+      end
     end
   end
 end

@@ -22,7 +22,7 @@ XDUT vddh vddl vout vout 0 satreg
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-optran 0 0 0 2u 4m 0
+optran 0 0 0 2u 2.5m 0
 op
 let vout = v(vout)
 let vref = v(xdut.vref)

@@ -23,9 +23,10 @@ XDUT vddh vddl vout vout 0 satreg
 .control
 option numdgt=7
 
-* every operating point is the end of a 4 ms power-up from zero, because a
-* plain one lands in the generator's zero-current state
-optran 0 0 0 2u 4m 0
+* every operating point is the end of a 2.5 ms power-up from zero, because a
+* plain one lands in the generator's zero-current state. At ss_cold a 2 ms
+* power-up lands within 12 uV of a 4 ms one, and 1 ms is not yet settled
+optran 0 0 0 2u 2.5m 0
 
 * load
 foreach load 0.1 0.3 1 2 5

@@ -42,17 +42,17 @@ Each block is one hand-written subcircuit in `ip/`.
 | `satreg_clamp` | replica of the pass device at about 1/25000 of its W/L, fed from ilim, and a PMOS that pulls vg down once the replica trips |
 | `satreg` | the blocks, the 200 um pass device, Cc of 4 pF and Cout of 5 pF |
 
-I0 is 8.1 nA at tt and spans about 5.5 to 13.9 nA over the corners. R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
+I0 is FILL_I0_TT nA at tt and 27 C and spans FILL_I0_LOW to FILL_I0_HIGH nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25 to 39 mV under VDDL (60 mismatch samples at 70 C, extracted, `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits FILL_DROPOUT_GAP mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
 
-The takeover is soft. At ss and 0 C with 5 uA the output is already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V, and near the bottom of VDDL's range the output follows VDDL by about 0.08 V/V at DC. With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C.
+The takeover is soft. At ss_cold with 5 uA the output is FILL_TAKEOVER_075 mV lower at VDDL 0.75 V than at 3.3 V (extracted, the model bench of `make results`), and FILL_TAKEOVER_070 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the extracted core follows VDDL by 0.11 V/V at DC (-19.2 dB from 10 to 100 Hz at ss_cold, the .ac decks of the review of the signed-off core). With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C (schematic, the review's decks).
 
-The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to about 20 uA at ss_cold, 40 uA at tt and 160 uA at ff_hot. Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
+The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to FILL_TRIP_SS uA at ss_cold, FILL_TRIP_TT uA at tt and FILL_TRIP_FF uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Layout
 
-The core is drawn by `layout/satreg.py`, one klayout.db script that places the kit's PCells (library SG13_dev) and chooses every strap by hand. It writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 77.6 um (11,953 um2).
+The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py` and `satreg_clamp.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 77.6 um (11,953 um2).
 
 ![satreg core layout](doc/satreg_layout.png)
 
@@ -68,38 +68,15 @@ The generator and reference fill the left of the core, inside one ring of substr
 | Pass device and clamp | 20 fingers of 10 um between a VDDL strap and a VOUT strap, the replica in a strip under them in the same orientation |
 | Pins | VDDH on the top edge, VDDL on the right, VOUT, VSENSE and VSS on the bottom; VOUT and VSENSE meet only outside the core. vref, vg, ngate and isu are labelled for probing |
 
-The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS matches 84 devices and 5 ports. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
+The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS matches 84 devices and 5 ports. That DRC leaves out the kit's density and antenna rules, which were not run. The extraction is capacitance only, with no wire resistance or inductance. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
 
 ## Results
 
-All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The worst value over the corners is given, with where it occurred. The schematic has no wire loads of its own since the core was drawn.
+All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The table below is written by `make datasheet` (`doc/make_datasheet.py`) from those runs. Each row is given under its name in the configuration, with the worst value over the corners, samples and points and where it occurred. The model rows hold the model against the run's own core. The schematic has no wire loads of its own since the core was drawn, and the core's area is held by `signoff/satreg_core.toml` (see Layout).
 
-| Row | Limit | Schematic | Extracted |
-|---|---|---|---|
-| Quiescent current from VDDH, 2.5 V, 27 C | at most 100 nA | 41.7 nA | 41.7 nA |
-| Output at 27 C | 0.55 to 0.65 V | 0.602 to 0.605 V | 0.602 to 0.605 V |
-| Output at 27 C, 20 mismatch samples a corner | 0.55 to 0.65 V | up to 0.616 V | up to 0.613 V |
-| Output change, VDDH 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.40 mV (ff_hot) | 0.26 mV (ff_hot) |
-| Output change, load 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.58 mV (ss_cold) | 0.63 mV (ss_cold) |
-| Rejection of VDDL ripple at 915 MHz | at most -40 dB | -64.4 dB (ff_hot) | -58.5 dB (ff_hot) |
-| Droop, 0.1 to 5 uA step with 1 us edges | at most 150 mV | 124 mV (ff_hot) | 124 mV (ff_hot) |
-| Output error 2 ms after a 10 us VDDH ramp | at most 1% | 0.0001% (ss_cold) | 0.0002% (ss_cold) |
-| Output minus reference after power-up | at most 10 mV | 4.4 mV (ss_cold) | 4.4 mV (ss_cold) |
-| Phase margin, loads 0.1 and 5 uA | at least 45 deg | 70.8 deg (ff_hot) | 70.2 deg (ff_hot) |
-| Reference error 200 us after a 1 ms VDDH ramp | at most 1% | 0.20% (ss_cold) | 0.07% (ss_cold) |
-| the same, 20 mismatch samples a corner (own row) | at most 1% | 0.38% (ss_cold) | 0.31% (ss_cold) |
-| Peak output, VDDL late and dipping (own row) | at most 0.9 V | 0.640 V (ss_cold) | 0.640 V (ss_cold) |
-| Overshoot after a 1 ms brown-out 10 mV deep (own row) | at most 150 mV | 32.5 mV (ff_hot) | 30.1 mV (ff_hot) |
-| Overshoot after 10 ms in dropout 70 mV deep, 70 C, 20 samples a corner (own row) | at most 150 mV | 9.2 mV (ff_hot) | 6.0 mV (ff_hot) |
-| Rise on a 5 to 0.1 uA release with a 1 us edge (own row) | at most 150 mV | 108 mV (ff_hot) | 108 mV (ff_hot) |
-| Clamp trip, output within 10 mV of its value at 5 uA (own row) | at least 10 uA | 20.1 uA (ss_cold) | 20.1 uA (ss_cold) |
-| the same, 20 mismatch samples a corner (own row) | at least 10 uA | 14.2 uA (ss_cold) | 14.2 uA (ss_cold) |
-| Output error 2 ms after VDDH returns from 100 us at zero (own row) | at most 1% | 0.000001% (ff_hot) | 0.000002% (ff_hot) |
-| Output excursion, VDDH 1.8 to 3.3 V in 10 us (own row) | at most 20 mV | 4.7 mV (ff_hot) | 10.8 mV (ff_hot) |
-| Injector current after 1 ms and 10 us VDDH ramps (own rows) | at most 0.05 nA | 0.0029 nA (ff_hot) | 0.0029 nA (ff_hot) |
-| Core area (own row, `signoff/satreg_core.toml`) | at most 20000 um2 | | 11953 um2 |
-| Model against the run's own core, 0 to 70 C and the supply corners | at most 3 mV | 0.27 mV (ff_hot) | 0.27 mV (ff_hot) |
-| Temperature coefficient, model (stretch) | -2.5 to -1.5 mV/C | -1.48 mV/C (ff_hot), missed | -1.48 mV/C (ff_hot), missed |
+<!-- results: written by doc/make_datasheet.py -->
+RESULTS_TABLE
+<!-- end of results -->
 
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
 
@@ -109,15 +86,13 @@ The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from th
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block alone for I0 over temperature, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at 0 to 70 C and at the ends of both supply ranges and prints the largest difference as `vout_error_mv`. Every operating point is the end of a transient start-up and is held to the generator's state check, and a failed run or fit ends the bench with an error. Because the model is fitted on the schematic, a slip in the drawing shows up as disagreement: the planted fault `rs_link_top` draws one series link of Rs across the wrong ends, Rs loses two units, and `model_agreement` reads about 21 mV at every corner.
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. Every operating point is the end of a transient start-up and is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads FILL_RS_FAULT (the fault stage of `signoff run`).
 
-| Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
-|---|---|---|---|
-| tt | 0.080 | -1.491 | 164 uV rms |
-| ss_cold | 0.125 | -1.485 | 138 uV rms |
-| ff_hot | 0.266 | -1.482 | 181 uV rms |
+<!-- model: written by doc/make_datasheet.py -->
+MODEL_TABLE
+<!-- end of model -->
 
-These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window by about 0.01 mV/C. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
+These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by FILL_TC_MISS. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
 
 ## Verification
 
@@ -138,9 +113,9 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
 | `make crossings` | the crossing runs, written to `doc/crossings.md` (about 15 minutes on 4 cores) |
 
-`signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project: the start-up injector's drain via left out, which `bias_start` must catch, and an Rs link drawn across the wrong ends, which `model_agreement` must catch, in `satreg.toml`, and the VSENSE strap dropped on the OTA's itail port, which the LVS must catch, in `satreg_core.toml`.
+`signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 
-The test command is `make check`. CI runs `.ci/run`, which installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
+The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
 ## Documents
 
