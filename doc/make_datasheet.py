@@ -443,7 +443,7 @@ ROWS = {
     "clamp_trip": ("Clamp trip, the highest load with the output within 10 mV", ".1f"),
     "clamp_trip_mismatch": ("Clamp trip, 20 mismatch samples a corner", ".1f"),
     "bias_start_mismatch": ("Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner", ".3f"),
-    "vddh_dip": ("Output error 2 ms after VDDH returns from 100 us at zero", ".6f"),
+    "vddh_dip": ("Output error 2 ms after VDDH returns from 100 us at zero", "plain2"),
     "vddh_step": ("Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us", ".1f"),
     "injector": ("Start-up injector current after a 1 ms VDDH ramp", ".4f"),
     "injector_fast": ("Start-up injector current after a 10 us VDDH ramp", ".4f"),
@@ -465,7 +465,11 @@ def row_text(row):
 
 
 def figure(row, key="Worst"):
-    return f"{row[key]:{ROWS[row['Name']][1]}}"
+    form = ROWS[row["Name"]][1]
+    if form == "plain2":
+        # two significant digits without an exponent, for figures of a few ppm
+        return np.format_float_positional(row[key], precision=2, unique=False, fractional=False, trim="-")
+    return f"{row[key]:{form}}"
 
 
 def limit_text(row):

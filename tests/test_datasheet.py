@@ -123,7 +123,7 @@ def test_results_table_names_each_row_with_its_own_text(tmp_path):
 
 def test_a_tiny_figure_reads_in_plain_decimals():
     row = {"Name": "vddh_dip", "Worst": 1.7896e-06, "Unit": "%", "Where": "ff_hot"}
-    assert make_datasheet.worst_text(row) == "0.000002 % (ff_hot)"
+    assert make_datasheet.worst_text(row) == "0.0000018 % (ff_hot)"
 
 
 def test_a_row_without_datasheet_text_fails(tmp_path):

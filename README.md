@@ -42,13 +42,13 @@ Each block is one hand-written subcircuit in `ip/`.
 | `satreg_clamp` | replica of the pass device at about 1/25000 of its W/L, fed from ilim, and a PMOS that pulls vg down once the replica trips |
 | `satreg` | the blocks, the 200 um pass device, Cc of 4 pF and Cout of 5 pF |
 
-I0 is FILL_I0_TT nA at tt and 27 C and spans FILL_I0_LOW to FILL_I0_HIGH nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
+I0 is 8.06 nA at tt and 27 C and spans 5.49 to 13.74 nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits FILL_DROPOUT_GAP mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25.5 to 39.3 mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
 
-The takeover is soft. At ss_cold with 5 uA the output is FILL_TAKEOVER_075 mV lower at VDDL 0.75 V than at 3.3 V (extracted, the model bench of `make results`), and FILL_TAKEOVER_070 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the extracted core follows VDDL by 0.11 V/V at DC (-19.2 dB from 10 to 100 Hz at ss_cold, the .ac decks of the review of the signed-off core). With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C (schematic, the review's decks).
+The takeover is soft. At ss_cold with 5 uA the output is 4.2 mV lower with VDDL at 0.75 V than at 3.3 V (0 C, VDDH 1.8 V, extracted, the model bench of `make results`), and 14.5 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the extracted core follows VDDL by 0.11 V/V at DC (-19.2 dB from 10 to 100 Hz at ss_cold, the .ac decks of the review of the signed-off core). With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C (schematic, the review's decks).
 
-The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to FILL_TRIP_SS uA at ss_cold, FILL_TRIP_TT uA at tt and FILL_TRIP_FF uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
+The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to 20.1 uA at ss_cold, 40.3 uA at tt and 162 uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Layout
 
@@ -63,6 +63,7 @@ The generator and reference fill the left of the core, inside one ring of substr
 | M1, M2A, M2B | one column of five 10u/10u devices, dummy, M2A, M1, M2B, dummy, with the cascodes beside M1 |
 | R and Rs | the nine rhigh units in one row, equal and in one direction, in the order dummy, Rs7, Rs6, Rs5, R2, Rs4, R1, Rs3, Rs2, Rs1, dummy, so R and Rs share a centroid |
 | PMOS copies of I0 | one row on a shared VDDH well, the cascodes in a column beside it; the iref shield in a well of its own |
+| Mirror gate line and xr | a VDDH guard in poly and Metal1 between the gate line and the substrate ties, and xr on Metal4 under Cout's VSS plate, so that a VDDH edge does not move I0 or iref through the wiring |
 | OTA input pair | each device as two 5u/10u halves in a 2 by 2 common-centroid group with dummies at the row ends, the dropout device in the same well |
 | OTA mirrors | the four-device NMOS stacks in adjacent rows, dummy rows at both ends |
 | Pass device and clamp | 20 fingers of 10 um between a VDDL strap and a VOUT strap, the replica in a strip under them in the same orientation |
@@ -75,7 +76,34 @@ The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marke
 All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The table below is written by `make datasheet` (`doc/make_datasheet.py`) from those runs. Each row is given under its name in the configuration, with the worst value over the corners, samples and points and where it occurred. The model rows hold the model against the run's own core. The schematic has no wire loads of its own since the core was drawn, and the core's area is held by `signoff/satreg_core.toml` (see Layout).
 
 <!-- results: written by doc/make_datasheet.py -->
-RESULTS_TABLE
+| Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
+|---|---|---|---|---|---|
+| `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met |
+| `vout` | Output voltage at 27 C, 0.1 and 5 uA, untrimmed | at least 0.55, at most 0.65 V | 0.605 V (ff_hot temp=27), extracted | 0.605 V (ff_hot temp=27), schematic | met |
+| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.587 V (ss_cold temp=27 sample 5), extracted | 0.616 V (ff_hot temp=27 sample 2), schematic | met |
+| `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.26 mV (ff_hot), extracted | 0.40 mV (ff_hot), schematic | met |
+| `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.63 mV (ss_cold), extracted | 0.58 mV (ss_cold), schematic | met |
+| `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -58.5 dB (ff_hot), extracted | -64.4 dB (ff_hot), schematic | met |
+| `droop` | Droop on a 0.1 to 5 uA load step with 1 us edges | at most 150 mV | 124 mV (ff_hot), extracted | 124 mV (ff_hot), schematic | met |
+| `startup` | Output error 2 ms after a 10 us VDDH ramp | at most 1 % | 0.00016 % (ss_cold), extracted | 0.00014 % (ss_cold), schematic | met |
+| `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.10 mV (tt), extracted | 0.10 mV (tt), schematic | met |
+| `function` | Output less reference after power-up, at every corner | at most 10 mV | 4.38 mV (ss_cold), extracted | 4.40 mV (ss_cold), schematic | met |
+| `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
+| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
+| `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
+| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model against extracted | -1.482 mV/C (ff_hot), model against schematic | missed (stretch) |
+| `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
+| `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
+| `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
+| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.7 mV (ff_hot temp=70 sample 3), extracted | 9.2 mV (ff_hot temp=70 sample 17), schematic | met |
+| `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 108 mV (ff_hot), extracted | 108 mV (ff_hot), schematic | met |
+| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 20.1 uA (ss_cold), extracted | 20.1 uA (ss_cold), schematic | met |
+| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 16), schematic | met |
+| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.368 % (tt sample 5), extracted | 0.374 % (ss_cold sample 14), schematic | met |
+| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.000001 % (ff_hot), extracted | 0.00000046 % (ff_hot), schematic | met |
+| `vddh_step` | Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us | at most 20 mV | 7.2 mV (ff_hot), extracted | 3.8 mV (ff_hot), schematic | met |
+| `injector` | Start-up injector current after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `injector_fast` | Start-up injector current after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 <!-- end of results -->
 
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
@@ -86,13 +114,17 @@ The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from th
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. Every operating point is the end of a transient start-up and is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads FILL_RS_FAULT (the fault stage of `signoff run`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. Every operating point is the end of a transient start-up and is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` read 10.6 to 10.7 mV at the three corners (`signoff run signoff/satreg.toml --only faults`, run on the core before XCFF grew to 7u by 7u).
 
 <!-- model: written by doc/make_datasheet.py -->
-MODEL_TABLE
+| Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
+|---|---|---|---|
+| tt | 0.204 | -1.491 | 164 uV rms |
+| ss_cold | 0.125 | -1.485 | 138 uV rms |
+| ff_hot | 0.289 | -1.481 | 181 uV rms |
 <!-- end of model -->
 
-These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by FILL_TC_MISS. At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
+These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by 0.009, 0.015 and 0.018 mV/C at tt, ss_cold and ff_hot (model, -1.4914, -1.4853 and -1.4815 mV/C). At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
 
 ## Verification
 
@@ -109,9 +141,9 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make rules` | the project's own check of LU.b and wide-metal spacing on the built core |
 | `make test` | the pytest tests of the measurement code, the rule check and the record generators |
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
-| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (about 40 minutes with `JOBS=2`) |
+| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (22 minutes with `JOBS=6` as last run, with `make datasheet`) |
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
-| `make crossings` | the crossing runs, written to `doc/crossings.md` (about 15 minutes on 4 cores) |
+| `make crossings` | the crossing runs, written to `doc/crossings.md` (15 minutes with `JOBS=6` as last run) |
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 

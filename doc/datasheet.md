@@ -55,34 +55,34 @@ The benches drive VDDH through 10 kOhm and VDDL through 1 kOhm, as the multiplie
 
 Each row of signoff's table is given with the limit, the worst value over its corners, samples and points, and where that value occurred. The extracted column is the netlist extracted from the drawn layout, the schematic column is the schematic. The model rows compare the output model with the run's own core, so on the schematic they hold the model against the schematic. A stretch row is a goal beyond the specification's limit and does not bind.
 
-| Row | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
-|---|---|---|---|---|
-| Quiescent current from VDDH, VDDH 2.5 V, 27 C (extracted) | at most 100 nA | 41.685 nA (tt), extracted | 41.685 nA (tt), schematic | met |
-| Output voltage at 27 C, loads 0.1 and 5 uA, untrimmed (transistors) | at least 0.55, at most 0.65 V | 0.60472 V (ff_hot temp=27), extracted | 0.60476 V (ff_hot temp=27), schematic | met |
-| Output voltage at 27 C over fixed-seed mismatch samples, untrimmed (transistors) | at least 0.55, at most 0.65 V | 0.61308 V (ff_hot temp=27 sample 12), extracted | 0.61565 V (ff_hot temp=27 sample 2), schematic | met |
-| Output change for VDDH 1.8 to 3.3 V at 5 uA (extracted) | at most 4 mV | 0.26373 mV (ff_hot), extracted | 0.40402 mV (ff_hot), schematic | met |
-| Output change for load 0.1 to 5 uA at VDDL 0.75 V (extracted) | at most 5 mV | 0.62953 mV (ss_cold), extracted | 0.58236 mV (ss_cold), schematic | met |
-| Rejection of VDDL ripple at 915 MHz (extracted) | at most -40 dB | -58.474 dB (ff_hot), extracted | -64.427 dB (ff_hot), schematic | met |
-| Droop for a 0.1 to 5 uA load step with 1 us edges (transistors) | at most 150 mV | 124.35 mV (ff_hot), extracted | 124.4 mV (ff_hot), schematic | met |
-| Output error 2 ms after a 10 us VDDH ramp, as a share of its final value (transistors) | at most 1 % | 0.00015897 % (ss_cold), extracted | 0.00013422 % (ss_cold), schematic | met |
-| Output minus reference after power-up at the corner's supplies, loads 0.1 and 5 uA (transistors) | at most 10 mV | 0.10247 mV (tt), extracted | 0.10218 mV (tt), schematic | met |
-| Output minus reference after power-up at the corner's supplies, loads 0.1 and 5 uA (transistors) | at most 10 mV | 4.3802 mV (ss_cold), extracted | 4.3987 mV (ss_cold), schematic | met |
-| Regulation loop phase margin at loads 0.1 and 5 uA (transistors) | at least 45 deg | 70.232 deg (ff_hot), extracted | 70.761 deg (ff_hot), schematic | met |
-| Reference error 200 us after a slow 1 ms VDDH ramp ends, as a share of its final value (transistors) | at most 1 % | 0.073744 % (ss_cold), extracted | 0.1989 % (ss_cold), schematic | met |
-| Model against extracted transistors, output voltage over 0 to 70 C (model) | at most 3 mV | 0.2657 mV (ff_hot), model against extracted | 0.2657 mV (ff_hot), model against schematic | met |
-| Output temperature coefficient over 0 to 70 C (model) | at least -2.5, at most -1.5 mV/C | -1.4818 mV/C (ff_hot), model against extracted | -1.4818 mV/C (ff_hot), model against schematic | missed (stretch) |
-| Quiescent current from VDDH, VDDH 2.5 V, 27 C (extracted) | at most 50 nA | 41.685 nA (tt), extracted | 41.685 nA (tt), schematic | met (stretch) |
-| Highest output with VDDL 1 ms after VDDH and a 10 us VDDL dip to 0.4 V, loads 0.1 and 5 uA (transistors) | at most 0.9 V | 0.6398 V (ss_cold), extracted | 0.63996 V (ss_cold), schematic | met |
-| Highest output after VDDL returns from 1 ms at 10 mV under the output, less the output before the dip, loads 0.1 and 5 uA (transistors) | at most 150 mV | 30.127 mV (ff_hot), extracted | 32.477 mV (ff_hot), schematic | met |
-| Highest output after VDDL returns from 10 ms at 70 mV under the output, less the output before, 0.1 uA, at 70 C over fixed-seed mismatch samples (transistors) | at most 150 mV | 5.9762 mV (ff_hot temp=70 sample 3), extracted | 9.2294 mV (ff_hot temp=70 sample 17), schematic | met |
-| Rise of the output for a 5 to 0.1 uA load release with a 1 us edge (transistors) | at most 150 mV | 108.24 mV (ff_hot), extracted | 107.83 mV (ff_hot), schematic | met |
-| Highest load for which the output stays within 10 mV of its value at 5 uA (transistors) | at least 10 uA | 20.089 uA (ss_cold), extracted | 20.089 uA (ss_cold), schematic | met |
-| Highest load for which the output stays within 10 mV of its value at 5 uA, over fixed-seed mismatch samples (transistors) | at least 10 uA | 14.213 uA (ss_cold sample 5), extracted | 14.212 uA (ss_cold sample 16), schematic | met |
-| Reference error 200 us after a slow 1 ms VDDH ramp ends, over fixed-seed mismatch samples (transistors) | at most 1 % | 0.3091 % (ss_cold sample 12), extracted | 0.37648 % (ss_cold sample 14), schematic | met |
-| Output error 2 ms after VDDH returns from 100 us at zero, as a share of its final value, light load (transistors) | at most 1 % | 1.7896e-06 % (ff_hot), extracted | 1.0168e-06 % (ff_hot), schematic | met |
-| Output excursion when VDDH jumps from 1.8 to 3.3 V in 10 us, loads 0.1 and 5 uA (transistors) | at most 20 mV | 10.829 mV (ff_hot), extracted | 4.6783 mV (ff_hot), schematic | met |
-| Start-up injector current after a 1 ms VDDH ramp, under 1% of the lowest I0 (transistors) | at most 0.05 nA | 0.0029044 nA (ff_hot), extracted | 0.0029042 nA (ff_hot), schematic | met |
-| Start-up injector current after a 10 us VDDH ramp, loads 0.1 and 5 uA, under 1% of the lowest I0 (transistors) | at most 0.05 nA | 0.0029044 nA (ff_hot), extracted | 0.0029042 nA (ff_hot), schematic | met |
+| Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
+|---|---|---|---|---|---|
+| `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met |
+| `vout` | Output voltage at 27 C, 0.1 and 5 uA, untrimmed | at least 0.55, at most 0.65 V | 0.605 V (ff_hot temp=27), extracted | 0.605 V (ff_hot temp=27), schematic | met |
+| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.587 V (ss_cold temp=27 sample 5), extracted | 0.616 V (ff_hot temp=27 sample 2), schematic | met |
+| `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.26 mV (ff_hot), extracted | 0.40 mV (ff_hot), schematic | met |
+| `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.63 mV (ss_cold), extracted | 0.58 mV (ss_cold), schematic | met |
+| `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -58.5 dB (ff_hot), extracted | -64.4 dB (ff_hot), schematic | met |
+| `droop` | Droop on a 0.1 to 5 uA load step with 1 us edges | at most 150 mV | 124 mV (ff_hot), extracted | 124 mV (ff_hot), schematic | met |
+| `startup` | Output error 2 ms after a 10 us VDDH ramp | at most 1 % | 0.00016 % (ss_cold), extracted | 0.00014 % (ss_cold), schematic | met |
+| `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.10 mV (tt), extracted | 0.10 mV (tt), schematic | met |
+| `function` | Output less reference after power-up, at every corner | at most 10 mV | 4.38 mV (ss_cold), extracted | 4.40 mV (ss_cold), schematic | met |
+| `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
+| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
+| `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
+| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model against extracted | -1.482 mV/C (ff_hot), model against schematic | missed (stretch) |
+| `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
+| `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
+| `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
+| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.7 mV (ff_hot temp=70 sample 3), extracted | 9.2 mV (ff_hot temp=70 sample 17), schematic | met |
+| `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 108 mV (ff_hot), extracted | 108 mV (ff_hot), schematic | met |
+| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 20.1 uA (ss_cold), extracted | 20.1 uA (ss_cold), schematic | met |
+| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 16), schematic | met |
+| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.368 % (tt sample 5), extracted | 0.374 % (ss_cold sample 14), schematic | met |
+| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.000001 % (ff_hot), extracted | 0.00000046 % (ff_hot), schematic | met |
+| `vddh_step` | Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us | at most 20 mV | 7.2 mV (ff_hot), extracted | 3.8 mV (ff_hot), schematic | met |
+| `injector` | Start-up injector current after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `injector_fast` | Start-up injector current after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 
 ## Typical performance
 
@@ -90,7 +90,7 @@ Each row of signoff's table is given with the limit, the worst value over its co
 
 ![Output against temperature](datasheet_temperature.png)
 
-The output falls by 1.48 to 1.49 mV/C (model). The lines are the model at 1 uA, the points the extracted core at 0.1 and 5 uA (the model bench of the extracted run).
+The output falls by 1.48 to 1.49 mV/C (model). The lines are the model at 1 uA, the points the extracted core at 0.1 and 5 uA (the model bench of the extracted run). The stretch window of -2.5 to -1.5 mV/C is missed by 0.018 mV/C at worst (ff_hot, model).
 
 ### Line and load regulation
 
@@ -108,16 +108,16 @@ At 915 MHz the VDDL rejection is at worst -58.5 dB (ff_hot, extracted). Both cur
 
 ![Start-up](datasheet_startup.png)
 
-VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector, and VOUT follows vref.
+VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector, and VOUT follows vref. The table gives the settling time read from the waves of the startup bench in the extracted run of `make results`, at each corner's supplies and temperature.
 
 | Corner | Load | VOUT within 1% of its final value after |
 |---|---|---|
-| tt | 0.1 uA | 705 us |
-| tt | 5 uA | 787 us |
-| ss_cold | 0.1 uA | 1287 us |
-| ss_cold | 5 uA | 1403 us |
-| ff_hot | 0.1 uA | 288 us |
-| ff_hot | 5 uA | 348 us |
+| tt | 0.1 uA | 706 us |
+| tt | 5 uA | 789 us |
+| ss_cold | 0.1 uA | 1297 us |
+| ss_cold | 5 uA | 1404 us |
+| ff_hot | 0.1 uA | 289 us |
+| ff_hot | 5 uA | 350 us |
 
 ### Load step
 
@@ -135,7 +135,7 @@ The spectrum is the schematic's .noise at 1 uA (the model bench). The model fits
 
 ### Below the minimum load
 
-The pass device is a source follower and can only source current, so below 0.1 uA the output is pulled down only by the load and by leakage. The table gives the extracted core's DC output at zero and light load (an op run at each corner on the model bench's extracted netlist, made by `make datasheet` in `build/w_ds`), next to the model at 0.1 uA.
+The pass device is a source follower and can only source current, so below 0.1 uA the output is pulled down only by the load and by leakage. The table gives the extracted core's DC output at zero and light load (an op run at each corner on the model bench's extracted netlist, made by `make datasheet` in `build/w_ds2`), next to the model at 0.1 uA.
 
 | Corner | VOUT at 0 nA | at 10 nA | at 100 nA | Model at 0.1 uA |
 |---|---|---|---|---|
@@ -157,7 +157,7 @@ When VDDL falls towards VOUT the OTA's dropout device takes over and VOUT follow
 | ss_cold (0 C) | 24.8 mV | 24.8 mV | 0.711 V |
 | ff_hot (70 C) | 31.5 mV | 31.5 mV | 0.637 V |
 
-The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout bench to 70 mV under it for 10 ms at 70 C over 20 mismatch samples. On return the output overshoots by at most 30.1 mV (ff_hot) and 6.0 mV (ff_hot temp=70 sample 3), extracted.
+The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout bench to 70 mV under it for 10 ms at 70 C over 20 mismatch samples. On return the output overshoots by at most 30.1 mV (ff_hot) and 5.7 mV (ff_hot temp=70 sample 3), extracted.
 
 ![Brown-out](datasheet_brownout.png)
 
@@ -172,31 +172,31 @@ The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout b
 
 | Corner | Samples | VDDL less VOUT after 9 ms in dropout | Overshoot after |
 |---|---|---|---|
-| tt, 70 C | 20 | 29.1 to 34.9 mV | up to 0.0 mV |
-| ss_cold, 70 C | 20 | 24.9 to 30.7 mV | up to 0.0 mV |
-| ff_hot, 70 C | 20 | 33.3 to 39.0 mV | up to 6.0 mV |
+| tt, 70 C | 20 | 29.5 to 35.2 mV | up to 0.0 mV |
+| ss_cold, 70 C | 20 | 25.5 to 31.0 mV | up to 0.0 mV |
+| ff_hot, 70 C | 20 | 33.4 to 39.3 mV | up to 5.7 mV |
 
 ### VDDH dip
 
-The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The generator stops, VOUT falls with it, and on return the start-up circuit restarts the generator without help. The output error 2 ms after VDDH returns is at most 1.8e-06% (ff_hot, extracted).
+The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The generator stops, VOUT falls with it, and on return the start-up circuit restarts the generator without help. The output error 2 ms after VDDH returns is at most 0.000001 % (ff_hot, extracted).
 
 ![VDDH dip](datasheet_vddh_dip.png)
 
 | Corner | Lowest VOUT during the dip | Back within 1% after VDDH returns |
 |---|---|---|
-| tt | 39 mV | 557 us |
-| ss_cold | 30 mV | 1027 us |
-| ff_hot | 62 mV | 236 us |
+| tt | 38 mV | 562 us |
+| ss_cold | 30 mV | 1031 us |
+| ff_hot | 60 mV | 241 us |
 
 ## Model record
 
-The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the reference alone and the whole regulator, and then held against the extracted core at both supply ends, both loads and five temperatures. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the model only, because the grid would take far too long to simulate in CI. The grid is 15 temperatures from 0 to 70 C, 6 values of VDDH from 1.8 to 3.3 V, VDDL at 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.5, 2, 2.5, 3.3 V and loads of 0.1, 0.2, 0.5, 1, 2, 5 uA at each corner's devices. The last column is the worst model less extracted core over the points of the model bench (vout_error_mv).
+The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the reference alone and the whole regulator, and then held against the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the model only, because the grid would take far too long to simulate in CI. The grid is 15 temperatures from 0 to 70 C, 6 values of VDDH from 1.8 to 3.3 V, VDDL at 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.5, 2, 2.5, 3.3 V and loads of 0.1, 0.2, 0.5, 1, 2, 5 uA at each corner's devices. The last column is the worst model less extracted core over the points of the model bench (vout_error_mv).
 
 | Corner | Least VOUT | at | Greatest VOUT | at | Noise rms, 10 Hz to 100 kHz | tc | Model less extracted core, worst |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6423 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 163.7 uV | -1.491 mV/C | 0.080 mV |
-| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.6 uV | -1.485 mV/C | 0.125 mV |
-| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.482 mV/C | 0.266 mV |
+| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6423 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 164.2 uV | -1.491 mV/C | 0.204 mV |
+| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.5 uV | -1.485 mV/C | 0.125 mV |
+| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.481 mV/C | 0.289 mV |
 
 The output at a few grid points, from the model of each corner's devices:
 
@@ -207,7 +207,7 @@ The output at a few grid points, from the model of each corner's devices:
 | 27 C | 2.5 V | 1 V | 1 uA | 0.6023 V | 0.6039 V | 0.6047 V |
 | 27 C | 1.8 V | 0.75 V | 5 uA | 0.6002 V | 0.6019 V | 0.6023 V |
 | 27 C | 3.3 V | 3.3 V | 0.1 uA | 0.6024 V | 0.6039 V | 0.6048 V |
-| 70 C | 2.5 V | 1 V | 1 uA | 0.5379 V | 0.5397 V | 0.5407 V |
+| 70 C | 2.5 V | 1 V | 1 uA | 0.5379 V | 0.5397 V | 0.5408 V |
 | 70 C | 3.3 V | 0.75 V | 5 uA | 0.5371 V | 0.5389 V | 0.5398 V |
 | 70 C | 3.3 V | 3.3 V | 0.1 uA | 0.5380 V | 0.5398 V | 0.5408 V |
 
@@ -222,5 +222,7 @@ The core measures 154.0 x 77.6 um (11,953 um2, `build/gds/satreg.gds` as `make r
 - Mismatch is simulated for the output at 27 C, the reference start-up, the clamp trip and the dropout recovery only. Every other figure is at the nominal devices of each corner.
 - The grid of the model record and the tc are from the model. Only the points of the model bench were held against the extracted core.
 - The noise is the schematic's .noise at one load. The extracted netlist's noise was not simulated.
+- The kit's density and antenna rules were not run. The DRC is the kit's deck as `signoff run signoff/satreg_core.toml` runs it, and `make rules` adds the latch-up tie distance and wide-metal spacing.
+- The extraction is capacitance only, with no wire resistance or inductance.
 - Corners beyond the three of the specification, for example fast devices with slow passives, are not in `make results`.
 - Load releases below 0.1 uA, VDDL transients other than the brown-out, dropout and ripple benches, and the multiplier's own source impedance beyond the benches' resistors were not simulated.

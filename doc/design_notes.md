@@ -22,13 +22,13 @@ With VDDH moved from 1.8 to 3.3 V in 10 us, the output moved by 22 to 24 mV at e
 
 Rows: `line`, `vddh_step`.
 
-The first generator with NMOS and PMOS cascodes still moved I0 by 1.48% for VDDH 1.8 to 3.3 V at ff_hot, against a budget of 0.5% (block run on the schematic). Two leakages grow steeply above 3 V: impact ionization in the M2 cascode, which holds off up to 2.6 V and returns its current on the diode side, and gate-induced drain leakage of the PMOS cascodes into ngate and iref. A short NMOS (XNS2) now takes the top of the M2 cascode's drop, and weak PMOS shields (XPS1, XPSREF) lift the PMOS cascode drains. A 55 fF MIM (XCFF) from VDDH to the top of R cancels the edge coupling into the loop. The block run at ff_hot then gave +0.19%.
+The first generator with NMOS and PMOS cascodes still moved I0 by 1.48% for VDDH 1.8 to 3.3 V at ff_hot, against a budget of 0.5% (block run on the schematic). Two leakages grow steeply above 3 V: impact ionization in the M2 cascode, which holds off up to 2.6 V and returns its current on the diode side, and gate-induced drain leakage of the PMOS cascodes into ngate and iref. A short NMOS (XNS2) now takes the top of the M2 cascode's drop, and weak PMOS shields (XPS1, XPSREF) lift the PMOS cascode drains. A 55 fF MIM (XCFF) from VDDH to the top of R cancels the edge coupling into the loop (75 fF since the VDDH step fix above). The block run at ff_hot then gave +0.19%.
 
 ### Temperature coefficient just outside the stretch window
 
 Rows: `tc` (stretch).
 
-The model bench of `make results` gives -1.491, -1.485 and -1.482 mV/C at tt, ss_cold and ff_hot, at the corner's VDDH, VDDL 1.2 V and 1 uA. The stretch window is -2.5 to -1.5 mV/C, so the row misses by 0.009, 0.015 and 0.018 mV/C.
+The model bench of `make results` gives -1.4914, -1.4853 and -1.4815 mV/C at tt, ss_cold and ff_hot, at the corner's VDDH, VDDL 1.2 V and 1 uA. The stretch window is -2.5 to -1.5 mV/C, so the row misses by 0.009, 0.015 and 0.018 mV/C.
 
 At a fixed output the slope is close to (VOUT - VG0)/T - (XTI - α) k/q, where VG0 and XTI are the diode's fitted constants (about 0.95 V and 4.5 at tt) and α is the temperature exponent of I0, about 1.7 because rhigh falls by 2300 ppm/K. The share of the output carried by I0 Rs drops out of this expression, so no choice of Rs or R moves the slope without moving the output. Only a resistor with a higher temperature coefficient in R moves it, because it lowers α and lets Rs/R fall with temperature. We kept R in rhigh. The generator is specified with an rhigh resistor, and R and Rs of one material keep the output's spread over the resistor corners small, which a share of rppd in R would give up. An earlier study on schematic copies tried such changes, but its runs were not kept, so its figures are not given here and the row stays printed as missed.
 
