@@ -79,7 +79,7 @@ The first top-level run with ideal bias currents (tt, 5 uA) settled at VOUT = 0.
 
 Rows: none (the drawn core is unchanged).
 
-The core had grown as one script of about 1,300 lines with three layer tables, three sets of drawing helpers and two `place` functions, because each block had been drawn on its own and pasted in. It is now one file per block under `layout/`, as in `ip/`, with the layer table, the PCell loader and the helpers in `layout/drawing.py` and the assembly in `layout/satreg.py`. Right after the split, before any other layout change, the GDS of the new scripts was compared with the GDS that the single script of the previous commit builds, layer by layer with KLayout's flat XOR and text by text. All 40 layers came out empty, and the labels matched, so the drawn core did not change.
+The core had grown as one script of about 1,300 lines with three layer tables, three sets of drawing helpers and two `place` functions. It is now one file per block under `layout/`, as in `ip/`, with the layer table, the PCell loader and the helpers in `layout/drawing.py` and the assembly in `layout/satreg.py`. Right after the split, before any other layout change, the GDS of the new scripts was compared with the GDS that the single script of the previous commit builds, layer by layer with KLayout's flat XOR and text by text. All 40 layers came out empty, and the labels matched, so the drawn core did not change.
 
 ### Two layout builds at once lost the kit's PCell modules
 
