@@ -665,12 +665,13 @@ DIAGRAM = """\
                                                    source ─┴── VOUT ═══ Cout ── VSS"""
 
 
-def tc_sentence(row):
-    """What the tc row says against its stretch window, from the bounds in its limit text."""
-    bounds = [float(value) for value in re.findall(r"-?[0-9.]+", row["Limit"])]
-    if len(bounds) != 2:
-        raise DatasheetError(f"the tc row's limit '{row['Limit']}' is not a window")
-    low, high = min(bounds), max(bounds)
+def tc_sentence(row, specs=None):
+    """What the tc row says against the stretch window of its configuration."""
+    specs = specs if specs is not None else make_results.row_specs()
+    spec = next((spec for spec in specs if spec["name"] == row["Name"]), None)
+    if spec is None or "min" not in spec or "max" not in spec:
+        raise DatasheetError(f"row {row['Name']} has no window in the configuration")
+    low, high = spec["min"], spec["max"]
     if low <= row["Least"] and row["Greatest"] <= high:
         return f"Every corner lies in the stretch window of {low:g} to {high:g} mV/C."
     miss = max(low - row["Least"], row["Greatest"] - high)

@@ -35,15 +35,20 @@ def read_table(path):
     return rows
 
 
-def row_names(config=CONFIG):
-    """Name and text of every row, in the order signoff lists them: the included limits first."""
+def row_specs(config=CONFIG):
+    """Every [[spec]] row, in the order signoff lists them: the included limits first."""
     config = Path(config)
     try:
         own = tomllib.loads(config.read_text())
         included = [tomllib.loads((config.parent.parent / own["include"]).read_text())] if "include" in own else []
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"make_results: {config}: {error}") from None
-    return [(spec["name"], spec.get("about", "")) for part in included + [own] for spec in part.get("spec", [])]
+    return [spec for part in included + [own] for spec in part.get("spec", [])]
+
+
+def row_names(config=CONFIG):
+    """Name and text of every row."""
+    return [(spec["name"], spec.get("about", "")) for spec in row_specs(config)]
 
 
 def named(rows, names):

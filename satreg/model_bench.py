@@ -123,9 +123,9 @@ def fit(place, texts):
     if np.any(bias["i0"] < I0_MIN_A):
         raise BenchError("the bias block did not start at every temperature")
     generator = model.fit_generator(bias["temp"], bias["i0"])
-    nodes = table_of(texts, "bias", "bias_nodes", ["temp", "tail_v", "ilim_v", "vref_v"])
+    nodes = table_of(texts, "bias", "bias_nodes", ["temp", "tail_v", "ilim_v", "vref_v", "vg_v"])
     record["generator"] = {"temp_c": bias["temp"], "i0_a": bias["i0"], "residual_a": generator.residuals,
-                           "tail_v": nodes["tail_v"], "ilim_v": nodes["ilim_v"]}
+                           "tail_v": nodes["tail_v"], "ilim_v": nodes["ilim_v"], "vg_v": nodes["vg_v"]}
 
     # reference alone
     table = table_of(texts, "reference", "reference", ["temp", "current_na", "vref", "vbe"])

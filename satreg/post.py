@@ -26,7 +26,6 @@ TRIP_DEVIATION_V = 10e-3
 
 # Load edges of the droop bench, in ms, from the deck's own include
 DROOP_EDGES_FILE = Path(__file__).resolve().parent.parent / "benches" / "droop_edges.inc"
-SPICE_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
 def droop_edges(path=DROOP_EDGES_FILE):
@@ -35,10 +34,12 @@ def droop_edges(path=DROOP_EDGES_FILE):
     found = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(line for line in text.splitlines() if line.startswith(".param"))))
     edges = {}
     for name in ("step_at", "release_at", "edge"):
-        match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([mun]?)", found.get(name, ""))
-        if not match:
-            raise MeasureError(f"{path}: no plain value for {name}")
-        edges[name] = float(match.group(1)) * SPICE_SCALE[match.group(2)] * 1e3
+        try:
+            edges[name] = float(found[name]) * 1e3
+        except (KeyError, ValueError):
+            edges[name] = math.nan
+        if not math.isfinite(edges[name]):
+            raise MeasureError(f"{path}: no value in seconds for {name}")
     return edges
 
 

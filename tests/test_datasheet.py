@@ -152,8 +152,14 @@ def test_every_configured_row_has_datasheet_text():
     (-1.9, -1.6, "Every corner lies in the stretch window of -2.5 to -1.5 mV/C."),
 ])
 def test_tc_sentence_gives_the_miss_exactly(least, greatest, said):
-    row = {"Limit": "at least -2.5, at most -1.5", "Least": least, "Greatest": greatest, "Where": "ff_hot"}
+    row = {"Name": "tc", "Least": least, "Greatest": greatest, "Where": "ff_hot"}
     assert said in make_datasheet.tc_sentence(row)
+
+
+def test_tc_sentence_without_a_window_fails():
+    row = {"Name": "tc", "Least": -1.49, "Greatest": -1.48, "Where": "ff_hot"}
+    with pytest.raises(DatasheetError, match="no window"):
+        make_datasheet.tc_sentence(row, [{"name": "tc", "max": -1.5}])
 
 
 def test_readme_section_is_replaced_between_its_markers():

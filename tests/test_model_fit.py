@@ -31,7 +31,7 @@ def deck_texts():
     """What each deck of benches/model prints, made from KNOWN with the decks' own loops."""
     temps = [0, 10, 20, 27, 35, 40, 50, 60, 70]
     bias = [f"bias {t} {float(KNOWN.i0(t)):.9e} {float(KNOWN.i0(t)):.9e} {IDDH:g}" for t in temps]
-    bias += [f"bias_nodes {t} 1.15 2.4996 {float(KNOWN.vref(t)):.6f}" for t in temps]
+    bias += [f"bias_nodes {t} 1.15 2.4996 {float(KNOWN.vref(t)):.6f} 1.2" for t in temps]
 
     reference = []
     density = float(KNOWN.reference.noise_density(8e-9, CORNER_TEMP))

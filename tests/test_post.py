@@ -370,3 +370,17 @@ def test_unknown_bench_or_folder_fails(tmp_path):
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
     result = run_post("output", env=environment)
     assert result.returncode == 2 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_droop_edges_come_from_the_deck_include():
+    assert post.droop_edges() == pytest.approx({"step_at": 2.0, "release_at": 3.0, "edge": 0.001})
+    assert post.BENCHES["droop"]["windows"]["after_release"] == pytest.approx((3.0, 3.5))
+
+
+@pytest.mark.parametrize("line", [".param step_at=2m release_at=3e-3 edge=1e-6", ".param step_at=2e-3 edge=1e-6",
+                                  ".param step_at=2e-3 release_at=nan edge=1e-6"])
+def test_droop_edges_without_plain_seconds_fail(tmp_path, line):
+    path = tmp_path / "droop_edges.inc"
+    path.write_text(f"* edges\n{line}\n")
+    with pytest.raises(post.MeasureError, match="no value in seconds"):
+        post.droop_edges(path)

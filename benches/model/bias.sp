@@ -19,14 +19,18 @@ VREF iref vref 0
 XREF vref 0 satreg_ref
 
 * itail into the OTA with both inputs on vref, so that the tail sits where the
-* pair holds it; the OTA's output held near where the loop holds the pass gate
+* pair holds it
 VTAIL itail tail 0
 XOTA vddh tail vref vref vddl vg 0 satreg_ota
-VG vg 0 0.95
+
+* the output held on vref, as the loop holds it, and vg where a copy of the
+* pass device carries 1 uA from it
+EOUT vout 0 vref 0 1
+IPASS vddl vg 1u
+XPASS vg vg vout 0 sg13_hv_nmos w=200u l=0.45u ng=20
 
 * ilim into the clamp, which leaves it near VDDH while the output regulates
 XCLAMP ilim vg vout 0 satreg_clamp
-VOUT vout 0 0.6
 
 .control
 option numdgt=7
@@ -46,7 +50,8 @@ foreach t 0 10 20 27 35 40 50 60 70
   let vlim = v(ilim)
   echo "bias $t $&i0 $&itail $&iddh"
   let vr = v(vref)
-  echo "bias_nodes $t $&vtail $&vlim $&vr"
+  let vgate = v(vg)
+  echo "bias_nodes $t $&vtail $&vlim $&vr $&vgate"
 end
 .endc
 
