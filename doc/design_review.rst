@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), and a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31). Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), and a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31). The reviews' own decks were not kept. Where a figure of theirs was run again, the entry names the deck in ``benches/review/`` and the ``signoff sim benches/review.toml`` command that made it. Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 5
      - Phase margin at ff_hot. I0 spans 0.7 to 1.7 times its typical value, and with the MIM at bcs and Cc of 2.5 pF the crossover sits at 0.6 of the 22 kHz light-load pole.
      - serious
-     - Cc is 4 pF drawn, sized with the MIM at bcs and the highest I0. The OTA's mirror nodes stay under 200 fF.
-     - ``stability`` at every corner and both loads.
+     - Cc is 4 pF drawn, sized with the MIM at bcs and the highest I0. The OTA's 40 um NMOS mirrors put 199 and 197 fF on their gate nodes (sink_gate and leg_gate, extracted core at tt), with their poles at 61 and 63 kHz.
+     - ``stability`` at every corner and both loads. The gate capacitance from ``mirror_gate`` (``signoff sim benches/review.toml mirror_gate --corner tt``, extracted).
    * - 6
      - Output window. M2's body is at VSS, so the drop across R is VT ln 2 rather than n VT ln 2, and vref came out 20 mV low. The offset budget also missed the reference, where M1 and M2 mismatch reaches vref multiplied by about 5.
      - serious
@@ -68,7 +68,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - The case held: with a copy of I0/4 the run at tt gave 260 nA from the injector, vref at 0.80 V and a 62 mV output excursion. The isu copy is now 4 I0, so it slews the isu capacitor as fast as the supply moves, and the iref shield has a well of its own so that the edge does not couple into vref.
      - The project's own row ``vddh_step`` (VDDH 1.8 to 3.3 V in 10 us at both loads, output excursion at most 20 mV) at every corner.
    * - 12
-     - Brown-out. VDDL sags just under the output for 1 ms and returns in 1 us. vg winds up to the replica clamp's trip, and the output then overshoots by about n VT ln(I_trip / I_load), 274 mV at ff_hot and 0.1 uA. No bench reached the case.
+     - Brown-out. VDDL sags just under the output for 1 ms and returns in 1 us. vg winds up to the replica clamp's trip, and the output then overshoots by about n VT ln(I_trip / I_load), 274 mV at ff_hot and 0.1 uA in a review deck on the first cut, which was not kept. No bench reached the case.
      - serious
      - A small PMOS beside the OTA's reference input, with its gate on VDDL, makes the loop regulate to just under VDDL in dropout instead of winding up. The overshoot fell to at most 47 mV, at ff_hot. The design note on the brown-out has the numbers.
      - The project's own row ``brownout`` (at most 150 mV) at every corner, both loads, and at every crossing.
@@ -90,28 +90,28 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 16
      - The README said that the loop takes over without overshoot when VDDL returns, and entry 4 said that the .ac benches start from nodesets.
      - minor
-     - Both corrected.
-     - Reading.
+     - The README now says that VOUT climbs back to vref at the loop's pace when VDDL returns, and entry 4 that the .ac benches take their operating point from the end of a 4 ms ``optran`` power-up.
+     - No run, since both were wording fixes.
    * - 17
-     - The dropout device's own offset. As first drawn (one 0.6u/1u PMOS), it held VOUT only 8.5 to 24 mV under VDDL in deep dropout, while its threshold mismatch is about 5.8 mV sigma. In kit mismatch samples at ss and 70 C, 22 of 200 lost the margin and wound vg up to the clamp again, and one reached 148 mV of overshoot after a 20 ms dip 73 mV deep.
+     - The dropout device's own offset. As first drawn (one 0.6u/1u PMOS), it held VOUT only 8.5 to 24 mV under VDDL in deep dropout, while its threshold mismatch is about 5.8 mV sigma. In the review's kit mismatch samples at ss and 70 C (a deck that was not kept), 22 of 200 lost the margin and wound vg up to the clamp again, and one reached 148 mV of overshoot after a 20 ms dip 73 mV deep.
      - serious
-     - The device is now four 1u/1u PMOS, two in series in each of two branches, which doubles its W/L and quadruples its area. The review's decks gave a margin of 25.6 mV mean, 3.1 mV sigma and 19.2 mV at least over 40 samples at ss and 70 C. The cost is about 1 mV more output error at VDDL 0.75 V and 0 C.
+     - The device is now four 1u/1u PMOS, two in series in each of two branches, which doubles its W/L and quadruples its area. The review's decks, which were not kept, gave a margin of 25.6 mV mean, 3.1 mV sigma and 19.2 mV at least over 40 samples at ss and 70 C. The cost is about 1 mV more output error at VDDL 0.75 V and 0 C.
      - The project's own row ``dropout_mismatch`` (VDDL 70 mV under the output for 10 ms, 0.1 uA, at 70 C, 20 samples at each corner, at most 150 mV).
    * - 18
-     - With VDDL 1 ms late, the dropout device holds vg near 0.1 V instead of the clamp's 0.66 V, so the output reaches 1% of its value about 0.55 ms later (1.18 ms after VDDL at ss and 0 C with 0.1 uA, against 0.63 ms before).
+     - With VDDL 1 ms late, the dropout device holds vg near 0.1 V instead of the clamp's 0.66 V, so the output reaches 1% of its value later. With VDDL 1 ms after VDDH it settles within 1% 1.21 ms after VDDL's edge at ss_cold and 0.1 uA on the extracted core and 1.19 ms on the schematic, against 0.63 ms for the first cut in a review deck that was not kept.
      - minor
      - None, since no row is near its limit. The design note no longer says that a late VDDL benefits.
-     - ``sequence`` at every corner.
+     - ``sequence`` at every corner. The settling time from ``late_vddl`` (``signoff sim benches/review.toml late_vddl --corner ss_cold``, extracted and with ``--schematic``).
    * - 19
-     - The documents described a sharper takeover than the circuit has. At ss and 0 C with 5 uA the output is already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V.
+     - The documents described a sharper takeover than the circuit has. At ss and 0 C with 5 uA the review's decks, which were not kept, found the output already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V.
      - minor
-     - README and notes corrected.
-     - Reading.
+     - The README now calls the takeover soft and gives the output's drop from the model bench of ``make results`` at ss_cold with 5 uA, 4.2 mV at VDDL 0.75 V (extracted) and 14.5 mV at 0.70 V (schematic). The design note on the dropout device gives the output's offset at VDDL 0.75 V and its gain from VDDL.
+     - No run, since this was a wording fix. The README's figures come from the model bench of ``make results``.
    * - 20
-     - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. The extracted core follows at 0.11 V/V (-19.2 dB) from 10 to 100 Hz at ss_cold and VDDL 0.75 V (entry 28), so the schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
+     - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks, which were not kept, gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. With VDDL at 0.75 V and 5 uA at ss_cold the output follows at 0.110 V/V (-19.2 dB) at 10 and 100 Hz on the extracted core, and at -19.2 dB on the schematic as well (entry 28), so the review's schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
      - minor
      - None in this release. The README states the extracted figure. The takeover of the next release answers it, with entries 23 and 28.
-     - The review's own decks. Next release: ``vddl_line`` and ``vddl_line_mismatch``.
+     - ``vddl_gain`` (``signoff sim benches/review.toml vddl_gain --corner ss_cold``, extracted and with ``--schematic``). Next release: ``vddl_line`` and ``vddl_line_mismatch``.
    * - 21
      - Down-step of the planned output step, 0.75 to 0.6 V, at 0.1 and 5 uA. A limit on vg leaves the pass device carrying the whole light load, a replica spreads too far over the corners, and the OTA alone slews Cc too slowly, so the output undershoots by 30 to 200 mV.
      - serious
@@ -148,7 +148,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - In the plan: a takeover that is off at the bottom of VDDL's range, with a VDDL input that averages the carrier.
      - Next release: ``carrier_shift`` at every corner.
    * - 28
-     - The extracted core follows VDDL at 0.11 V/V (-19.2 dB) from 10 to 100 Hz at ss_cold and VDDL 0.75 V, and at -25.5 to -27.4 dB from 7 to 30 kHz. Entry 20 understated it.
+     - The extracted core follows VDDL at 0.110 V/V (-19.2 dB) at 10 and 100 Hz at ss_cold, VDDL 0.75 V and 5 uA, and at -25.5 to -27.4 dB from 7 to 30 kHz (``vddl_gain`` at ss_cold, extracted, the kHz figures from its sweep). Entry 20 understated it.
      - moderate
      - Entry 20 corrected to the extracted figure. The takeover of entry 27 is the fix.
      - Next release: ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low``.

@@ -16,7 +16,7 @@ XM1B_3 sink_gate headroom dropout_2 itail sg13_hv_pmos w=1u l=1u ng=1
 XM1B_4 dropout_2 headroom itail itail sg13_hv_pmos w=1u l=1u ng=1
 
 * inp side, mirrored straight to out
-XM3_1 sink_gate sink_gate sink_diode_1 vss sg13_hv_nmos w=1u l=10u ng=1  $ 40 um stack, gate node under 250 fF
+XM3_1 sink_gate sink_gate sink_diode_1 vss sg13_hv_nmos w=1u l=10u ng=1  $ 40 um stack, gate node 199 fF extracted at tt
 XM3_2 sink_diode_1 sink_gate sink_diode_2 vss sg13_hv_nmos w=1u l=10u ng=1
 XM3_3 sink_diode_2 sink_gate sink_diode_3 vss sg13_hv_nmos w=1u l=10u ng=1
 XM3_4 sink_diode_3 sink_gate vss vss sg13_hv_nmos w=1u l=10u ng=1

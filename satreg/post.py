@@ -142,12 +142,18 @@ BENCHES = {
         "files": [("ripple_op.txt", "ripple.txt")],
         "columns": ["vout", "vddl"],
         "figures": ["psrr_db"],
-        "frequency_hz": 915e6,
+        "frequencies_hz": (915e6,),
     },
     "stability": {
         "files": [(f"stability_op_{load}.txt", f"stability_{load}.txt") for load in LIGHT_HEAVY],
         "columns": ["vx", "vy"],
         "figures": ["phase_margin_deg", "dc_gain_db", "ugf_hz"],
+    },
+    "vddl_gain": {
+        "files": [("vddl_gain_op.txt", "vddl_gain.txt")],
+        "columns": ["vout", "vddl"],
+        "figures": ["gain_10hz_db", "gain_100hz_db", "gain_10hz"],
+        "frequencies_hz": (10.0, 100.0),
     },
 }
 
@@ -220,7 +226,13 @@ def vddh_step(wave, windows):
 
 
 def ripple(wave, bench):
-    return [measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], bench["frequency_hz"])]
+    return [measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], bench["frequencies_hz"][0])]
+
+
+def vddl_gain(wave, bench):
+    low, high = (measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], frequency)
+                 for frequency in bench["frequencies_hz"])
+    return [low, high, 10 ** (low / 20)]
 
 
 def stability(wave, bench):
@@ -245,6 +257,7 @@ FIGURES = {
     "vddh_step": vddh_step,
     "ripple": ripple,
     "stability": stability,
+    "vddl_gain": vddl_gain,
 }
 
 
@@ -277,8 +290,8 @@ def ac_run(name, bench, op_path, wave_path):
     point = measure.read_table(op_path, "op", STATE_COLUMNS)
     wave = measure.read_table(wave_path, "ac", bench["columns"])
     try:
-        if "frequency_hz" in bench:
-            measure.check_point(wave.scale, bench["frequency_hz"], "Hz")
+        for frequency in bench.get("frequencies_hz", ()):
+            measure.check_point(wave.scale, frequency, "Hz")
         if not generator_runs(point["vref"][0], point["iddh"][0]):
             return [math.nan] * len(bench["figures"])
         return checked(bench, FIGURES[name](wave, bench))

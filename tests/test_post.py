@@ -48,7 +48,8 @@ def write_wave(folder, name, end_ms, vout, vref=0.6, iddh=45e-9, extra_ms=(), **
 
 def write_ac(folder, name, frequency, op=(0.6, 45e-9), **vectors):
     (folder / name).write_text(format_table({"frequency": frequency, **vectors}))
-    op_name = name.replace("stability_", "stability_op_").replace("ripple.txt", "ripple_op.txt")
+    op_names = {"ripple.txt": "ripple_op.txt", "vddl_gain.txt": "vddl_gain_op.txt"}
+    op_name = op_names.get(name, name.replace("stability_", "stability_op_"))
     (folder / op_name).write_text(format_table({"a": [1.0], "vref": [op[0]], "iddh": [op[1]]}))
 
 
@@ -174,6 +175,14 @@ def ripple(folder, op=(0.6, 45e-9)):
     return [("psrr_db", 20 * math.log10(0.1 / math.hypot(1, 915)))]
 
 
+def vddl_gain(folder, op=(0.6, 45e-9)):
+    frequency = np.logspace(0, 6, 121)
+    vddl = np.full(frequency.shape, 1 + 0j)
+    write_ac(folder, "vddl_gain.txt", frequency, op, vout=0.1 / (1 + 1j * frequency / 100) * vddl, vddl=vddl)
+    low, high = (20 * math.log10(0.1 / math.hypot(1, at / 100)) for at in (10, 100))
+    return [("gain_10hz_db", low), ("gain_100hz_db", high), ("gain_10hz", 10 ** (low / 20))]
+
+
 def stability(folder, op=(0.6, 45e-9)):
     frequency = np.logspace(0, 9, 181)
     expected = []
@@ -186,8 +195,8 @@ def stability(folder, op=(0.6, 45e-9)):
 
 BENCHES = {bench.__name__: bench for bench in [
     output, function, quiescent, line, load, droop, brownout, dropout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
-    ripple, stability]}
-AC_BENCHES = {"ripple", "stability"}
+    ripple, stability, vddl_gain]}
+AC_BENCHES = {"ripple", "stability", "vddl_gain"}
 
 
 def test_every_bench_has_a_case():

@@ -1,6 +1,6 @@
 # satreg
 
-satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on about 42 nA at tt. There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
+satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on 41.7 nA at tt (the `quiescent` bench, row `iq` of `make results`, extracted). There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
 
 The design follows "Ultra-Low-Power Series Voltage Regulator for Passive Microwave RFID Transponders" (G. De Vita and G. Iannaccone, University of Pisa), Sections 2 and 3, on SG13G2 devices.
 
@@ -44,15 +44,17 @@ Each block is one hand-written subcircuit in `ip/`.
 
 I0 is 8.06 nA at tt and 27 C and spans 5.49 to 13.74 nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25.5 to 39.3 mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by up to 274 mV after a 1 ms brown-out.
+The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25.5 to 39.3 mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by 274 mV at ff_hot after a 1 ms brown-out, in a review deck on that cut which was not kept.
 
-The takeover is soft. At ss_cold with 5 uA the output is 4.2 mV lower with VDDL at 0.75 V than at 3.3 V (0 C, VDDH 1.8 V, extracted, the model bench of `make results`), and 14.5 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the extracted core follows VDDL by 0.11 V/V at DC (-19.2 dB from 10 to 100 Hz at ss_cold, the .ac decks of the review of the signed-off core). With VDDL missing altogether, vg stays near 0.1 V, so after a late VDDL the output needs about 1.2 ms to settle at ss and 0 C (schematic, the review's decks).
+The takeover is soft. At ss_cold with 5 uA the output is 4.2 mV lower with VDDL at 0.75 V than at 3.3 V (0 C, VDDH 1.8 V, extracted, the model bench of `make results`), and 14.5 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the output follows VDDL at 0.110 V/V, or -19.2 dB at 10 and 100 Hz, with VDDL at 0.75 V and 5 uA (`signoff sim benches/review.toml vddl_gain --corner ss_cold`, extracted, and -19.2 dB on the schematic with `--schematic`). With VDDL missing altogether, vg stays near 0.1 V, so when VDDL arrives 1 ms after VDDH the output takes 1.21 ms from VDDL's edge to settle within 1% at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted), and 1.19 ms on the schematic (the same with `--schematic`).
 
 The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to 20.1 uA at ss_cold, 40.3 uA at tt and 162 uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Layout
 
 The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py` and `satreg_clamp.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 77.6 um (11,953 um2).
+
+The block files were split out of a single script of about 1,300 lines that held three layer tables and three sets of drawing helpers. Right after the split, KLayout's flat XOR of the new GDS against the one the single script built came out empty on all 40 layers and the labels matched, so the split did not change the drawn core.
 
 ![satreg core layout](doc/satreg_layout.png)
 
@@ -109,6 +111,8 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
 
 The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`). Its zero-load operating points come from the deck in `benches/datasheet/`, which only the datasheet generator runs.
+
+`benches/review.toml` adds the decks in `benches/review/` to the sign-off configuration. They give figures that no row holds (the gain from VDDL at the bottom of its range, the settling after a late VDDL and the OTA's mirror gate capacitance), and each runs alone with `signoff sim benches/review.toml BENCH --corner CORNER`.
 
 ## Model
 

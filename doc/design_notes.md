@@ -12,6 +12,14 @@ On the extracted core a VDDH step from 1.8 to 3.3 V in 10 us moved the output by
 
 Three changes were tried, each kept. A VDDH guard in poly and Metal1 between the gate line and the tie row took pgate's capacitance to VSS from 11.9 to 5.1 fF (8.9 mV, vref 16.2 mV). xr now runs on Metal4 under Cout's VSS plate (8.3 mV, vref 14.1 mV). XCFF grew from 6u by 6u to 7u by 7u, about 75 fF (7.2 mV, vref 11.4 mV). The bias block's null is back, since vref now kicks by 11.4 mV extracted against 12.2 mV on the schematic. The output still moves by 7.2 mV against 3.8 mV on the schematic (ff_hot, both with XCFF at 7u), and at tt and ss_cold by 7.0 and 6.4 mV extracted (10.3 and 9.1 before). The rest comes from the OTA's PMOS mirror gate, which has 4.8 fF to VSS and 2.7 fF to itail in the extracted core: taking those out of the netlist took the output from 8.3 to 5.7 mV with vref unchanged. XCFF cannot cancel it, because at 9u by 9u the output still moved 5.8 mV while vref swung by -19 mV. The row's limit is 20 mV, so the OTA's strap was left as drawn. DRC and LVS stayed clean. In the `bias_start` bench at tt, extracted, the worst of the 20 mismatch samples rose from 0.14% to 0.37%, which the new routing, not XCFF, causes (the same sample with XCFF at 6u gave 0.36%). The limit is 1%.
 
+### Temperature coefficient just outside the stretch window
+
+Rows: `tc` (stretch).
+
+The model bench of `make results` gives -1.4914, -1.4853 and -1.4815 mV/C at tt, ss_cold and ff_hot, at the corner's VDDH, VDDL 1.2 V and 1 uA. The stretch window is -2.5 to -1.5 mV/C, so the row misses by 0.009, 0.015 and 0.018 mV/C.
+
+At a fixed output the slope is close to (VOUT - VG0)/T - (XTI - α) k/q, where VG0 and XTI are the diode's fitted constants (about 0.95 V and 4.5 at tt) and α is the temperature exponent of I0, about 1.7 because rhigh falls by 2300 ppm/K. The share of the output carried by I0 Rs drops out of this expression, so no choice of Rs or R moves the slope without moving the output. Only a resistor with a higher temperature coefficient in R moves it, because it lowers α and lets Rs/R fall with temperature. We kept R in rhigh. The generator is specified with an rhigh resistor, and R and Rs of one material keep the output's spread over the resistor corners small, which a share of rppd in R would give up. An earlier study on schematic copies tried such changes, but its runs were not kept, so its figures are not given here and the row stays printed as missed.
+
 ### vref jumped on a fast VDDH edge
 
 Rows: `vddh_step`.
@@ -22,15 +30,7 @@ With VDDH moved from 1.8 to 3.3 V in 10 us, the output moved by 22 to 24 mV at e
 
 Rows: `line`, `vddh_step`.
 
-The first generator with NMOS and PMOS cascodes still moved I0 by 1.48% for VDDH 1.8 to 3.3 V at ff_hot, against a budget of 0.5% (block run on the schematic). Two leakages grow steeply above 3 V: impact ionization in the M2 cascode, which holds off up to 2.6 V and returns its current on the diode side, and gate-induced drain leakage of the PMOS cascodes into ngate and iref. A short NMOS (XNS2) now takes the top of the M2 cascode's drop, and weak PMOS shields (XPS1, XPSREF) lift the PMOS cascode drains. A 55 fF MIM (XCFF) from VDDH to the top of R cancels the edge coupling into the loop (75 fF since the VDDH step fix above). The block run at ff_hot then gave +0.19%.
-
-### Temperature coefficient just outside the stretch window
-
-Rows: `tc` (stretch).
-
-The model bench of `make results` gives -1.4914, -1.4853 and -1.4815 mV/C at tt, ss_cold and ff_hot, at the corner's VDDH, VDDL 1.2 V and 1 uA. The stretch window is -2.5 to -1.5 mV/C, so the row misses by 0.009, 0.015 and 0.018 mV/C.
-
-At a fixed output the slope is close to (VOUT - VG0)/T - (XTI - α) k/q, where VG0 and XTI are the diode's fitted constants (about 0.95 V and 4.5 at tt) and α is the temperature exponent of I0, about 1.7 because rhigh falls by 2300 ppm/K. The share of the output carried by I0 Rs drops out of this expression, so no choice of Rs or R moves the slope without moving the output. Only a resistor with a higher temperature coefficient in R moves it, because it lowers α and lets Rs/R fall with temperature. We kept R in rhigh. The generator is specified with an rhigh resistor, and R and Rs of one material keep the output's spread over the resistor corners small, which a share of rppd in R would give up. An earlier study on schematic copies tried such changes, but its runs were not kept, so its figures are not given here and the row stays printed as missed.
+The first generator with NMOS and PMOS cascodes still moved I0 by 1.48% for VDDH 1.8 to 3.3 V at ff_hot, against a budget of 0.5%, in a block run on the schematic whose deck was not kept. Two leakages grow steeply above 3 V: impact ionization in the M2 cascode, which holds off up to 2.6 V and returns its current on the diode side, and gate-induced drain leakage of the PMOS cascodes into ngate and iref. A short NMOS (XNS2) now takes the top of the M2 cascode's drop, and weak PMOS shields (XPS1, XPSREF) lift the PMOS cascode drains. A 55 fF MIM (XCFF) from VDDH to the top of R cancels the edge coupling into the loop (75 fF since the VDDH step fix above). The same block deck at ff_hot then gave +0.19%.
 
 ## Start-up (`satreg_startup`)
 
@@ -50,20 +50,20 @@ The dropout device is now four 1u/1u PMOS, two in series in each of two branches
 
 | Size | What failed | Run |
 |---|---|---|
-| four 1u/1u (now) | At VDDL 0.75 V and 0 C the output sits 4.4 mV under vref, and near the bottom of VDDL's range it follows VDDL at 0.11 V/V. Both are within today's rows, and the takeover of the next release answers them | `make results`, and the review of the signed-off core |
-| one 0.6u/1u | Its output held only 8.5 mV under VDDL in deep dropout at ss and 70 C, against a threshold mismatch of about 5.8 mV sigma. A review deck with the kit's mismatch found 22 of 200 samples in which the margin was gone and vg wound up to the clamp, and one overshot by 148 mV after a 20 ms dip 73 mV deep | review deck at ss, 70 C |
+| four 1u/1u (now) | At VDDL 0.75 V and 0 C the output sits 4.4 mV under vref, and near the bottom of VDDL's range it follows VDDL at 0.110 V/V. Both are within today's rows, and the takeover of the next release answers them | `function` of `make results` at ss_cold, extracted, and `signoff sim benches/review.toml vddl_gain --corner ss_cold`, extracted |
+| one 0.6u/1u | Its output held only 8.5 mV under VDDL in deep dropout at ss and 70 C, against a threshold mismatch of about 5.8 mV sigma. A review deck with the kit's mismatch found 22 of 200 samples in which the margin was gone and vg wound up to the clamp, and one overshot by 148 mV after a 20 ms dip 73 mV deep | review deck at ss, 70 C, not kept |
 | one 1u/0.5u | The short HV PMOS has a lower threshold than the 10 um XM1, so at the pair's current it conducts like a device about 13 times its W/L. At ss_cold it took 13 mV from the output in normal operation | `function` at ss_cold, schematic |
 | two 10u/10u | Its gate capacitance of about 0.5 pF coupled every VDDL edge into itail and vref. At ff_hot the 2.8 V edge of the brown-out took vref to -0.09 V and ngspice stopped | `brownout` at ff_hot, schematic |
 
-Four 1u/1u double the W/L of 0.6u/1u and quadruple its area, so the offset falls by half. The review deck then gave a margin of at least 19.2 mV over 40 samples at ss and 70 C, and the own row `dropout_mismatch` now runs a 10 ms dip 70 mV deep at 70 C with 20 samples at each corner. At equal current density the 1 um long device sits 21 to 27 mV from XM1 over the process corners, against 46 to 77 mV for 0.5 um (block runs of the kit's HV PMOS), which is why the length stayed at 1 um.
+Four 1u/1u double the W/L of 0.6u/1u and quadruple its area, so the offset falls by half. The review deck then gave a margin of at least 19.2 mV over 40 samples at ss and 70 C, but that deck was not kept. The own row `dropout_mismatch` now runs a 10 ms dip 70 mV deep at 70 C with 20 samples at each corner. At equal current density the 1 um long device sits 21 to 27 mV from XM1 over the process corners, against 46 to 77 mV for 0.5 um (block runs of the kit's HV PMOS, whose decks were not kept), which is why the length stayed at 1 um.
 
-The device exists because of the brown-out. With VDDL held 10 mV under the output for 1 ms and brought back in 1 us, the first cut's output rose 165 mV above its value at tt and 0.1 uA (schematic), and the review of the first cut saw 274 mV at ff_hot. While VDDL sits under the target, the OTA winds vg up until the replica clamp trips, and when VDDL returns VOUT climbs by about n VT ln(I_trip / I_load). The trip must stay above twice the largest load, so no setting of the clamp alone keeps the light-load overshoot under 150 mV. With the device the pair follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT just under VDDL instead of winding vg up. While VDDL is missing altogether, vg stays near 0.1 V, so after a late VDDL the output comes up about 0.55 ms later than with vg at the clamp.
+The device exists because of the brown-out. With VDDL held 10 mV under the output for 1 ms and brought back in 1 us, the first cut's output rose 165 mV above its value at tt and 0.1 uA (`brownout` on the first cut's schematic), and a review deck on the first cut, which was not kept, saw 274 mV at ff_hot. While VDDL sits under the target, the OTA winds vg up until the replica clamp trips, and when VDDL returns VOUT climbs by about n VT ln(I_trip / I_load). The trip must stay above twice the largest load, so no setting of the clamp alone keeps the light-load overshoot under 150 mV. With the device the pair follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT just under VDDL instead of winding vg up. While VDDL is missing altogether, vg stays near 0.1 V instead of at the clamp, so the output comes up later after a late VDDL. With VDDL 1 ms after VDDH it settles within 1% 1.21 ms after VDDL's edge at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted, and 1.19 ms with `--schematic`). A review deck on the first cut, which was not kept, gave 0.63 ms.
 
 ### Mirror poles too low with 80 um loads
 
 Rows: `stability`.
 
-NMOS mirror loads 80 um long, as in the reference design, put about 750 fF on each mirror node and placed its pole at 26 kHz, only 5.4 times the unity-gain frequency (schematic). At 40 um the nodes stay under 200 fF, the lowest mirror pole is at least 12 times the unity-gain frequency and the gain is still above 73 dB.
+NMOS mirror loads 80 um long, as in the reference design, put about 750 fF on each mirror node and placed its pole at 26 kHz, only 5.4 times the unity-gain frequency. The loads are now 40 um long, and the first cut's schematic runs gave the lowest mirror pole at least 12 times the unity-gain frequency with the gain still above 73 dB. Those runs, and the ones on the 80 um loads, were not kept. On the extracted core at tt the two NMOS mirror gate nodes carry 199 and 197 fF, taken from their admittance at 100 kHz, and their poles sit at 61 and 63 kHz (`signoff sim benches/review.toml mirror_gate --corner tt`, extracted).
 
 ## Clamp (`satreg_clamp`)
 
@@ -74,12 +74,6 @@ Rows: `function`.
 The first top-level run with ideal bias currents (tt, 5 uA) settled at VOUT = 0.12 V with vg at 0.67 V. The clamp's sense node had been written under an internal name, so the `ilim` port was left open, the replica's drain floated down to VOUT and the clamp PMOS held vg low. The sense node now is the `ilim` port itself.
 
 ## Layout
-
-### Layout script split into one file per block
-
-Rows: none (the drawn core is unchanged).
-
-The core had grown as one script of about 1,300 lines with three layer tables, three sets of drawing helpers and two `place` functions. It is now one file per block under `layout/`, as in `ip/`, with the layer table, the PCell loader and the helpers in `layout/drawing.py` and the assembly in `layout/satreg.py`. Right after the split, before any other layout change, the GDS of the new scripts was compared with the GDS that the single script of the previous commit builds, layer by layer with KLayout's flat XOR and text by text. All 40 layers came out empty, and the labels matched, so the drawn core did not change.
 
 ### Two layout builds at once lost the kit's PCell modules
 
