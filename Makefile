@@ -3,14 +3,26 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step model
 CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
-PYTHON   ?= python3
+VENV     := build/venv
+PYTHON   ?= $(VENV)/bin/python
 
-.PHONY: all typical corners crossings results datasheet gds picture rules test signoff check
+# signoff's post steps and the model bench call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv typical corners crossings results datasheet gds picture rules test signoff check
 
 all: typical
 
+# Python's packages in a venv of our own, made from requirements.txt when missing or older
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
 # every bench at one corner, figures printed
-typical:
+typical: gds
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at $(CORNER)"; \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
@@ -25,7 +37,7 @@ CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence
 CROSSING_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
 JOBS ?= 4
 
-crossings:
+crossings: gds
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
@@ -46,20 +58,20 @@ datasheet: results
 	$(PYTHON) doc/make_datasheet.py build/results --work build/w_ds
 
 # the core's layout, and the picture of it in doc/
-gds:
+gds: venv
 	$(PYTHON) layout/satreg.py build/gds
 
-picture:
+picture: venv
 	$(PYTHON) layout/satreg.py build/gds --png doc/satreg_layout.png
 
 # the two rules that the kit's deck misses, measured on the built core
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/satreg.gds --top satreg
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: venv
 	@for config in $(CONFIGS); do signoff run $$config || exit $$?; done
 
 check: test gds rules signoff

@@ -481,10 +481,13 @@ def worst_text(row):
 
 
 def kind_of(row, run):
-    """Where a row's figure comes from. The model rows hold the model against the run's own core."""
-    if row["Row"].endswith("(model)"):
+    """Where a row's figure comes from. model_agreement holds the model against the run's own core, and the other
+    model rows come from the fitted model alone."""
+    if not row["Row"].endswith("(model)"):
+        return run
+    if row["Name"] == "model_agreement":
         return f"model against {run}"
-    return run
+    return "model"
 
 
 def results_table(extracted, schematic):
@@ -750,8 +753,9 @@ def write(runs, work, light, corners):
         "## Results against the specification", "",
         "Each row of signoff's table is given with the limit, the worst value over its corners, samples and points, and where "
         "that value occurred. The extracted column is the netlist extracted from the drawn layout, the schematic column is the "
-        "schematic. The model rows compare the output model with the run's own core, so on the schematic they hold the model "
-        "against the schematic. A stretch row is a goal beyond the specification's limit and does not bind.", "",
+        "schematic, which has no wire loads of its own since the core was drawn. The row model_agreement compares the output "
+        "model with the run's own core, so on the schematic it holds the model against the schematic. The tc row comes from "
+        "the fitted model alone. A stretch row is a goal beyond the specification's limit and does not bind.", "",
         *results_table(extracted, tables["schematic"]), "",
         "## Typical performance", "",
         "### Output against temperature", "",
@@ -815,8 +819,8 @@ def write(runs, work, light, corners):
         "## Model record", "",
         "The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the "
         "reference alone and the whole regulator, and then held against the extracted core at the ends of both supply ranges "
-        "with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's "
-        "supplies. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the "
+        "with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the "
+        "corner's own point. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the "
         "model only, because the grid would take far too long to simulate in CI. The grid is "
         f"{len(GRID_TEMP)} temperatures from 0 to 70 C, {len(GRID_VDDH)} values of VDDH from 1.8 to 3.3 V, VDDL at "
         f"{', '.join(f'{value:g}' for value in GRID_VDDL)} V and loads of {', '.join(f'{value * 1e6:g}' for value in GRID_LOAD)} uA "

@@ -38,7 +38,7 @@ POINT_COLUMNS = ["temp", "vddh", "vddl", "load_ua", "vout", "vref", "iddh"]
 POINT_COUNTS = {
     ("regulator", "load"): 5, ("regulator", "vddl"): 16, ("regulator", "vddh"): 4,
     ("temperature", "temperature"): 14, ("temperature", "vddl"): 20,
-    ("core", "core"): 36,
+    ("core", "core"): 34,
     ("bias", "bias"): 9, ("bias", "bias_nodes"): 9,
     ("reference", "reference"): 81, ("reference", "reference_noise"): 1,
     ("noise", "noise"): 1,

@@ -27,8 +27,19 @@ def test_table_read(tmp_path):
     assert rows[0]["Worst"] == pytest.approx(41.685)
     assert rows[1]["Limit"] == "at least -2.5, at most -1.5"
     assert rows[1]["Least"] == pytest.approx(-1.4914)
-    assert make_datasheet.kind_of(rows[1], "extracted") == "model against extracted"
+    rows[0]["Name"], rows[1]["Name"] = "iq", "tc"
+    assert make_datasheet.kind_of(rows[1], "extracted") == "model"
     assert make_datasheet.kind_of(rows[0], "schematic") == "schematic"
+
+
+def test_agreement_row_names_its_core(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("Output temperature coefficient over 0 to 70 C (model)",
+                                  "Model against extracted transistors, output voltage over 0 to 70 C (model)"))
+    row = make_datasheet.read_table(path)[1]
+    row["Name"] = "model_agreement"
+    assert make_datasheet.kind_of(row, "extracted") == "model against extracted"
+    assert make_datasheet.kind_of(row, "schematic") == "model against schematic"
 
 
 def test_table_missing(tmp_path):

@@ -120,5 +120,5 @@ def test_core_table_of_the_wrong_length_fails(place):
     lines = [point_line("core", t, vh, vl, load) for t in (0, 27, 70) for vh in (1.8, 3.3) for vl in (0.75, 3.3)
              for load in (0.1, 5)]
     texts = {"core": "\n".join(lines)}
-    with pytest.raises(model_bench.BenchError, match="24 core points, not 36"):
+    with pytest.raises(model_bench.BenchError, match="24 core points, not 34"):
         model_bench.compare(KNOWN, place, texts)

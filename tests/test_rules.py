@@ -140,13 +140,17 @@ def test_gds_layer_numbers(tmp_path):
                       "M4.e": 0, "M4.f": 1, "M5.e": 0, "M5.f": 1, "TM2.bR": 1}
 
 
-# The kit is needed by the whole project, so a missing deck fails these two tests.
-KIT_DRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+# The kit is needed by the whole project, so a missing kit or deck fails these two tests.
+def kit_drc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set, so the kit's DRC deck can't be read")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
 
 
 def test_layers_match_the_kit_deck():
     # the layout's one layer table, which the rules also read
-    text = (KIT_DRC / "rule_decks" / "layers_def.drc").read_text()
+    text = (kit_drc() / "rule_decks" / "layers_def.drc").read_text()
     deck = {name: (int(layer), int(datatype))
             for name, layer, datatype in re.findall(r"^(\w+) = get_polygons\((\d+), (\d+)\)", text, re.M)}
     names = {layer: layer.lower().replace(".block", "_block") if layer.endswith(".block") else layer.lower() + "_drw"
@@ -155,7 +159,7 @@ def test_layers_match_the_kit_deck():
 
 
 def test_rule_values_match_the_kit_deck():
-    values = json.loads((KIT_DRC / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
+    values = json.loads((kit_drc() / "rule_decks" / "sg13g2_tech_default.json").read_text())["drc_rules"]
     assert rules.LU_B_DISTANCE == values["LU_b"]
     for rule in rules.WIDE_RULES:
         metal, kind = rule.name.split(".")

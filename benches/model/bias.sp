@@ -24,7 +24,8 @@ VTAIL itail tail 0
 XOTA vddh tail vref vref vddl vg 0 satreg_ota
 
 * the output held on vref, as the loop holds it, and vg where a copy of the
-* pass device carries 1 uA from it
+* pass device carries 1 uA from it. EOUT only senses vref, and IPASS feeds the
+* loop's own nodes, so neither draws current from an output being measured
 EOUT vout 0 vref 0 1
 IPASS vddl vg 1u
 XPASS vg vg vout 0 sg13_hv_nmos w=200u l=0.45u ng=20

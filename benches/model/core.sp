@@ -3,13 +3,26 @@ satreg model check, the drawn core as extracted
 .include header.spice
 .include cells.spice
 
-VH vddh_src 0 {vdd}
+* one power-up a temperature, then every point held for one hold after a 10 us
+* edge. The tran step in the control section must equal the hold
+.param hold=1m edge=10u
+
+* the corner's supplies in holds 1 and 2, then the ends of both ranges in
+* holds 3 to 10
+VH vddh_src 0 pwl(0 {vdd} {2*hold} {vdd}
++ {2*hold+edge} 1.8 {6*hold} 1.8 {6*hold+edge} 3.3)
 RH vddh_src vddh 10k
-VL vddl_src 0 {vddl}
+VL vddl_src 0 pwl(0 {vddl} {2*hold} {vddl}
++ {2*hold+edge} 0.75 {4*hold} 0.75 {4*hold+edge} 3.3 {6*hold} 3.3
++ {6*hold+edge} 0.75 {8*hold} 0.75 {8*hold+edge} 3.3)
 RL vddl_src vddl 1k
 
-* load in uA
-VIL iload_ua 0 5
+* load in uA, 0.1 and 5 in every pair of holds
+VIL iload_ua 0 pwl(0 0.1 {1*hold} 0.1 {1*hold+edge} 5 {2*hold} 5
++ {2*hold+edge} 0.1 {3*hold} 0.1 {3*hold+edge} 5 {4*hold} 5
++ {4*hold+edge} 0.1 {5*hold} 0.1 {5*hold+edge} 5 {6*hold} 5
++ {6*hold+edge} 0.1 {7*hold} 0.1 {7*hold+edge} 5 {8*hold} 5
++ {8*hold+edge} 0.1 {9*hold} 0.1 {9*hold+edge} 5)
 BLOAD vout 0 i=v(iload_ua)*1u*0.5*(1+tanh((v(vout)-50m)/10m))
 CLOAD vout 0 20p
 
@@ -18,63 +31,48 @@ XDUT vddh vddl vout vout 0 satreg
 .control
 option numdgt=7
 
-* every operating point is the end of a 2.5 ms power-up from zero, because a
-* plain one lands in the generator's zero-current state. At ss_cold a 2 ms
-* power-up lands within 12 uV of a 4 ms one, and 1 ms is not yet settled
+* the power-up is each tran's own operating point, 2.5 ms of transient from
+* zero, because a plain one lands in the generator's zero-current state
 optran 0 0 0 2u 2.5m 0
 
-* the corner's own point, both loads
-foreach load 0.1 5
-  alter vil dc = $load
-  op
-  let vh = v(vddh)
-  let vl = v(vddl)
+* interp puts sample k at k holds, the end of hold k, and noinit keeps the
+* initial solution's node list out of the printed points
+option interp noinit
+save v(vout) v(xdut.vref) vh#branch v(vddh) v(vddl) v(iload_ua)
+
+* the corner's supplies at five temperatures, which hold the corner's own
+* point, and the ends of both supply ranges at 0, 27 and 70 C
+foreach t 0 10 27 45 70
+  option temp=$t
+  set last = 2
+  if $t = 0
+    set last = 10
+  end
+  if $t = 27
+    set last = 10
+  end
+  if $t = 70
+    set last = 10
+  end
+  tran 1m {$last}m
+  let vddh = v(vddh)
+  let vddl = v(vddl)
+  let load = v(iload_ua)
   let vout = v(vout)
   let vref = v(xdut.vref)
   let iddh = -i(vh)
-  echo "core corner $&vh $&vl $load $&vout $&vref $&iddh"
-end
-
-* ends of both supply ranges, both loads, at 0, 27 and 70 C
-let vdd = v(vddh_src)
-set vdd = "$&vdd"
-let vddl = v(vddl_src)
-set vddl = "$&vddl"
-foreach t 0 27 70
-  option temp=$t
-  foreach vh 1.8 3.3
-    alter vh dc = $vh
-    foreach vl 0.75 3.3
-      alter vl dc = $vl
-      foreach load 0.1 5
-        alter vil dc = $load
-        op
-        let vh = v(vddh)
-        let vl = v(vddl)
-        let vout = v(vout)
-        let vref = v(xdut.vref)
-        let iddh = -i(vh)
-        echo "core $t $&vh $&vl $load $&vout $&vref $&iddh"
-      end
-    end
+  let k = 1
+  while k <= $last
+    let vh = vddh[k]
+    let vl = vddl[k]
+    let ua = load[k]
+    let vo = vout[k]
+    let vr = vref[k]
+    let ih = iddh[k]
+    echo "core $t $&vh $&vl $&ua $&vo $&vr $&ih"
+    let k = k + 1
   end
-end
-alter vh dc = $vdd
-alter vl dc = $vddl
-
-* temperature at the corner's supplies, both loads
-foreach load 0.1 5
-  alter vil dc = $load
-  foreach t 0 10 27 45 70
-    option temp=$t
-    op
-    let vh = v(vddh)
-    let vl = v(vddl)
-    let vout = v(vout)
-    let vref = v(xdut.vref)
-    let iddh = -i(vh)
-    echo "core $t $&vh $&vl $load $&vout $&vref $&iddh"
-  end
+  destroy all
 end
 .endc
 

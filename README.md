@@ -75,7 +75,7 @@ The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marke
 
 ## Results
 
-All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The table below is written by `make datasheet` (`doc/make_datasheet.py`) from those runs. Each row is given under its name in the configuration, with the worst value over the corners, samples and points and where it occurred. The model rows hold the model against the run's own core. The schematic has no wire loads of its own since the core was drawn, and the core's area is held by `signoff/satreg_core.toml` (see Layout).
+All figures are from `make results`, which runs every bench of `signoff/satreg.toml` at the corners, samples and points of its rows twice, once on the schematic (`signoff sim ... --schematic`) and once on the netlist extracted from the layout. `doc/results.md` holds both tables in full. The table below is written by `make datasheet` (`doc/make_datasheet.py`) from those runs. Each row is given under its name in the configuration, with the worst value over the corners, samples and points and where it occurred. The row `model_agreement` holds the model against the run's own core, and `tc` comes from the fitted model alone. The schematic has no wire loads of its own since the core was drawn, and the core's area is held by `signoff/satreg_core.toml` (see Layout).
 
 <!-- results: written by doc/make_datasheet.py -->
 | Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
@@ -118,7 +118,7 @@ The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from th
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. Every operating point is the end of a transient start-up and is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
 
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
@@ -151,7 +151,7 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 
-The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. The last whole run on a clean clone took 20 minutes on 8 cores. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
+The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. The last whole run on a clean clone took 20 minutes on 8 cores. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (which `.ci/run` sets when it is unset) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
 ## Documents
 
