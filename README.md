@@ -93,7 +93,7 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
 | `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
 | `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
-| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model against extracted | -1.482 mV/C (ff_hot), model against schematic | missed (stretch) |
+| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model | -1.482 mV/C (ff_hot), model | missed (stretch) |
 | `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
 | `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
@@ -123,14 +123,23 @@ The command bench `model` (`satreg/model_bench.py` with the decks in `benches/mo
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
 |---|---|---|---|
-| tt | 0.204 | -1.491 | 164 uV rms |
-| ss_cold | 0.125 | -1.485 | 138 uV rms |
+| tt | 0.205 | -1.491 | 164 uV rms |
+| ss_cold | 0.130 | -1.485 | 138 uV rms |
 | ff_hot | 0.289 | -1.481 | 181 uV rms |
 <!-- end of model -->
 
 These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by 0.009, 0.015 and 0.018 mV/C at tt, ss_cold and ff_hot (model, -1.4914, -1.4853 and -1.4815 mV/C). At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
 
 ## Verification
+
+On a fresh clone two commands cover the design:
+
+```
+make          # every bench at tt, figures printed
+make check    # the tests, the layout, the rule check, then signoff run on both configurations
+```
+
+Both make a venv in `build/venv` from `requirements.txt` when it is missing or older than that file, and run every Python step and signoff's post steps in it, so the system's python3 only has to make the venv.
 
 `signoff` is the project's sign-off tool, and the project needs it installed. It runs every bench that `signoff/satreg.toml` lists at the three corners of the specification and holds each figure to the limits in `signoff/satreg.limits.toml`, the unchanged copy of the locked specification limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
@@ -139,19 +148,20 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | Command | What it does |
 |---|---|
 | `make` | every bench at tt, figures printed |
+| `make venv` | the venv alone |
 | `make corners` | every bench at tt, ss_cold and ff_hot |
 | `make gds` | the core's layout, `build/gds/satreg.gds` |
 | `make picture` | the layout picture in `doc/` |
 | `make rules` | the project's own check of LU.b and wide-metal spacing on the built core |
 | `make test` | the pytest tests of the measurement code, the rule check and the record generators |
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
-| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (22 minutes with `JOBS=6` as last run, with `make datasheet`) |
+| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (20 minutes with `JOBS=6` as last run, with `make datasheet`) |
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
 | `make crossings` | the crossing runs, written to `doc/crossings.md` (15 minutes with `JOBS=6` as last run) |
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 
-The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), installs Python's packages in a venv of its own, runs `make check` and prints `signoff/pending`. The last whole run on a clean clone took 20 minutes on 8 cores. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (which `.ci/run` sets when it is unset) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
+The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), runs `make check`, which makes the venv, and prints `signoff/pending`. The last whole run on a clean clone took 20 minutes on 8 cores. It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (which `.ci/run` sets when it is unset) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
 ## Documents
 

@@ -53,7 +53,7 @@ The benches drive VDDH through 10 kOhm and VDDL through 1 kOhm, as the multiplie
 
 ## Results against the specification
 
-Each row of signoff's table is given with the limit, the worst value over its corners, samples and points, and where that value occurred. The extracted column is the netlist extracted from the drawn layout, the schematic column is the schematic. The model rows compare the output model with the run's own core, so on the schematic they hold the model against the schematic. A stretch row is a goal beyond the specification's limit and does not bind.
+Each row of signoff's table is given with the limit, the worst value over its corners, samples and points, and where that value occurred. The extracted column is the netlist extracted from the drawn layout, the schematic column is the schematic, which has no wire loads of its own since the core was drawn. The row model_agreement compares the output model with the run's own core, so on the schematic it holds the model against the schematic. The tc row comes from the fitted model alone. A stretch row is a goal beyond the specification's limit and does not bind.
 
 | Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ Each row of signoff's table is given with the limit, the worst value over its co
 | `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
 | `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
 | `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
-| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model against extracted | -1.482 mV/C (ff_hot), model against schematic | missed (stretch) |
+| `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model | -1.482 mV/C (ff_hot), model | missed (stretch) |
 | `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
 | `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
@@ -135,7 +135,7 @@ The spectrum is the schematic's .noise at 1 uA (the model bench). The model fits
 
 ### Below the minimum load
 
-The pass device is a source follower and can only source current, so below 0.1 uA the output is pulled down only by the load and by leakage. The table gives the extracted core's DC output at zero and light load (an op run at each corner on the model bench's extracted netlist, made by `make datasheet` in `build/w_ds2`), next to the model at 0.1 uA.
+The pass device is a source follower and can only source current, so below 0.1 uA the output is pulled down only by the load and by leakage. The table gives the extracted core's DC output at zero and light load (an op run at each corner on the model bench's extracted netlist, made by `make datasheet` in `build/w_ds`), next to the model at 0.1 uA.
 
 | Corner | VOUT at 0 nA | at 10 nA | at 100 nA | Model at 0.1 uA |
 |---|---|---|---|---|
@@ -155,7 +155,7 @@ When VDDL falls towards VOUT the OTA's dropout device takes over and VOUT follow
 |---|---|---|---|
 | tt (27 C) | 28.1 mV | 28.1 mV | 0.682 V |
 | ss_cold (0 C) | 24.8 mV | 24.8 mV | 0.711 V |
-| ff_hot (70 C) | 31.5 mV | 31.5 mV | 0.637 V |
+| ff_hot (70 C) | 31.5 mV | 31.5 mV | 0.638 V |
 
 The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout bench to 70 mV under it for 10 ms at 70 C over 20 mismatch samples. On return the output overshoots by at most 30.1 mV (ff_hot) and 5.7 mV (ff_hot temp=70 sample 3), extracted.
 
@@ -190,12 +190,12 @@ The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The
 
 ## Model record
 
-The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the reference alone and the whole regulator, and then held against the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, at the corner's own point, and at five temperatures from 0 to 70 C at the corner's supplies. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the model only, because the grid would take far too long to simulate in CI. The grid is 15 temperatures from 0 to 70 C, 6 values of VDDH from 1.8 to 3.3 V, VDDL at 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.5, 2, 2.5, 3.3 V and loads of 0.1, 0.2, 0.5, 1, 2, 5 uA at each corner's devices. The last column is the worst model less extracted core over the points of the model bench (vout_error_mv).
+The output model (the model bench) is fitted at each corner on the schematic's blocks, the bias block alone, the reference alone and the whole regulator, and then held against the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point. Over the whole grid of temperature, VDDH, VDDL and load the output is evaluated from the model only, because the grid would take far too long to simulate in CI. The grid is 15 temperatures from 0 to 70 C, 6 values of VDDH from 1.8 to 3.3 V, VDDL at 0.75, 0.8, 0.85, 0.9, 1, 1.2, 1.5, 2, 2.5, 3.3 V and loads of 0.1, 0.2, 0.5, 1, 2, 5 uA at each corner's devices. The last column is the worst model less extracted core over the points of the model bench (vout_error_mv).
 
 | Corner | Least VOUT | at | Greatest VOUT | at | Noise rms, 10 Hz to 100 kHz | tc | Model less extracted core, worst |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6423 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 164.2 uV | -1.491 mV/C | 0.204 mV |
-| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.5 uV | -1.485 mV/C | 0.125 mV |
+| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6424 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 164.2 uV | -1.491 mV/C | 0.205 mV |
+| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.5 uV | -1.485 mV/C | 0.130 mV |
 | ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.481 mV/C | 0.289 mV |
 
 The output at a few grid points, from the model of each corner's devices:
