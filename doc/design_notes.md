@@ -101,7 +101,7 @@ Rows: `model_agreement`, `tc`, and the `rs_unit_skipped` fault.
 
 With one 2.5 ms power-up for every operating point, the model bench took 8.5, 8.1 and 8.3 minutes at tt, ss_cold and ff_hot (`signoff sim signoff/satreg.toml model --corner CORNER`, extracted, on the commit before this change), and the planted fault reruns it at every corner. Most of it was the extracted core's 36 points at 257 s a corner at tt, then the regulator's 25 and the temperature deck's 34 at 89 and 117 s. A second `op` that starts from the first one's solution did not help in a trial deck, because ngspice's plain Newton run from there gave nan on every node and its fallback transient stopped with "timestep too small". A `.dc` sweep repeats the transient operating point at its first point and stops there on the npn13G2, as below.
 
-The regulator, temperature and core decks now power up once a temperature, as the operating point of one `tran`, and step their supplies and load with PWL sources. Every point is held for 1 ms after a 10 us edge, and `option interp` puts one sample at the end of each hold. Point by point the held values came within 4 uV of the separate operating points at tt, the worst being VDDL 0.55 V at 0.1 uA, deep in dropout, which settles slowest. A 300 us hold was too short, since it left that point 11.7 mV high. The trial decks of this paragraph and the last were not kept. The core deck lost the corner's own point, which repeated its temperature point at the corner's supplies, so it prints 34 points. The bench now takes 2.0 minutes a corner, of which the bias block's nine power-ups take 30 s, and `model_agreement` moved from 0.2043, 0.1252 and 0.2887 mV to 0.2050, 0.1296 and 0.2887 mV at tt, ss_cold and ff_hot (the same command on both commits, three corners run side by side).
+The regulator, temperature and core decks now power up once a temperature, as the operating point of one `tran`, and step their supplies and load with PWL sources. Every point is held for 1 ms after a 10 us edge, and `option interp` puts one sample at the end of each hold. Point by point the held values came within 4 uV of the separate operating points at tt, the worst being VDDL 0.55 V at 0.1 uA, deep in dropout, which settles slowest. A 300 us hold was too short, since it left that point 11.7 mV high. The trial decks of this paragraph and the last were not kept. The core deck lost the corner's own point, which repeated its temperature point at the corner's supplies, so it prints 34 points. The bench now takes 2.0 minutes a corner, of which the bias block's nine power-ups take 30 s (2.1 to 2.2 minutes in the clean-clone run of `.ci/run`, whose total fell from 20 to 11.7 minutes), and `model_agreement` moved from 0.2043, 0.1252 and 0.2887 mV to 0.2050, 0.1296 and 0.2887 mV at tt, ss_cold and ff_hot (the same command on both commits, three corners run side by side).
 
 ### DC sweeps of the self-biased regulator
 
