@@ -1,6 +1,6 @@
 CONFIG   := signoff/satreg.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step model
+BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step vddh_carrier model
 CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 VENV     := build/venv
@@ -33,7 +33,7 @@ corners:
 	@for corner in $(CORNERS); do $(MAKE) --no-print-directory typical CORNER=$$corner || exit 1; done
 
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
-CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout dropout
+CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout dropout droop vddh_step
 CROSSING_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
 JOBS ?= 4
 

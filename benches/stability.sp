@@ -1,4 +1,7 @@
-satreg loop gain by voltage injection between VOUT and VSENSE, at both loads
+satreg loop gain by voltage injection between VOUT and VSENSE, at one load
+
+.include header.spice
+.include cells.spice
 
 VH vddh_src 0 {vdd}
 RH vddh_src vddh 10k
@@ -13,7 +16,6 @@ CLOAD vout 0 20p
 VINJ vsense vout dc 0 ac 1
 XDUT vddh vddl vout vsense 0 satreg
 
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -26,22 +28,11 @@ optran 0 0 0 2u 4m 0
 op
 let vref = v(xdut.vref)
 let iddh = -i(vh)
-wrdata stability_op_light.txt vref iddh
+wrdata stability_op.txt vref iddh
 ac dec 20 0.1 100meg
 let vx = v(vout)
 let vy = v(vsense)
-wrdata stability_light.txt vx vy
-
-alterparam iload=5u
-reset
-op
-let vref = v(xdut.vref)
-let iddh = -i(vh)
-wrdata stability_op_heavy.txt vref iddh
-ac dec 20 0.1 100meg
-let vx = v(vout)
-let vy = v(vsense)
-wrdata stability_heavy.txt vx vy
+wrdata stability.txt vx vy
 .endc
 
 .end

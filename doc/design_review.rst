@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), and a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31). The reviews' own decks were not kept. Where a figure of theirs was run again, the entry names the deck in ``benches/review/`` and the ``signoff sim benches/review.toml`` command that made it. Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31), and a review of the VDDH step fix did the same (entries 32 to 36). The reviews' own decks were not kept. Where a figure of theirs was run again, the entry names the deck in ``benches/review/`` and the ``signoff sim benches/review.toml`` command that made it. Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,29 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - minor
      - None in this release, since the row holds 18 dB of margin. The VDDL and VOUT straps are to be kept apart when the pass device is redrawn in the next release.
      - ``ripple`` at every corner, on the extracted core.
+   * - 32
+     - Carrier ripple on VDDH rectified through XCFF. At tt with 50 mV pp at 10 MHz added on the VDDH pin and 5 uA, XCFF put 57% of the pin's ripple on the top of R, where M2 rectifies it, and vref rose by 5 to 8 mV at the three corners, still rising after 70 us. 200 mV pp lifted the output by 82 mV.
+     - serious
+     - XCFF takes VDDH through a low-pass of one rhigh (XRFF, about 1 MOhm) and a 0.5 pF MIM to VSS (XCFL), a corner near 300 kHz. One rhigh unit without the capacitor, as first proposed, was not enough. On the extracted core 50 mV pp now moves the output by 0.116, 0.157 and 0.181 mV at tt, ss_cold and ff_hot after 300 us of ripple, and 200 mV pp by 0.44 mV at tt. The datasheet states the ripple that the IP tolerates.
+     - The project's own row ``vddh_carrier_shift`` at every corner, on the extracted core (``signoff sim signoff/satreg.toml vddh_carrier``), and the 700 us run at ss_cold in the design notes.
+   * - 33
+     - A fast VDDH edge fires the start-up injector again. At tt a 1.8 to 3.3 V step in 1 us at 0.1 uA moved the output by 14.5 mV, and the down-step was not run.
+     - moderate
+     - The ``vddh_step`` bench now steps VDDH up and down in 10 us and in 1 us at both loads. With XCFF's low-pass of entry 32 the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot, extracted (``signoff sim signoff/satreg.toml vddh_step``). The datasheet states the edges covered.
+     - The project's own row ``vddh_step`` at every corner, on the extracted core.
+   * - 34
+     - The load-release overshoot is worst at crossings that ``make crossings`` did not run, and neither ``droop`` nor ``vddh_step`` was among its benches.
+     - minor
+     - Both benches are now in ``make crossings``. Over their 40 crossings each, the release overshoot reads at most 113.1 mV (ss_cold's devices and passives at 70 C, VDDH 1.8 V, VDDL 3.3 V) and the droop 124.3 mV (tt at 70 C, VDDH 1.8 V, VDDL 3.3 V), and ``vddh_step`` at most 12.2 mV (ss_bcs at 0 C, VDDH 1.8 V, VDDL 3.3 V), all met.
+     - ``make crossings`` (``doc/crossings.md``).
+   * - 35
+     - The ``injector`` rows measure a copy of the injector built from the voltages at its terminals, not the drawn device, so a cut injector still reads as working.
+     - minor
+     - The rows now say that they give the current of a correct injector at the voltages found on the simulated one, and that LVS covers the drawn device.
+     - Reading of ``signoff/satreg.toml``, and the LVS of ``signoff/satreg_core.toml``.
+   * - 36
+     - The output noise is not reproducible. On the extracted core a 1% change of XCFF, a few femtofarads of wiring or reltol 1e-5 moved the noise at 1 kHz between 2.16 and 2.47 uV/rtHz, with the same operating point.
+     - moderate
+     - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and the model bench's noise at tt reads 164.63 uV rms for XCFF at 7u, 7.07u by 7u and 7.07u by 7.07u, where it read 164.24, 161.53 and 147.63 uV before (on the core before entry 32's fix). The review's 2.08 uV/rtHz with XCFF at 5.9 um was not reproduced, and its 3.6 fF wiring capacitor runs from VSS to xr, not to the middle of R.
+     - The model bench's noise run at every corner, and the design notes' cause and perturbation runs.
+

@@ -16,7 +16,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = [ROOT / "signoff/satreg.limits.toml", ROOT / "signoff/satreg.toml"]
 
-BENCHES = ["function", "line", "startup", "bias_start", "vddh_dip", "stability", "sequence", "brownout", "dropout"]
+BENCHES = ["function", "line", "startup", "bias_start", "vddh_dip", "stability", "sequence", "brownout", "dropout", "droop",
+           "vddh_step"]
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
 TEMPS = ["0.0", "70.0"]
 VDDH = ["1.8", "3.3"]
@@ -55,23 +56,24 @@ def run_folder(runs, corner, bench, temp, vddh, vddl):
 
 
 def read_run(folder):
-    """Figures printed by the post script, or the simulator's first error line."""
-    post = folder / "post.log"
+    """Figures printed by the post script or a command bench, or the first error line of the run."""
     figures = []
-    if post.exists():
-        for line in post.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures.append((match.group(1), float(match.group(2))))
+    for name in ("post.log", "command.log"):
+        if (folder / name).exists():
+            for line in (folder / name).read_text(errors="replace").splitlines():
+                match = FIGURE.match(line.strip())
+                if match:
+                    figures.append((match.group(1), float(match.group(2))))
     if figures:
         return figures, None
-    log = folder / "run.log"
-    if not log.exists():
+    logs = [folder / name for name in ("run.log", "command.log") if (folder / name).exists()]
+    if not logs:
         return [], "not run"
-    for line in log.read_text(errors="replace").splitlines():
-        match = ERROR.search(line)
-        if match:
-            return [], match.group(0).strip()[:120]
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = ERROR.search(line)
+            if match:
+                return [], match.group(0).strip()[:120]
     return [], "no figure printed"
 
 
@@ -124,11 +126,13 @@ def main(argv):
 
     out = ["# Crossing runs", "",
            "This file is written by `doc/make_crossings.py` from the runs of `make crossings`. "
-           "Each block's shortest bench ran at every combination of the corners below, "
+           "Each block's shortest bench, with `droop` and `vddh_step` beside them, ran at every combination of the corners below, "
            "0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. "
            "A figure is judged against the bound of the binding or own row that uses it. "
            "The netlist column gives what signoff simulated: the schematic, or the extracted layout (configured). "
-           "Where a light and a heavy load both print a figure, both are shown in that order.", "",
+           "Where a light and a heavy load both print a figure, both are shown in that order. "
+           "The `vddh_step` bench steps VDDH between 1.8 and 3.3 V itself, so its VDDH column gives only the level "
+           "that it powers up at.", "",
            "| Corner | Transistors and passives | Netlist |", "|---|---|---|"]
     out += [f"| {corner} | {CORNER_NOTES[corner]} | {netlists(runs, corner)} |" for corner in CORNERS]
     out += ["", "## Summary", "",

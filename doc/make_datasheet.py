@@ -444,9 +444,10 @@ ROWS = {
     "clamp_trip_mismatch": ("Clamp trip, 20 mismatch samples a corner", ".1f"),
     "bias_start_mismatch": ("Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner", ".3f"),
     "vddh_dip": ("Output error 2 ms after VDDH returns from 100 us at zero", "plain2"),
-    "vddh_step": ("Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us", ".1f"),
-    "injector": ("Start-up injector current after a 1 ms VDDH ramp", ".4f"),
-    "injector_fast": ("Start-up injector current after a 10 us VDDH ramp", ".4f"),
+    "vddh_step": ("Output excursion for VDDH steps between 1.8 and 3.3 V, up and down, in 10 us and in 1 us", ".1f"),
+    "vddh_carrier_shift": ("Output shift with 50 mV pp at 10 MHz added on the VDDH pin", ".2f"),
+    "injector": ("Current of a correct injector at the drawn one's voltages, after a 1 ms VDDH ramp", ".4f"),
+    "injector_fast": ("Current of a correct injector at the drawn one's voltages, after a 10 us VDDH ramp", ".4f"),
 }
 
 
@@ -720,6 +721,8 @@ def write(runs, work, light, corners):
     brownout = find_row(extracted, "brownout")
     dropout = find_row(extracted, "dropout_mismatch")
     dip = find_row(extracted, "vddh_dip")
+    carrier = find_row(extracted, "vddh_carrier_shift")
+    step = find_row(extracted, "vddh_step")
 
     out = [
         "# satreg datasheet", "",
@@ -739,7 +742,13 @@ def write(runs, work, light, corners):
         f"| VDDL | {VDDL_RANGE[0]:g} to {VDDL_RANGE[1]:g} V, and above VOUT |",
         f"| Temperature | {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C |",
         f"| Load current | {LOAD_RANGE[0] * 1e6:g} to {LOAD_RANGE[1] * 1e6:g} uA |",
-        f"| Load capacitance on VOUT | {OUTPUT_CAP_F * 1e12:g} pF |", "",
+        f"| Load capacitance on VOUT | {OUTPUT_CAP_F * 1e12:g} pF |",
+        "| Carrier ripple on VDDH | up to 50 mV pp |",
+        "| VDDH edges | up to 1.5 V in 1 us, rising or falling |", "",
+        f"50 mV pp at 10 MHz on the VDDH pin moves the output by {carrier['Worst']:.2f} mV at most "
+        f"({carrier['Where']}, extracted), and a VDDH step between 1.8 and 3.3 V in 1 us or 10 us moves it by "
+        f"{step['Worst']:.1f} mV at most ({step['Where']}, extracted). 10 MHz stands in for the carrier, because the "
+        "models are quasi-static.", ""
         "Every figure below is taken at the specification's three corners, each with its own supplies and temperature.", "",
         *corner_lines(corners), "",
         "The benches drive VDDH through 10 kOhm and VDDL through 1 kOhm, as the multipliers would.", "",
@@ -787,7 +796,9 @@ def write(runs, work, light, corners):
         "discharges the 25 pF on VOUT once the pass device has turned off.", "",
         "### Output noise", "",
         f"![Output noise]({plots['noise']})", "",
-        "The spectrum is the schematic's .noise at 1 uA (the model bench). The model fits it with a white level, a 1/f corner and "
+        "The spectrum is the schematic's .noise at 1 uA (the model bench), taken at a plain operating point that starts from the "
+        "powered-up state, because the npn13G2's small-signal values after a transient depend on its last time step. "
+        "The model fits it with a white level, a 1/f corner and "
         "a roll-off. The noise rms in the band is listed with the model record below.", "",
         "## Outside the operating conditions", "",
         "### Below the minimum load", "",

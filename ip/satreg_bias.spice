@@ -52,7 +52,12 @@ XNBB nbx nbx vss vss sg13_hv_nmos w=20u l=10u ng=2 $ tracks VGS of M1, gives M1 
 
 * A VDDH edge couples into ngate through the PMOS drain junctions and lifts I0.
 * This cap feeds the same edge into the top of R, which holds M2 back by about as much.
-XCFF vddh rtop cap_cmim w=7u l=7u $ about 75 fF, sized for a 10 us edge on the extracted core
+XCFF cff rtop cap_cmim w=7u l=7u $ about 75 fF, sized for a 10 us edge on the extracted core
+
+* XCFF takes VDDH through a low-pass, because carrier ripple on the top of R is
+* rectified by M2 and lifts I0. The corner near 300 kHz still passes a 1 us edge.
+XRFF vddh cff vss rhigh w=0.5u l=30u b=11 $ about 1 MOhm, folded to fit above the generator
+XCFL cff vss cap_cmim w=33u l=10u $ about 0.5 pF
 
 * copies of I0
 XPREF pr pgate vddh vddh sg13_hv_pmos w=10u l=10u ng=1 $ unit, iref = I0

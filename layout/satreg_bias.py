@@ -7,6 +7,7 @@ UNIT = {"w": "10u", "l": "10u", "ng": 1}
 CASCODE = {"w": "40u", "l": "0.5u", "ng": 4}
 STACK = {"w": "1u", "l": "10u", "ng": 1}
 SHIELD = {"w": "2u", "l": "4u", "ng": 1}
+FILTER_RHIGH = {"w": "0.5u", "l": "30u", "b": 11}
 
 # x of the columns and of the M2 tracks that run along them
 ARRAY_X, BIAS_X = 67.2, 78.6
@@ -17,6 +18,34 @@ XR_TRACK, ITAIL_TRACK, PGATE_TRACK, X1_TRACK = 96.5, 100.5, 94.1, 95.83
 RTOP_ROW, NCAS_ROW = 56.4, 23.4
 # xr drops from Metal4 to Metal3 here, under the core's vg strap
 XR_HOP = (41.6, 43.0)
+
+
+# XCFF's low-pass sits above the ring: XRFF turned on its side, XCFL over it
+FILTER_X, FILTER_Y = 52.0, 74.0
+
+
+def draw_filter(pen, plan):
+    # XRFF, both ends on its right: VDDH below, cff above
+    pen.pcell("rhigh", FILTER_RHIGH, FILTER_X, FILTER_Y, rotation=1)
+    vddh_end, cff_end = FILTER_Y + 0.25, FILTER_Y + 7.73
+
+    # VDDH up from the well tie row on Metal2, over the ring
+    pen.horizontal("Metal1", FILTER_X + 0.28, 54.0, vddh_end, "VDDH")
+    pen.via(1, 54.0, vddh_end, "VDDH")
+    pen.vertical("Metal2", 54.0, plan.ntap_row + 0.2, vddh_end, "VDDH")
+    pen.via(1, 54.0, plan.ntap_row + 0.2, "VDDH")
+
+    # XCFL: bottom plate on the ring, so it shields XRFF from cff
+    pen.pcell("cmim", {"w": "33u", "l": "10u"}, 19.5, FILTER_Y - 0.1)
+    pen.box("Metal5", 24.5, 72.0, 25.5, FILTER_Y - 0.6, "VSS")
+    pen.via(1, 25.0, 72.12, "VSS", 5)
+
+    # cff from XRFF beside the plate, up to XCFL's top plate
+    pen.horizontal("Metal1", FILTER_X + 0.32, 54.6, cff_end, "cff")
+    pen.via(1, 54.6, cff_end, "cff", 5)
+    pen.box("Metal5", 54.3, cff_end - 0.45, 55.8, cff_end + 0.45, "cff")
+    pen.box("TopVia1", 55.1, cff_end - 0.21, 55.52, cff_end + 0.21, "cff")
+    pen.box("TopMetal1", 52.0, cff_end - 0.85, 55.94, cff_end + 0.85, "cff")
 
 
 def draw_bias(pen, plan):
@@ -263,15 +292,14 @@ def draw_bias(pen, plan):
     pen.box("NWell", 91.2, 2.6, 98.3, 7.4)
     pen.tie(97.1, 4.0, 97.5, 6.0, "xr", substrate=False)
 
-    # XCFF over the mirror row: bottom plate (rtop) to the rtop row below, top plate (VDDH) to the well tie above
+    # XCFF over the mirror row: bottom plate (rtop) to the rtop row below, top plate (cff) up to XCFL
     pen.pcell("cmim", {"w": "7u", "l": "7u"}, 47.0, 61.6)
     pen.via(4, 46.7, 61.3, "rtop")
     pen.vertical("Metal4", 46.7, RTOP_ROW, 61.3, "rtop")
     pen.via(3, 46.7, RTOP_ROW, "rtop")
-    pen.box("Metal5", 49.5, 69.9, 51.3, 70.8, "VDDH")
-    pen.box("TopVia1", 49.69, 70.14, 50.11, 70.56, "VDDH")
-    pen.box("TopMetal1", 49.08, 68.0, 50.72, 70.98, "VDDH")
-    pen.via(1, 50.9, ntap_row + 0.15, "VDDH", 5)
+    pen.box("TopMetal1", 49.08, 68.0, 50.72, FILTER_Y + 1.0, "cff")
+
+    draw_filter(pen, plan)
 
     # ports
     for x in (79.4, 80.0, 80.6):

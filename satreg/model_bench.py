@@ -1,6 +1,7 @@
 """Fit the output model to block runs at one corner, and hold it against the extracted core."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -30,7 +31,19 @@ CLEAR_VDDL_V = 1.15
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|aborted|timestep too small|transient op failed|"
                      r"no such vector|could not find|unable to open|cannot open")
 
-DECK_NAMES = ["regulator", "temperature", "core", "bias", "reference", "noise"]
+# noise_point powers up and prints every node, and noise starts from there
+DECK_NAMES = ["regulator", "temperature", "core", "bias", "reference", "noise_point", "noise"]
+
+# .nodeset lines that the noise deck includes, written in the run folder
+NODESETS = "noise_nodesets.spice"
+
+# A node of the noise run may move this much from the power-up's point. The op's
+# own convergence test accepts 0.33 mV on a 3.3 V node at reltol 1e-4, and a
+# circuit that falls out of its running state moves nodes by tens of millivolts
+NODE_TOLERANCE_V = 1e-3
+
+# print all gives "name = value" lines, and a # marks branch currents and the devices' inner nodes
+NODE_LINE = re.compile(r"(?m)^\s*([^\s#=]+) = (\S+)\s*$")
 
 POINT_COLUMNS = ["temp", "vddh", "vddl", "load_ua", "vout", "vref", "iddh"]
 
@@ -41,7 +54,7 @@ POINT_COUNTS = {
     ("core", "core"): 34,
     ("bias", "bias"): 9, ("bias", "bias_nodes"): 9,
     ("reference", "reference"): 81, ("reference", "reference_noise"): 1,
-    ("noise", "noise"): 1,
+    ("noise_point", "noise_point"): 1, ("noise", "noise"): 1,
 }
 
 
@@ -110,7 +123,50 @@ def select(table, keep):
 
 
 def simulate_all(place):
-    return {name: simulate(name, place) for name in DECK_NAMES}
+    texts = {}
+    for name in DECK_NAMES:
+        if name == "noise":
+            write_nodesets(Path(place["dir"]) / NODESETS, node_voltages(texts["noise_point"], "noise_point"))
+        texts[name] = simulate(name, place)
+    return texts
+
+
+def node_voltages(text, deck):
+    nodes = {}
+    for name, value in NODE_LINE.findall(text):
+        try:
+            nodes[name] = float(value)
+        except ValueError:
+            nodes[name] = math.nan
+        if not math.isfinite(nodes[name]):
+            raise BenchError(f"the {deck} run printed {name} = {value}, which is not a voltage")
+    if not nodes:
+        raise BenchError(f"the {deck} run printed no node voltages")
+    return nodes
+
+
+def write_nodesets(path, nodes):
+    Path(path).write_text("".join(f".nodeset v({name})={value!r}\n" for name, value in nodes.items()))
+
+
+def same_point(start, held):
+    """How far the held operating point of the noise run lies from the power-up's, node by node."""
+    different = sorted(set(start) ^ set(held))
+    if different:
+        raise BenchError(f"the noise_point and noise runs printed different nodes: {', '.join(different[:5])}")
+
+    # A node joined to the rest only through capacitors reads exactly 0 in a
+    # plain op, whatever the power-up left on it, so it is counted but not compared
+    compared = [name for name in held if held[name] != 0.0]
+    if not compared:
+        raise BenchError("the noise run printed every node at 0 V")
+    change = {name: abs(held[name] - start[name]) for name in compared}
+    worst = max(change, key=change.get)
+    moved = sum(value > NODE_TOLERANCE_V for value in change.values())
+    if moved:
+        raise BenchError(f"the noise run's operating point is not the power-up's: {moved} nodes moved by more than "
+                         f"{NODE_TOLERANCE_V * 1e3:g} mV, {worst} by {change[worst] * 1e3:.2f} mV")
+    return {"nodes_compared": len(compared), "nodes_at_zero": len(held) - len(compared), "largest_change_v": change[worst]}
 
 
 def fit(place, texts):
@@ -165,10 +221,12 @@ def fit(place, texts):
     record["regulator"] = {"load_residual_v": rout.residuals, "vddh_residual_v": line.residuals, "vddl_residual_v": slope.residuals,
                            "offset_residual_v": offset.residuals, "dropout_residual_v": dropout.residuals}
 
-    # output noise
-    state = table_of(texts, "noise", "noise", ["temp", "vout", "vref", "iddh"])
-    if not (VREF_RANGE_V[0] < state["vref"][0] < VREF_RANGE_V[1] and state["iddh"][0] > IDDH_MIN_A):
-        raise BenchError("the noise run's operating point is not in the running state")
+    # output noise, on the power-up's point held by nodesets
+    for deck in ("noise_point", "noise"):
+        state = table_of(texts, deck, deck, ["temp", "vout", "vref", "iddh"])
+        if not (VREF_RANGE_V[0] < state["vref"][0] < VREF_RANGE_V[1] and state["iddh"][0] > IDDH_MIN_A):
+            raise BenchError(f"the {deck} run's operating point is not in the running state")
+    record["noise_point"] = same_point(node_voltages(texts["noise_point"], "noise_point"), node_voltages(texts["noise"], "noise"))
     spectrum = read_spectrum(Path(place["dir"]) / "noise.txt")
     noise, residuals = model.fit_noise(*spectrum)
     record["noise"] = {"frequency_hz": spectrum[0], "density_v_rthz": spectrum[1], "log_residual": residuals}

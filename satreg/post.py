@@ -19,6 +19,9 @@ LIGHT_HEAVY = ("light", "heavy")
 # Settled ends of the five supply or load levels of the line and load benches
 LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
 
+# VDDH steps of the vddh_step bench in ms, up and down in 10 us, then up and down in 1 us
+VDDH_STEPS_MS = (2.0, 3.0, 4.0, 5.0)
+
 # Load levels of the trip bench, 5 uA until 2 ms and then one every 250 us,
 # each taken over its last 50 us
 TRIP_LEVELS = [(1.95, 2.0)] + [(2.2 + 0.25 * step, 2.25 + 0.25 * step) for step in range(14)]
@@ -135,8 +138,17 @@ BENCHES = {
     "vddh_step": {
         "files": [f"vddh_step_{load}.txt" for load in LIGHT_HEAVY],
         "columns": ["vout", "vref", "iddh"],
-        "figures": ["excursion_mv"],
-        "windows": {"before": (1.9, 2.0), "after": (2.0, 3.0), "state": [(1.9, 2.0), (2.9, 3.0)]},
+        "figures": ["excursion_mv", "up_10us_mv", "down_10us_mv", "up_1us_mv", "down_1us_mv"],
+        "windows": {"before": [(step - 0.1, step) for step in VDDH_STEPS_MS],
+                    "after": [(step, step + 1.0) for step in VDDH_STEPS_MS],
+                    "state": [(1.9, 2.0), (5.9, 6.0)]},
+    },
+    "vddh_carrier": {
+        "files": ["vddh_carrier.txt"],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["shift_mv", "vref_shift_mv", "last_rise_mv"],
+        "windows": {"before": (0.005, 0.010), "end": (0.300, 0.310), "earlier": (0.200, 0.210),
+                    "state": [(0.005, 0.010), (0.300, 0.310)]},
     },
     "ripple": {
         "files": [("ripple_op.txt", "ripple.txt")],
@@ -222,7 +234,17 @@ def sequence(wave, windows):
 
 
 def vddh_step(wave, windows):
-    return [1e3 * measure.excursion(wave.scale, wave["vout"], windows["before"], windows["after"])]
+    steps = [1e3 * measure.excursion(wave.scale, wave["vout"], before, after)
+             for before, after in zip(windows["before"], windows["after"])]
+    return [max(steps)] + steps
+
+
+def vddh_carrier(wave, windows):
+    def shift(name, window):
+        return 1e3 * (measure.mean_over(wave.scale, wave[name], window)
+                      - measure.mean_over(wave.scale, wave[name], windows["before"]))
+    end = shift("vout", windows["end"])
+    return [end, shift("vref", windows["end"]), end - shift("vout", windows["earlier"])]
 
 
 def ripple(wave, bench):
@@ -255,6 +277,7 @@ FIGURES = {
     "vddh_dip": partial(start_up, settling="vout"),
     "sequence": sequence,
     "vddh_step": vddh_step,
+    "vddh_carrier": vddh_carrier,
     "ripple": ripple,
     "stability": stability,
     "vddl_gain": vddl_gain,

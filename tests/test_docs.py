@@ -25,6 +25,19 @@ def test_crossing_figures_come_from_the_post_script(tmp_path):
     assert make_crossings.read_run(folder) == ([("error_mv", 3.5), ("error_mv", 12.0)], None)
 
 
+def test_crossing_figures_of_a_command_bench(tmp_path):
+    folder = run_folder(tmp_path, bench="stability")
+    (folder / "command.log").write_text("phase_margin_deg = 78.29\ndc_gain_db = 72.46\n")
+    assert make_crossings.read_run(folder) == ([("phase_margin_deg", 78.29), ("dc_gain_db", 72.46)], None)
+
+
+def test_failed_command_bench_reports_its_error(tmp_path):
+    folder = run_folder(tmp_path, bench="stability")
+    (folder / "command.log").write_text("stability bench failed: ngspice run stability_load failed (error: x)\n")
+    figures, error = make_crossings.read_run(folder)
+    assert figures == [] and "error" in error
+
+
 def test_crossing_without_figures_reports_the_simulator_error(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "run.log").write_text("Circuit: x\ndoAnalyses: TRAN:  Timestep too small; time = 0.00048\n")

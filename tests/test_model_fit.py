@@ -51,9 +51,18 @@ def deck_texts():
     temperature += [point_line("vddl", t, VDDH, vl, load) for t in (0, 70) for load in (0.1, 5)
                     for vl in (0.6, 0.65, 0.7, 0.75, 0.8)]
 
-    noise = [f"noise corner {float(KNOWN.vout(CORNER_TEMP, VDDH, VDDL, 1e-6)):.9f} {float(KNOWN.vref(CORNER_TEMP)):.9f} {IDDH:g}"]
+    state = f"corner {float(KNOWN.vout(CORNER_TEMP, VDDH, VDDL, 1e-6)):.9f} {float(KNOWN.vref(CORNER_TEMP)):.9f} {IDDH:g}"
+    nodes = node_lines(NODES)
     return {"bias": "\n".join(bias), "reference": "\n".join(reference), "regulator": "\n".join(regulator),
-            "temperature": "\n".join(temperature), "noise": "\n".join(noise), "core": ""}
+            "temperature": "\n".join(temperature), "noise_point": f"{nodes}\nnoise_point {state}",
+            "noise": f"{nodes}\nnoise {state}", "core": ""}
+
+
+NODES = {"vddh": 2.4995828, "vout": 0.60231511, "xdut.vref": 0.60240804, "xdut.xref.base": 0.53771291}
+
+
+def node_lines(nodes):
+    return "\n".join(f"{name} = {value:.7e}" for name, value in nodes.items())
 
 
 def write_spectrum(folder):
@@ -122,3 +131,23 @@ def test_core_table_of_the_wrong_length_fails(place):
     texts = {"core": "\n".join(lines)}
     with pytest.raises(model_bench.BenchError, match="24 core points, not 34"):
         model_bench.compare(KNOWN, place, texts)
+
+
+def test_fit_records_the_noise_run_s_point(place):
+    _, record = model_bench.fit(place, deck_texts())
+    assert record["noise_point"] == {"nodes_compared": 4, "nodes_at_zero": 0, "largest_change_v": 0.0}
+
+
+@pytest.mark.parametrize("deck", ["noise_point", "noise"])
+def test_noise_run_out_of_running_state_fails(place, deck):
+    texts = deck_texts()
+    texts[deck] = texts[deck].replace(f"{IDDH:g}", "1e-10")
+    with pytest.raises(model_bench.BenchError, match=f"the {deck} run's operating point is not in the running state"):
+        model_bench.fit(place, texts)
+
+
+def test_noise_run_off_the_power_up_s_point_fails(place):
+    texts = deck_texts()
+    texts["noise"] = node_lines(dict(NODES, **{"xdut.xref.base": 0.51})) + "\n" + texts["noise"].splitlines()[-1]
+    with pytest.raises(model_bench.BenchError, match="xdut.xref.base by 27.71 mV"):
+        model_bench.fit(place, texts)

@@ -161,11 +161,24 @@ def sequence(folder, **state):
 
 
 def vddh_step(folder, **state):
-    write_wave(folder, "vddh_step_light.txt", 3.0,
-               shape([0, 1.5, 1.6, 2.0, 2.1, 2.3, 2.5, 2.7], [0.6, 0.4, 0.6, 0.6, 0.608, 0.6, 0.595, 0.6]), **state)
-    write_wave(folder, "vddh_step_heavy.txt", 3.0,
-               shape([0, 2.0, 2.1, 2.3, 2.5, 2.7], [0.6, 0.6, 0.59, 0.6, 0.606, 0.6]), **state)
-    return [("excursion_mv", 8.0), ("excursion_mv", 10.0)]
+    # one excursion after each step at 2, 3, 4 and 5 ms, the level before each step back at 0.6 V
+    def steps(peaks_mv, at_ms):
+        anchors, levels = [0, 1.5, 1.6], [0.6, 0.4, 0.6]
+        for step, peak, at in zip((2.0, 3.0, 4.0, 5.0), peaks_mv, at_ms):
+            anchors += [step, step + at, step + 0.6]
+            levels += [0.6, 0.6 + peak * 1e-3, 0.6]
+        return shape(anchors, levels)
+    write_wave(folder, "vddh_step_light.txt", 6.0, steps([8, -5, 12, -7], [0.1, 0.2, 0.1, 0.3]), **state)
+    write_wave(folder, "vddh_step_heavy.txt", 6.0, steps([6, 9, -3, 4], [0.05, 0.1, 0.2, 0.1]), **state)
+    return [("excursion_mv", 12.0), ("up_10us_mv", 8.0), ("down_10us_mv", 5.0), ("up_1us_mv", 12.0), ("down_1us_mv", 7.0),
+            ("excursion_mv", 9.0), ("up_10us_mv", 6.0), ("down_10us_mv", 9.0), ("up_1us_mv", 3.0), ("down_1us_mv", 4.0)]
+
+
+def vddh_carrier(folder, **state):
+    # 0.3 mV by 100 us into the ripple, 0.4 mV from 250 us on
+    vout = shape([0, 0.01, 0.1, 0.2, 0.25], [0.6, 0.6, 0.6003, 0.6003, 0.6004])
+    write_wave(folder, "vddh_carrier.txt", 0.31, vout, extra_ms=np.linspace(0, 0.31, 3101), **state)
+    return [("shift_mv", 0.4), ("vref_shift_mv", 0.0), ("last_rise_mv", 0.4 - 0.31)]
 
 
 def ripple(folder, op=(0.6, 45e-9)):
@@ -195,7 +208,7 @@ def stability(folder, op=(0.6, 45e-9)):
 
 BENCHES = {bench.__name__: bench for bench in [
     output, function, quiescent, line, load, droop, brownout, dropout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
-    ripple, stability, vddl_gain]}
+    vddh_carrier, ripple, stability, vddl_gain]}
 AC_BENCHES = {"ripple", "stability", "vddl_gain"}
 
 
@@ -261,7 +274,8 @@ STATE_WINDOWS_MS = {
     "startup": [(3.8, 4.0)],
     "bias_start": [(1.9, 2.0)],
     "sequence": [(2.9, 3.0)],
-    "vddh_step": [(1.9, 2.0), (2.9, 3.0)],
+    "vddh_step": [(1.9, 2.0), (5.9, 6.0)],
+    "vddh_carrier": [(0.005, 0.010), (0.300, 0.310)],
 }
 
 

@@ -18,12 +18,20 @@ CLOAD vout 0 20p
 
 XDUT vddh vddl vout vout 0 satreg
 
+* the power-up's operating point, written by the bench from the noise_point run
+.include noise_nodesets.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-optran 0 0 0 2u 2.5m 0
+
+* a plain op held by the nodesets, with optran left out. After optran, ngspice
+* 45's VBIC keeps the capacitor conductance of the last time step in the
+* small-signal values that .noise reads, so the reference diode's noise would
+* follow the length of that step
 op
+print all
 let vout = v(vout)
 let vref = v(xdut.vref)
 let iddh = -i(vh)

@@ -1,0 +1,36 @@
+satreg output shift with 50 mV pp at 10 MHz added on the VDDH pin, 5 uA
+
+* 10 MHz stands in for the carrier, because the models are quasi-static
+VH vddh_src 0 pwl(0 {vdd} 1 {vdd})
+VRIP vddh_pin vddh_src dc 0 sin(0 25m 10meg 10u)
+RH vddh_pin vddh 10k
+VL vddl_src 0 pwl(0 {vddl} 1 {vddl})
+RL vddl_src vddl 1k
+
+BLOAD vout 0 i=5u*0.5*(1+tanh((v(vout)-50m)/10m))
+CLOAD vout 0 20p
+
+XDUT vddh vddl vout vout 0 satreg
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(vout) v(xdut.vref) i(vh)
+
+* the power-up is the tran's operating point, a 2.5 ms transient from zero, so
+* that only the ripple is simulated at the carrier's step
+optran 0 0 0 2u 2.5m 0
+
+* The shift settles with the loop, in about 300 us at ss_cold. A step of at most
+* 2 ns is needed, because the rectified shift moved by a factor of two between
+* 5 ns and 2 ns steps and by a fifth between 2 ns and 1 ns. The samples are
+* every 10 ns, so a mean over whole cycles has no ripple left in it.
+tran 10n 310u 0 2n
+linearize
+let vref = v(xdut.vref)
+let iddh = -i(vh)
+wrdata vddh_carrier.txt vout vref iddh
+.endc
+
+.end

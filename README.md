@@ -35,7 +35,7 @@ Each block is one hand-written subcircuit in `ip/`.
 
 | Cell | Contents |
 |---|---|
-| `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4) and isu (4 I0) |
+| `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4) and isu (4 I0), and XCFF, which feeds VDDH edges into the top of R through a low-pass of about 1 MOhm and 0.5 pF |
 | `satreg_startup` | MIM hold capacitor on isu, PMOS injector into ngate, off HV NMOS leak |
 | `satreg_ref` | Rs of seven rhigh units in series with a diode-connected npn13G2, vref = VBE + I0 Rs |
 | `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, a dropout device of four 1u/1u PMOS on VDDL beside the reference input, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
@@ -52,13 +52,13 @@ The clamp is a current limit for overloads. Its replica sees the same vg and VOU
 
 ## Layout
 
-The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py` and `satreg_clamp.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 77.6 um (11,953 um2).
+The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py` and `satreg_clamp.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 89.5 um (13,783 um2).
 
 The block files were split out of a single script of about 1,300 lines that held three layer tables and three sets of drawing helpers. Right after the split, KLayout's flat XOR of the new GDS against the one the single script built came out empty on all 40 layers and the labels matched, so the split did not change the drawn core.
 
 ![satreg core layout](doc/satreg_layout.png)
 
-The generator and reference fill the left of the core, inside one ring of substrate ties. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
+The generator and reference fill the left of the core, inside one ring of substrate ties. XCFF's low-pass lies above that ring, its rhigh resistor turned on its side under its MIM, whose bottom plate sits on VSS so that the resistor and the blocks below see no carrier ripple from its top plate. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
 
 | What | How it is drawn |
 |---|---|
@@ -69,9 +69,10 @@ The generator and reference fill the left of the core, inside one ring of substr
 | OTA input pair | each device as two 5u/10u halves in a 2 by 2 common-centroid group with dummies at the row ends, the dropout device in the same well |
 | OTA mirrors | the four-device NMOS stacks in adjacent rows, dummy rows at both ends |
 | Pass device and clamp | 20 fingers of 10 um between a VDDL strap and a VOUT strap, the replica in a strip under them in the same orientation |
+| XCFF's low-pass | XRFF (one rhigh of twelve 30 um segments) under XCFL (33 by 10 um) above the generator's ring, VDDH fed up from the well ties on Metal2 and cff taken to both MIM top plates on TopMetal1 |
 | Pins | VDDH on the top edge, VDDL on the right, VOUT, VSENSE and VSS on the bottom; VOUT and VSENSE meet only outside the core. vref, vg, ngate and isu are labelled for probing |
 
-The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS matches 84 devices and 5 ports. That DRC leaves out the kit's density and antenna rules, which were not run. The extraction is capacitance only, with no wire resistance or inductance. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
+The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS (netgen) matches the circuits uniquely, with 83 elements on each side, five of them the pins (the netgen report of `signoff run signoff/satreg_core.toml`). That DRC leaves out the kit's density and antenna rules, which were not run. The extraction is capacitance only, with no wire resistance or inductance. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
 
 ## Results
 
@@ -108,17 +109,19 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | `injector_fast` | Start-up injector current after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 <!-- end of results -->
 
-The injector current is rebuilt in the benches on a copy of the injector from its terminal voltages, because the extracted core has no device to probe, so it includes the drain junction's leakage. `make crossings` ran each block's shortest bench at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
+The `injector` rows give the current of a correct injector at the terminal voltages found on the simulated one. It is rebuilt in the benches on a copy of the device, because the extracted core has no device to probe, so it includes the drain junction's leakage. A cut or misdrawn injector is the LVS's to catch, since the copy reads as if it were whole. `make crossings` ran each block's shortest bench, with `droop` and `vddh_step` beside them, at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
 
 The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`). Its zero-load operating points come from the deck in `benches/datasheet/`, which only the datasheet generator runs.
 
-`benches/review.toml` adds the decks in `benches/review/` to the sign-off configuration. They give figures that no row holds (the gain from VDDL at the bottom of its range, the settling after a late VDDL and the OTA's mirror gate capacitance), and each runs alone with `signoff sim benches/review.toml BENCH --corner CORNER`.
+`benches/review.toml` adds the decks in `benches/review/` to the sign-off configuration. They give figures that no row holds (the gain from VDDL at the bottom of its range, the settling after a late VDDL, the OTA's mirror gate capacitance, and the npn13G2's small-signal conductance and noise after a plain op and after optran), and each runs alone with `signoff sim benches/review.toml BENCH --corner CORNER`.
+
+The `stability` bench is a command bench. `satreg/stability_bench.py` runs `benches/stability.sp` once for each load, each in an ngspice run of its own, because a power-up that followed the other load's .ac in the same run could stop or stall on the npn13G2 (see the design notes). Its figures come from the same post step as the deck benches'.
 
 ## Model
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state and every node that the second run does not read as exactly 0 V within 1 mV of the first. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a femtofarad's change moved the rms noise by up to 10% (see the design notes). `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
 
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
@@ -157,7 +160,7 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
 | `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (20 minutes with `JOBS=6` as last run, with `make datasheet`) |
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
-| `make crossings` | the crossing runs, written to `doc/crossings.md` (15 minutes with `JOBS=6` as last run) |
+| `make crossings` | the crossing runs, written to `doc/crossings.md` (33 minutes with `JOBS=4` as last run, while other runs shared the machine) |
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 

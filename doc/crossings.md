@@ -1,6 +1,6 @@
 # Crossing runs
 
-This file is written by `doc/make_crossings.py` from the runs of `make crossings`. Each block's shortest bench ran at every combination of the corners below, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. A figure is judged against the bound of the binding or own row that uses it. The netlist column gives what signoff simulated: the schematic, or the extracted layout (configured). Where a light and a heavy load both print a figure, both are shown in that order.
+This file is written by `doc/make_crossings.py` from the runs of `make crossings`. Each block's shortest bench, with `droop` and `vddh_step` beside them, ran at every combination of the corners below, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. A figure is judged against the bound of the binding or own row that uses it. The netlist column gives what signoff simulated: the schematic, or the extracted layout (configured). Where a light and a heavy load both print a figure, both are shown in that order. The `vddh_step` bench steps VDDH between 1.8 and 3.3 V itself, so its VDDH column gives only the level that it powers up at.
 
 | Corner | Transistors and passives | Netlist |
 |---|---|---|
@@ -12,7 +12,7 @@ This file is written by `doc/make_crossings.py` from the runs of `make crossings
 
 ## Summary
 
-360 of 360 runs met every bound.
+440 of 440 runs met every bound.
 No run missed a bound or failed.
 
 ## Runs
@@ -26,7 +26,7 @@ No run missed a bound or failed.
 | tt | 0.0 | 3.3 | 0.75 | error_mv 4.027, error_mv 4.91 | met |
 | tt | 0.0 | 3.3 | 3.3 | error_mv 0.05105, error_mv 0.303 | met |
 | tt | 70.0 | 1.8 | 0.75 | error_mv 0.9863, error_mv 1.114 | met |
-| tt | 70.0 | 1.8 | 3.3 | error_mv 0.08438, error_mv 0.1159 | met |
+| tt | 70.0 | 1.8 | 3.3 | error_mv 0.08437, error_mv 0.1159 | met |
 | tt | 70.0 | 3.3 | 0.75 | error_mv 0.9186, error_mv 1.04 | met |
 | tt | 70.0 | 3.3 | 3.3 | error_mv 0.01703, error_mv 0.04274 | met |
 | ss_cold | 0.0 | 1.8 | 0.75 | error_mv 4.257, error_mv 4.38 | met |
@@ -34,7 +34,7 @@ No run missed a bound or failed.
 | ss_cold | 0.0 | 3.3 | 0.75 | error_mv 4.165, error_mv 4.318 | met |
 | ss_cold | 0.0 | 3.3 | 3.3 | error_mv 0.3397, error_mv 0.07535 | met |
 | ss_cold | 70.0 | 1.8 | 0.75 | error_mv 0.9764, error_mv 1.1 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | error_mv 0.09482, error_mv 0.1254 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | error_mv 0.09483, error_mv 0.1254 | met |
 | ss_cold | 70.0 | 3.3 | 0.75 | error_mv 0.9075, error_mv 1.024 | met |
 | ss_cold | 70.0 | 3.3 | 3.3 | error_mv 0.02713, error_mv 0.05084 | met |
 | ff_hot | 0.0 | 1.8 | 0.75 | error_mv 4.758, error_mv 5.415 | met |
@@ -44,7 +44,7 @@ No run missed a bound or failed.
 | ff_hot | 70.0 | 1.8 | 0.75 | error_mv 1.093, error_mv 1.236 | met |
 | ff_hot | 70.0 | 1.8 | 3.3 | error_mv 0.07599, error_mv 0.1095 | met |
 | ff_hot | 70.0 | 3.3 | 0.75 | error_mv 1.03, error_mv 1.168 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | error_mv 0.01056, error_mv 0.03959 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | error_mv 0.01055, error_mv 0.03958 | met |
 | ss_bcs | 0.0 | 1.8 | 0.75 | error_mv 4.296, error_mv 4.605 | met |
 | ss_bcs | 0.0 | 1.8 | 3.3 | error_mv 0.363, error_mv 0.1566 | met |
 | ss_bcs | 0.0 | 3.3 | 0.75 | error_mv 4.222, error_mv 4.543 | met |
@@ -60,28 +60,28 @@ No run missed a bound or failed.
 | ff_wcs | 70.0 | 1.8 | 0.75 | error_mv 1.026, error_mv 1.16 | met |
 | ff_wcs | 70.0 | 1.8 | 3.3 | error_mv 0.058, error_mv 0.0875 | met |
 | ff_wcs | 70.0 | 3.3 | 0.75 | error_mv 0.9643, error_mv 1.094 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | error_mv 0.009598, error_mv 0.01619 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | error_mv 0.009597, error_mv 0.01619 | met |
 
 ### line
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
 | tt | 0.0 | 1.8 | 0.75 | dvout_mv 0.6203 | met |
-| tt | 0.0 | 1.8 | 3.3 | dvout_mv 0.6837 | met |
-| tt | 0.0 | 3.3 | 0.75 | dvout_mv 0.6142 | met |
-| tt | 0.0 | 3.3 | 3.3 | dvout_mv 0.6775 | met |
-| tt | 70.0 | 1.8 | 0.75 | dvout_mv 0.1649 | met |
+| tt | 0.0 | 1.8 | 3.3 | dvout_mv 0.6836 | met |
+| tt | 0.0 | 3.3 | 0.75 | dvout_mv 0.614 | met |
+| tt | 0.0 | 3.3 | 3.3 | dvout_mv 0.6773 | met |
+| tt | 70.0 | 1.8 | 0.75 | dvout_mv 0.1648 | met |
 | tt | 70.0 | 1.8 | 3.3 | dvout_mv 0.1641 | met |
-| tt | 70.0 | 3.3 | 0.75 | dvout_mv 0.1626 | met |
-| tt | 70.0 | 3.3 | 3.3 | dvout_mv 0.1619 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | dvout_mv 0.06744 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | dvout_mv 0.06248 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | dvout_mv 0.06078 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | dvout_mv 0.06361 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | dvout_mv 0.1399 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | dvout_mv 0.1383 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | dvout_mv 0.1195 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | dvout_mv 0.1187 | met |
+| tt | 70.0 | 3.3 | 0.75 | dvout_mv 0.1625 | met |
+| tt | 70.0 | 3.3 | 3.3 | dvout_mv 0.1618 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | dvout_mv 0.06681 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | dvout_mv 0.06179 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | dvout_mv 0.06143 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | dvout_mv 0.06429 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | dvout_mv 0.1396 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | dvout_mv 0.138 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | dvout_mv 0.1186 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | dvout_mv 0.1178 | met |
 | ff_hot | 0.0 | 1.8 | 0.75 | dvout_mv 0.096 | met |
 | ff_hot | 0.0 | 1.8 | 3.3 | dvout_mv 0.1002 | met |
 | ff_hot | 0.0 | 3.3 | 0.75 | dvout_mv 0.09556 | met |
@@ -92,200 +92,200 @@ No run missed a bound or failed.
 | ff_hot | 70.0 | 3.3 | 3.3 | dvout_mv 0.2637 | met |
 | ss_bcs | 0.0 | 1.8 | 0.75 | dvout_mv 0.07996 | met |
 | ss_bcs | 0.0 | 1.8 | 3.3 | dvout_mv 0.07815 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | dvout_mv 0.07957 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | dvout_mv 0.07776 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | dvout_mv 0.07956 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | dvout_mv 0.07775 | met |
 | ss_bcs | 70.0 | 1.8 | 0.75 | dvout_mv 0.1277 | met |
 | ss_bcs | 70.0 | 1.8 | 3.3 | dvout_mv 0.1254 | met |
 | ss_bcs | 70.0 | 3.3 | 0.75 | dvout_mv 0.1277 | met |
 | ss_bcs | 70.0 | 3.3 | 3.3 | dvout_mv 0.1253 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | dvout_mv 0.09049 | met |
-| ff_wcs | 0.0 | 1.8 | 3.3 | dvout_mv 0.09448 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | dvout_mv 0.09657 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | dvout_mv 0.105 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | dvout_mv 0.3879 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | dvout_mv 0.3937 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | dvout_mv 0.3823 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | dvout_mv 0.3885 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | dvout_mv 0.08988 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | dvout_mv 0.09384 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | dvout_mv 0.09719 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | dvout_mv 0.1056 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | dvout_mv 0.3876 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | dvout_mv 0.3934 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | dvout_mv 0.3814 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | dvout_mv 0.3876 | met |
 
 ### startup
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
-| tt | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 1.398e-06, error_pct 4.705e-07, injector_na 1.398e-06 | met |
-| tt | 0.0 | 1.8 | 3.3 | error_pct 7.784e-08, injector_na 1.398e-06, error_pct 1.47e-05, injector_na 1.398e-06 | met |
-| tt | 0.0 | 3.3 | 0.75 | error_pct 1.739e-14, injector_na 1.947e-05, error_pct 3.632e-08, injector_na 1.944e-05 | met |
-| tt | 0.0 | 3.3 | 3.3 | error_pct 8.455e-07, injector_na 1.947e-05, error_pct 1.424e-05, injector_na 1.944e-05 | met |
-| tt | 70.0 | 1.8 | 0.75 | error_pct 1.862e-07, injector_na 6.356e-05, error_pct 2.068e-14, injector_na 6.356e-05 | met |
-| tt | 70.0 | 1.8 | 3.3 | error_pct 1.228e-06, injector_na 6.356e-05, error_pct 0, injector_na 6.356e-05 | met |
-| tt | 70.0 | 3.3 | 0.75 | error_pct 1.862e-07, injector_na 0.0003142, error_pct 3.712e-08, injector_na 0.0003142 | met |
-| tt | 70.0 | 3.3 | 3.3 | error_pct 2.788e-07, injector_na 0.0003142, error_pct 2.063e-14, injector_na 0.0003142 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 9.624e-06, injector_na 1.318e-06, error_pct 0.0001625, injector_na 1.318e-06 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 3.108e-05, injector_na 1.318e-06, error_pct 3.799e-05, injector_na 1.318e-06 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | error_pct 4.605e-06, injector_na 2.877e-06, error_pct 8.853e-05, injector_na 2.878e-06 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | error_pct 3.364e-05, injector_na 2.877e-06, error_pct 1.987e-05, injector_na 2.878e-06 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 4.595e-05, error_pct 0, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 1.372e-06, injector_na 4.595e-05, error_pct 0, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 2.06e-14, injector_na 7.779e-05, error_pct 0, injector_na 7.779e-05 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 2.057e-14, injector_na 7.779e-05, error_pct 0, injector_na 7.779e-05 | met |
-| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 1.563e-07, injector_na 2.309e-06, error_pct 0, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 3.88e-07, injector_na 2.309e-06, error_pct 1.723e-14, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 7.033e-07, injector_na 0.0006699, error_pct 1.737e-14, injector_na 0.0006699 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 1.704e-07, injector_na 0.0006699, error_pct 3.559e-08, injector_na 0.0006699 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 2.058e-14, injector_na 0.0001197, error_pct 0, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 6.998e-07, injector_na 0.0001197, error_pct 1.388e-06, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 2.779e-07, injector_na 0.002904, error_pct 1.429e-08, injector_na 0.002904 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 6.386e-07, injector_na 0.002904, error_pct 1.521e-06, injector_na 0.002904 | met |
-| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 1.3e-06, error_pct 1.735e-14, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 9.211e-06, injector_na 1.3e-06, error_pct 1.723e-14, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 2.83e-07, injector_na 2.855e-06, error_pct 4.686e-07, injector_na 2.856e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 1.598e-05, injector_na 2.855e-06, error_pct 1.164e-06, injector_na 2.856e-06 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 9.47e-07, injector_na 4.549e-05, error_pct 1.554e-08, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 4.622e-07, injector_na 4.549e-05, error_pct 0, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 1.132e-06, injector_na 7.702e-05, error_pct 2.896e-07, injector_na 7.702e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 0, injector_na 7.702e-05, error_pct 3.656e-08, injector_na 7.702e-05 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 2.445e-06, error_pct 1.478e-05, injector_na 2.445e-06 | met |
-| ff_wcs | 0.0 | 1.8 | 3.3 | error_pct 1.554e-07, injector_na 2.445e-06, error_pct 3.108e-06, injector_na 2.445e-06 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | error_pct 5.663e-07, injector_na 0.0006993, error_pct 9.398e-06, injector_na 0.0006993 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 2.33e-07, injector_na 0.0006993, error_pct 1.553e-06, injector_na 0.0006993 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 0.0001228, error_pct 0, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 1.854e-07, injector_na 0.0001228, error_pct 0, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 4.062e-08, injector_na 0.003029, error_pct 1.145e-07, injector_na 0.003029 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 9.265e-08, injector_na 0.003029, error_pct 0, injector_na 0.003029 | met |
+| tt | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 1.398e-06, error_pct 1.333e-06, injector_na 1.398e-06 | met |
+| tt | 0.0 | 1.8 | 3.3 | error_pct 1.728e-14, injector_na 1.398e-06, error_pct 1.429e-05, injector_na 1.398e-06 | met |
+| tt | 0.0 | 3.3 | 0.75 | error_pct 1.739e-14, injector_na 1.947e-05, error_pct 0, injector_na 1.944e-05 | met |
+| tt | 0.0 | 3.3 | 3.3 | error_pct 7.33e-07, injector_na 1.947e-05, error_pct 1.554e-05, injector_na 1.944e-05 | met |
+| tt | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 6.356e-05, error_pct 0, injector_na 6.356e-05 | met |
+| tt | 70.0 | 1.8 | 3.3 | error_pct 0, injector_na 6.356e-05, error_pct 0, injector_na 6.356e-05 | met |
+| tt | 70.0 | 3.3 | 0.75 | error_pct 2.669e-07, injector_na 0.0003142, error_pct 3.575e-08, injector_na 0.0003142 | met |
+| tt | 70.0 | 3.3 | 3.3 | error_pct 0, injector_na 0.0003142, error_pct 2.063e-14, injector_na 0.0003142 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 1.07e-05, injector_na 1.318e-06, error_pct 0.0001627, injector_na 1.318e-06 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 3.216e-05, injector_na 1.318e-06, error_pct 3.823e-05, injector_na 1.318e-06 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | error_pct 4.449e-06, injector_na 2.877e-06, error_pct 8.965e-05, injector_na 2.878e-06 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | error_pct 3.36e-05, injector_na 2.877e-06, error_pct 2.015e-05, injector_na 2.878e-06 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 4.595e-05, error_pct 2.061e-14, injector_na 4.595e-05 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 2.027e-07, injector_na 4.595e-05, error_pct 0, injector_na 4.595e-05 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 7.564e-07, injector_na 7.779e-05, error_pct 0, injector_na 7.779e-05 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 1.653e-07, injector_na 7.779e-05, error_pct 0, injector_na 7.779e-05 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 3.908e-07, injector_na 2.309e-06, error_pct 1.737e-14, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 5.087e-07, injector_na 2.309e-06, error_pct 0, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 7.815e-07, injector_na 0.0006699, error_pct 1.737e-14, injector_na 0.0006699 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 2.016e-07, injector_na 0.0006699, error_pct 0, injector_na 0.0006699 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 0.0001197, error_pct 0, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 1.643e-06, injector_na 0.0001197, error_pct 1.454e-06, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 6.069e-07, injector_na 0.002904, error_pct 0, injector_na 0.002904 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 4.623e-07, injector_na 0.002904, error_pct 4.578e-08, injector_na 0.002904 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 1.3e-06, error_pct 0, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 1.052e-05, injector_na 1.3e-06, error_pct 1.723e-14, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 5.495e-07, injector_na 2.855e-06, error_pct 0, injector_na 2.856e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 1.593e-05, injector_na 2.855e-06, error_pct 0, injector_na 2.856e-06 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 5.379e-07, injector_na 4.549e-05, error_pct 1.447e-08, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 2.053e-14, injector_na 4.549e-05, error_pct 2.956e-08, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 9.417e-08, injector_na 7.702e-05, error_pct 0, injector_na 7.702e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 5.247e-07, injector_na 7.702e-05, error_pct 0, injector_na 7.702e-05 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 2.445e-06, error_pct 1.482e-05, injector_na 2.445e-06 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | error_pct 1.144e-06, injector_na 2.445e-06, error_pct 2.746e-06, injector_na 2.445e-06 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | error_pct 2.486e-06, injector_na 0.0006993, error_pct 1.092e-05, injector_na 0.0006993 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 1.394e-07, injector_na 0.0006993, error_pct 1.553e-06, injector_na 0.0006993 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 0.0001228, error_pct 2.063e-14, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 1.937e-06, injector_na 0.0001228, error_pct 0, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 2.061e-14, injector_na 0.003029, error_pct 2.007e-08, injector_na 0.003029 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 4.088e-07, injector_na 0.003029, error_pct 0, injector_na 0.003029 | met |
 
 ### bias_start
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
-| tt | 0.0 | 1.8 | 0.75 | error_pct 0.419, injector_na 1.398e-06 | met |
-| tt | 0.0 | 1.8 | 3.3 | error_pct 0.4192, injector_na 1.399e-06 | met |
-| tt | 0.0 | 3.3 | 0.75 | error_pct 0.1092, injector_na 1.947e-05 | met |
-| tt | 0.0 | 3.3 | 3.3 | error_pct 0.02034, injector_na 1.947e-05 | met |
-| tt | 70.0 | 1.8 | 0.75 | error_pct 0.0007344, injector_na 6.356e-05 | met |
-| tt | 70.0 | 1.8 | 3.3 | error_pct 3.253e-05, injector_na 6.356e-05 | met |
-| tt | 70.0 | 3.3 | 0.75 | error_pct 0.0001925, injector_na 0.0003142 | met |
-| tt | 70.0 | 3.3 | 3.3 | error_pct 0.000242, injector_na 0.0003142 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 0.05572, injector_na 1.345e-06 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 0.3576, injector_na 1.327e-06 | met |
+| tt | 0.0 | 1.8 | 0.75 | error_pct 0.4191, injector_na 1.399e-06 | met |
+| tt | 0.0 | 1.8 | 3.3 | error_pct 0.4193, injector_na 1.398e-06 | met |
+| tt | 0.0 | 3.3 | 0.75 | error_pct 0.1111, injector_na 1.947e-05 | met |
+| tt | 0.0 | 3.3 | 3.3 | error_pct 0.0206, injector_na 1.947e-05 | met |
+| tt | 70.0 | 1.8 | 0.75 | error_pct 0.0007606, injector_na 6.356e-05 | met |
+| tt | 70.0 | 1.8 | 3.3 | error_pct 4.032e-05, injector_na 6.356e-05 | met |
+| tt | 70.0 | 3.3 | 0.75 | error_pct 0.0001865, injector_na 0.0003142 | met |
+| tt | 70.0 | 3.3 | 3.3 | error_pct 0.000238, injector_na 0.0003142 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 0.05418, injector_na 1.345e-06 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 0.3568, injector_na 1.327e-06 | met |
 | ss_cold | 0.0 | 3.3 | 0.75 | error_pct 0.3769, injector_na 2.878e-06 | met |
 | ss_cold | 0.0 | 3.3 | 3.3 | error_pct 0.3772, injector_na 2.877e-06 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | error_pct 0.5339, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 0.4356, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 0.009507, injector_na 7.779e-05 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 0.002164, injector_na 7.779e-05 | met |
-| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 0.002226, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 0.0001252, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 0.0001099, injector_na 0.0006699 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 0.0001157, injector_na 0.0006699 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 1.679e-05, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 2.329e-05, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 3.024e-05, injector_na 0.002904 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 3.543e-05, injector_na 0.002904 | met |
-| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 0.4287, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 0.3798, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 3.308e-05, injector_na 2.855e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 5.205e-05, injector_na 2.855e-06 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 1.693e-05, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 2.465e-05, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 3.145e-05, injector_na 7.702e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 3.585e-05, injector_na 7.702e-05 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | error_pct 0.5343, injector_na 4.595e-05 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 0.4407, injector_na 4.595e-05 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 0.009571, injector_na 7.779e-05 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 0.002201, injector_na 7.779e-05 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 0.002331, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 0.0001373, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 0.0001093, injector_na 0.0006699 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 0.0001154, injector_na 0.0006699 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 1.552e-05, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 2.35e-05, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 2.942e-05, injector_na 0.002904 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 3.56e-05, injector_na 0.002904 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 0.4292, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 0.3821, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 3.207e-05, injector_na 2.855e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 5.163e-05, injector_na 2.855e-06 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 1.699e-05, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 2.405e-05, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 3.245e-05, injector_na 7.702e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 3.724e-05, injector_na 7.702e-05 | met |
 | ff_wcs | 0.0 | 1.8 | 0.75 | error_pct 0.3934, injector_na 2.446e-06 | met |
 | ff_wcs | 0.0 | 1.8 | 3.3 | error_pct 0.3946, injector_na 2.445e-06 | met |
 | ff_wcs | 0.0 | 3.3 | 0.75 | error_pct 0.3805, injector_na 0.0006993 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 0.3738, injector_na 0.0006993 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 0.01512, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 0.004324, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 0.0005268, injector_na 0.003029 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 0.0004017, injector_na 0.003029 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 0.374, injector_na 0.0006993 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 0.01515, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 0.00435, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 0.0005241, injector_na 0.003029 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 0.0004069, injector_na 0.003029 | met |
 
 ### vddh_dip
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
 | tt | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 1.398e-06 | met |
-| tt | 0.0 | 1.8 | 3.3 | error_pct 9.575e-08, injector_na 1.399e-06 | met |
-| tt | 0.0 | 3.3 | 0.75 | error_pct 1.739e-14, injector_na 1.947e-05 | met |
-| tt | 0.0 | 3.3 | 3.3 | error_pct 0, injector_na 1.947e-05 | met |
+| tt | 0.0 | 1.8 | 3.3 | error_pct 1.649e-07, injector_na 1.399e-06 | met |
+| tt | 0.0 | 3.3 | 0.75 | error_pct 2.35e-07, injector_na 1.947e-05 | met |
+| tt | 0.0 | 3.3 | 3.3 | error_pct 3.399e-07, injector_na 1.947e-05 | met |
 | tt | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 6.356e-05 | met |
-| tt | 70.0 | 1.8 | 3.3 | error_pct 1.18e-06, injector_na 6.356e-05 | met |
-| tt | 70.0 | 3.3 | 0.75 | error_pct 4.654e-07, injector_na 0.0003142 | met |
-| tt | 70.0 | 3.3 | 3.3 | error_pct 0, injector_na 0.0003142 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 3.516e-08, injector_na 1.318e-06 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 1.305e-05, injector_na 1.318e-06 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | error_pct 1.201e-06, injector_na 2.877e-06 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | error_pct 4.918e-06, injector_na 2.877e-06 | met |
+| tt | 70.0 | 1.8 | 3.3 | error_pct 2.064e-14, injector_na 6.356e-05 | met |
+| tt | 70.0 | 3.3 | 0.75 | error_pct 3.723e-07, injector_na 0.0003142 | met |
+| tt | 70.0 | 3.3 | 3.3 | error_pct 2.063e-14, injector_na 0.0003142 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | error_pct 5.205e-07, injector_na 1.318e-06 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | error_pct 1.301e-05, injector_na 1.318e-06 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | error_pct 1.733e-14, injector_na 2.877e-06 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | error_pct 3.341e-06, injector_na 2.877e-06 | met |
 | ss_cold | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 4.186e-07, injector_na 4.595e-05 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 0, injector_na 7.779e-05 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 1.389e-06, injector_na 7.779e-05 | met |
-| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 1.321e-07, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 7.759e-07, injector_na 2.309e-06 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 7.736e-07, injector_na 0.0006699 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 4.156e-07, injector_na 0.0006699 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 3.404e-07, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 2.054e-14, injector_na 0.0001197 | met |
-| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 3.705e-07, injector_na 0.002904 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 1.028e-06, injector_na 0.002904 | met |
-| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 7.806e-08, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 1.311e-06, injector_na 1.3e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 2.34e-07, injector_na 2.855e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 3.101e-07, injector_na 2.855e-06 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 9.733e-07, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 4.753e-08, injector_na 4.549e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 5.555e-07, injector_na 7.702e-05 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 1.849e-07, injector_na 7.702e-05 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | error_pct 6.211e-07, injector_na 2.445e-06 | met |
-| ff_wcs | 0.0 | 1.8 | 3.3 | error_pct 5.438e-07, injector_na 2.445e-06 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | error_pct 1.508e-07, injector_na 0.0006993 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 2.646e-07, injector_na 0.0006993 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 2.062e-14, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 3.709e-07, injector_na 0.0001228 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 1.932e-07, injector_na 0.003029 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 8.01e-07, injector_na 0.003029 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | error_pct 5.085e-07, injector_na 4.595e-05 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | error_pct 1.52e-06, injector_na 7.779e-05 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | error_pct 1.852e-06, injector_na 7.779e-05 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | error_pct 1.831e-08, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | error_pct 3.85e-07, injector_na 2.309e-06 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | error_pct 8.241e-07, injector_na 0.0006699 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | error_pct 8.38e-07, injector_na 0.0006699 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | error_pct 1.854e-07, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | error_pct 2.514e-09, injector_na 0.0001197 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | error_pct 5.804e-07, injector_na 0.002904 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | error_pct 1.292e-06, injector_na 0.002904 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | error_pct 1.561e-07, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 1.8 | 3.3 | error_pct 1.001e-06, injector_na 1.3e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | error_pct 2.252e-07, injector_na 2.855e-06 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | error_pct 1.318e-06, injector_na 2.855e-06 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | error_pct 9.261e-07, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | error_pct 1.849e-07, injector_na 4.549e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | error_pct 2.056e-14, injector_na 7.702e-05 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | error_pct 9.243e-08, injector_na 7.702e-05 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | error_pct 0, injector_na 2.445e-06 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | error_pct 2.675e-08, injector_na 2.445e-06 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | error_pct 2.277e-06, injector_na 0.0006993 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | error_pct 1.086e-06, injector_na 0.0006993 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | error_pct 0, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | error_pct 1.268e-07, injector_na 0.0001228 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | error_pct 1.056e-06, injector_na 0.003029 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | error_pct 1.512e-07, injector_na 0.003029 | met |
 
 ### stability
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
-| tt | 0.0 | 1.8 | 0.75 | phase_margin_deg 78.27, dc_gain_db 72.46, ugf_hz 2862, phase_margin_deg 84.52, dc_gain_db 72.01, ugf_hz 2888 | met |
-| tt | 0.0 | 1.8 | 3.3 | phase_margin_deg 77.71, dc_gain_db 72.74, ugf_hz 2929, phase_margin_deg 84.22, dc_gain_db 72.49, ugf_hz 2968 | met |
+| tt | 0.0 | 1.8 | 0.75 | phase_margin_deg 78.29, dc_gain_db 72.46, ugf_hz 2862, phase_margin_deg 84.53, dc_gain_db 72.01, ugf_hz 2888 | met |
+| tt | 0.0 | 1.8 | 3.3 | phase_margin_deg 77.71, dc_gain_db 72.74, ugf_hz 2929, phase_margin_deg 84.22, dc_gain_db 72.49, ugf_hz 2969 | met |
 | tt | 0.0 | 3.3 | 0.75 | phase_margin_deg 78.26, dc_gain_db 74.7, ugf_hz 2863, phase_margin_deg 84.52, dc_gain_db 75.03, ugf_hz 2890 | met |
-| tt | 0.0 | 3.3 | 3.3 | phase_margin_deg 77.7, dc_gain_db 74.71, ugf_hz 2930, phase_margin_deg 84.21, dc_gain_db 75.11, ugf_hz 2970 | met |
-| tt | 70.0 | 1.8 | 0.75 | phase_margin_deg 75.72, dc_gain_db 71.61, ugf_hz 3193, phase_margin_deg 84.3, dc_gain_db 71.58, ugf_hz 3267 | met |
+| tt | 0.0 | 3.3 | 3.3 | phase_margin_deg 77.71, dc_gain_db 74.71, ugf_hz 2930, phase_margin_deg 84.22, dc_gain_db 75.11, ugf_hz 2970 | met |
+| tt | 70.0 | 1.8 | 0.75 | phase_margin_deg 75.7, dc_gain_db 71.61, ugf_hz 3193, phase_margin_deg 84.3, dc_gain_db 71.58, ugf_hz 3267 | met |
 | tt | 70.0 | 1.8 | 3.3 | phase_margin_deg 75.32, dc_gain_db 71.68, ugf_hz 3243, phase_margin_deg 84.17, dc_gain_db 71.8, ugf_hz 3323 | met |
-| tt | 70.0 | 3.3 | 0.75 | phase_margin_deg 75.7, dc_gain_db 73.27, ugf_hz 3197, phase_margin_deg 84.29, dc_gain_db 73.93, ugf_hz 3271 | met |
-| tt | 70.0 | 3.3 | 3.3 | phase_margin_deg 75.31, dc_gain_db 73.1, ugf_hz 3247, phase_margin_deg 84.16, dc_gain_db 73.85, ugf_hz 3328 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | phase_margin_deg 80.78, dc_gain_db 72.34, ugf_hz 2072, phase_margin_deg 85.41, dc_gain_db 71.58, ugf_hz 2083 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | phase_margin_deg 80.33, dc_gain_db 72.74, ugf_hz 2122, phase_margin_deg 85.16, dc_gain_db 72.24, ugf_hz 2144 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | phase_margin_deg 80.9, dc_gain_db 75.03, ugf_hz 2073, phase_margin_deg 85.41, dc_gain_db 75.27, ugf_hz 2085 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | phase_margin_deg 80.33, dc_gain_db 75.09, ugf_hz 2124, phase_margin_deg 85.15, dc_gain_db 75.4, ugf_hz 2145 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | phase_margin_deg 78.82, dc_gain_db 71.84, ugf_hz 2324, phase_margin_deg 85.22, dc_gain_db 71.55, ugf_hz 2363 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | phase_margin_deg 78.51, dc_gain_db 71.99, ugf_hz 2361, phase_margin_deg 85.12, dc_gain_db 71.87, ugf_hz 2404 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | phase_margin_deg 78.78, dc_gain_db 73.86, ugf_hz 2327, phase_margin_deg 85.22, dc_gain_db 74.38, ugf_hz 2366 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | phase_margin_deg 78.49, dc_gain_db 73.76, ugf_hz 2363, phase_margin_deg 85.11, dc_gain_db 74.36, ugf_hz 2406 | met |
+| tt | 70.0 | 3.3 | 0.75 | phase_margin_deg 75.68, dc_gain_db 73.27, ugf_hz 3197, phase_margin_deg 84.3, dc_gain_db 73.93, ugf_hz 3271 | met |
+| tt | 70.0 | 3.3 | 3.3 | phase_margin_deg 75.31, dc_gain_db 73.1, ugf_hz 3247, phase_margin_deg 84.17, dc_gain_db 73.85, ugf_hz 3328 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | phase_margin_deg 80.78, dc_gain_db 72.34, ugf_hz 2072, phase_margin_deg 85.42, dc_gain_db 71.58, ugf_hz 2083 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | phase_margin_deg 80.33, dc_gain_db 72.74, ugf_hz 2122, phase_margin_deg 85.17, dc_gain_db 72.24, ugf_hz 2144 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | phase_margin_deg 80.77, dc_gain_db 75.03, ugf_hz 2073, phase_margin_deg 85.42, dc_gain_db 75.27, ugf_hz 2085 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | phase_margin_deg 80.32, dc_gain_db 75.09, ugf_hz 2124, phase_margin_deg 85.16, dc_gain_db 75.4, ugf_hz 2145 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | phase_margin_deg 78.79, dc_gain_db 71.84, ugf_hz 2324, phase_margin_deg 85.23, dc_gain_db 71.55, ugf_hz 2363 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | phase_margin_deg 78.5, dc_gain_db 71.99, ugf_hz 2361, phase_margin_deg 85.12, dc_gain_db 71.87, ugf_hz 2404 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | phase_margin_deg 78.81, dc_gain_db 73.86, ugf_hz 2327, phase_margin_deg 85.22, dc_gain_db 74.38, ugf_hz 2366 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | phase_margin_deg 78.5, dc_gain_db 73.76, ugf_hz 2363, phase_margin_deg 85.12, dc_gain_db 74.36, ugf_hz 2406 | met |
 | ff_hot | 0.0 | 1.8 | 0.75 | phase_margin_deg 74.25, dc_gain_db 72.25, ugf_hz 4231, phase_margin_deg 83.25, dc_gain_db 72.05, ugf_hz 4302 | met |
-| ff_hot | 0.0 | 1.8 | 3.3 | phase_margin_deg 73.5, dc_gain_db 72.43, ugf_hz 4327, phase_margin_deg 82.86, dc_gain_db 72.39, ugf_hz 4421 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | phase_margin_deg 74.25, dc_gain_db 74.04, ugf_hz 4234, phase_margin_deg 83.24, dc_gain_db 74.46, ugf_hz 4305 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | phase_margin_deg 73.49, dc_gain_db 74, ugf_hz 4330, phase_margin_deg 82.86, dc_gain_db 74.49, ugf_hz 4424 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | phase_margin_deg 70.75, dc_gain_db 71.08, ugf_hz 4678, phase_margin_deg 82.96, dc_gain_db 71.29, ugf_hz 4852 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | phase_margin_deg 70.26, dc_gain_db 71.05, ugf_hz 4749, phase_margin_deg 82.8, dc_gain_db 71.41, ugf_hz 4937 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | phase_margin_deg 73.51, dc_gain_db 72.43, ugf_hz 4327, phase_margin_deg 82.89, dc_gain_db 72.39, ugf_hz 4421 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | phase_margin_deg 74.25, dc_gain_db 74.04, ugf_hz 4234, phase_margin_deg 83.25, dc_gain_db 74.46, ugf_hz 4305 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | phase_margin_deg 73.5, dc_gain_db 74, ugf_hz 4330, phase_margin_deg 82.87, dc_gain_db 74.49, ugf_hz 4424 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | phase_margin_deg 70.75, dc_gain_db 71.08, ugf_hz 4678, phase_margin_deg 82.97, dc_gain_db 71.29, ugf_hz 4852 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | phase_margin_deg 70.26, dc_gain_db 71.05, ugf_hz 4749, phase_margin_deg 82.81, dc_gain_db 71.41, ugf_hz 4938 | met |
 | ff_hot | 70.0 | 3.3 | 0.75 | phase_margin_deg 70.72, dc_gain_db 72.25, ugf_hz 4686, phase_margin_deg 82.95, dc_gain_db 73.08, ugf_hz 4860 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | phase_margin_deg 70.23, dc_gain_db 72.01, ugf_hz 4757, phase_margin_deg 82.79, dc_gain_db 72.95, ugf_hz 4946 | met |
-| ss_bcs | 0.0 | 1.8 | 0.75 | phase_margin_deg 74.63, dc_gain_db 71.68, ugf_hz 4137, phase_margin_deg 83.42, dc_gain_db 70.98, ugf_hz 4200 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | phase_margin_deg 70.23, dc_gain_db 72.01, ugf_hz 4757, phase_margin_deg 82.8, dc_gain_db 72.95, ugf_hz 4946 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | phase_margin_deg 74.62, dc_gain_db 71.68, ugf_hz 4137, phase_margin_deg 83.42, dc_gain_db 70.98, ugf_hz 4200 | met |
 | ss_bcs | 0.0 | 1.8 | 3.3 | phase_margin_deg 73.92, dc_gain_db 72.03, ugf_hz 4230, phase_margin_deg 83.08, dc_gain_db 71.6, ugf_hz 4317 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | phase_margin_deg 74.62, dc_gain_db 74.32, ugf_hz 4139, phase_margin_deg 83.41, dc_gain_db 74.65, ugf_hz 4202 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | phase_margin_deg 73.91, dc_gain_db 74.33, ugf_hz 4232, phase_margin_deg 83.07, dc_gain_db 74.73, ugf_hz 4320 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | phase_margin_deg 71.15, dc_gain_db 70.96, ugf_hz 4592, phase_margin_deg 83.15, dc_gain_db 70.78, ugf_hz 4753 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | phase_margin_deg 70.68, dc_gain_db 71.06, ugf_hz 4660, phase_margin_deg 83, dc_gain_db 71.06, ugf_hz 4835 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | phase_margin_deg 71.14, dc_gain_db 72.89, ugf_hz 4596, phase_margin_deg 83.15, dc_gain_db 73.53, ugf_hz 4757 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | phase_margin_deg 70.68, dc_gain_db 72.74, ugf_hz 4664, phase_margin_deg 83, dc_gain_db 73.46, ugf_hz 4839 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | phase_margin_deg 80.55, dc_gain_db 73, ugf_hz 2120, phase_margin_deg 85.29, dc_gain_db 72.72, ugf_hz 2134 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | phase_margin_deg 74.62, dc_gain_db 74.32, ugf_hz 4139, phase_margin_deg 83.44, dc_gain_db 74.65, ugf_hz 4203 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | phase_margin_deg 73.91, dc_gain_db 74.33, ugf_hz 4232, phase_margin_deg 83.1, dc_gain_db 74.73, ugf_hz 4320 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | phase_margin_deg 71.17, dc_gain_db 70.96, ugf_hz 4593, phase_margin_deg 83.15, dc_gain_db 70.78, ugf_hz 4753 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | phase_margin_deg 70.68, dc_gain_db 71.06, ugf_hz 4660, phase_margin_deg 83.01, dc_gain_db 71.06, ugf_hz 4835 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | phase_margin_deg 71.15, dc_gain_db 72.89, ugf_hz 4596, phase_margin_deg 83.15, dc_gain_db 73.53, ugf_hz 4757 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | phase_margin_deg 70.66, dc_gain_db 72.74, ugf_hz 4664, phase_margin_deg 83.03, dc_gain_db 73.46, ugf_hz 4839 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | phase_margin_deg 80.55, dc_gain_db 73, ugf_hz 2120, phase_margin_deg 85.3, dc_gain_db 72.72, ugf_hz 2134 | met |
 | ff_wcs | 0.0 | 1.8 | 3.3 | phase_margin_deg 80.07, dc_gain_db 73.24, ugf_hz 2172, phase_margin_deg 85.01, dc_gain_db 73.12, ugf_hz 2195 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | phase_margin_deg 80.55, dc_gain_db 74.8, ugf_hz 2122, phase_margin_deg 85.29, dc_gain_db 75.12, ugf_hz 2136 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | phase_margin_deg 80.07, dc_gain_db 74.83, ugf_hz 2174, phase_margin_deg 85, dc_gain_db 75.22, ugf_hz 2197 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | phase_margin_deg 78.56, dc_gain_db 72.09, ugf_hz 2365, phase_margin_deg 85.09, dc_gain_db 72.16, ugf_hz 2408 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | phase_margin_deg 78.26, dc_gain_db 72.12, ugf_hz 2403, phase_margin_deg 84.98, dc_gain_db 72.34, ugf_hz 2450 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | phase_margin_deg 78.53, dc_gain_db 73.17, ugf_hz 2372, phase_margin_deg 85.08, dc_gain_db 73.88, ugf_hz 2415 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | phase_margin_deg 78.23, dc_gain_db 72.98, ugf_hz 2410, phase_margin_deg 84.97, dc_gain_db 73.79, ugf_hz 2457 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | phase_margin_deg 80.54, dc_gain_db 74.8, ugf_hz 2122, phase_margin_deg 85.29, dc_gain_db 75.12, ugf_hz 2136 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | phase_margin_deg 80.06, dc_gain_db 74.83, ugf_hz 2174, phase_margin_deg 85.01, dc_gain_db 75.22, ugf_hz 2197 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | phase_margin_deg 78.55, dc_gain_db 72.09, ugf_hz 2365, phase_margin_deg 85.09, dc_gain_db 72.16, ugf_hz 2408 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | phase_margin_deg 78.26, dc_gain_db 72.12, ugf_hz 2403, phase_margin_deg 84.99, dc_gain_db 72.34, ugf_hz 2450 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | phase_margin_deg 78.54, dc_gain_db 73.17, ugf_hz 2372, phase_margin_deg 85.1, dc_gain_db 73.88, ugf_hz 2415 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | phase_margin_deg 78.23, dc_gain_db 72.98, ugf_hz 2410, phase_margin_deg 85.04, dc_gain_db 73.79, ugf_hz 2458 | met |
 
 ### sequence
 
@@ -336,88 +336,178 @@ No run missed a bound or failed.
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
-| tt | 0.0 | 1.8 | 0.75 | overshoot_mv 8.788e-06, overshoot_mv 0 | met |
-| tt | 0.0 | 1.8 | 3.3 | overshoot_mv 32.11, overshoot_mv 30.05 | met |
+| tt | 0.0 | 1.8 | 0.75 | overshoot_mv 9.131e-06, overshoot_mv 0 | met |
+| tt | 0.0 | 1.8 | 3.3 | overshoot_mv 32.1, overshoot_mv 30.05 | met |
 | tt | 0.0 | 3.3 | 0.75 | overshoot_mv 2.22e-13, overshoot_mv 1.11e-13 | met |
 | tt | 0.0 | 3.3 | 3.3 | overshoot_mv 32.15, overshoot_mv 30.19 | met |
-| tt | 70.0 | 1.8 | 0.75 | overshoot_mv 8.889e-07, overshoot_mv 0 | met |
+| tt | 70.0 | 1.8 | 0.75 | overshoot_mv 0, overshoot_mv -1.11e-13 | met |
 | tt | 70.0 | 1.8 | 3.3 | overshoot_mv 30.63, overshoot_mv 30.08 | met |
-| tt | 70.0 | 3.3 | 0.75 | overshoot_mv 2e-06, overshoot_mv 0 | met |
-| tt | 70.0 | 3.3 | 3.3 | overshoot_mv 30.7, overshoot_mv 30.16 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | overshoot_mv 0.0002287, overshoot_mv 0.003157 | met |
-| ss_cold | 0.0 | 1.8 | 3.3 | overshoot_mv 32.9, overshoot_mv 31.76 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | overshoot_mv 8.349e-05, overshoot_mv 0.001609 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | overshoot_mv 33.01, overshoot_mv 31.83 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | overshoot_mv 0, overshoot_mv -9.333e-06 | met |
+| tt | 70.0 | 3.3 | 0.75 | overshoot_mv 3.001e-06, overshoot_mv 1.11e-13 | met |
+| tt | 70.0 | 3.3 | 3.3 | overshoot_mv 30.69, overshoot_mv 30.16 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | overshoot_mv 0.0002298, overshoot_mv 0.003178 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | overshoot_mv 32.9, overshoot_mv 31.75 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | overshoot_mv 8.373e-05, overshoot_mv 0.001622 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | overshoot_mv 33.02, overshoot_mv 31.83 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | overshoot_mv 0, overshoot_mv 0 | met |
 | ss_cold | 70.0 | 1.8 | 3.3 | overshoot_mv 31.59, overshoot_mv 31.39 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | overshoot_mv -2.13e-06, overshoot_mv -1.11e-13 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | overshoot_mv 31.65, overshoot_mv 31.48 | met |
-| ff_hot | 0.0 | 1.8 | 0.75 | overshoot_mv 9.127e-06, overshoot_mv -1.11e-13 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | overshoot_mv 5.288e-06, overshoot_mv -1e-05 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | overshoot_mv 31.66, overshoot_mv 31.48 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | overshoot_mv 1e-05, overshoot_mv -1.11e-13 | met |
 | ff_hot | 0.0 | 1.8 | 3.3 | overshoot_mv 31.48, overshoot_mv 29.48 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | overshoot_mv 1e-05, overshoot_mv -1.11e-13 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | overshoot_mv 31.52, overshoot_mv 29.54 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | overshoot_mv 0.04576, overshoot_mv 6.222e-06 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | overshoot_mv 30.07, overshoot_mv 29.28 | met |
-| ff_hot | 70.0 | 3.3 | 0.75 | overshoot_mv 0.04747, overshoot_mv 1.11e-13 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | overshoot_mv 30.14, overshoot_mv 29.36 | met |
-| ss_bcs | 0.0 | 1.8 | 0.75 | overshoot_mv 7.556e-06, overshoot_mv -1.11e-13 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | overshoot_mv 1e-05, overshoot_mv -2.22e-13 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | overshoot_mv 31.53, overshoot_mv 29.54 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | overshoot_mv 0.04583, overshoot_mv -1.11e-13 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | overshoot_mv 30.08, overshoot_mv 29.28 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | overshoot_mv 0.04745, overshoot_mv 1.11e-13 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | overshoot_mv 30.14, overshoot_mv 29.35 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | overshoot_mv 7.333e-06, overshoot_mv 0 | met |
 | ss_bcs | 0.0 | 1.8 | 3.3 | overshoot_mv 36.1, overshoot_mv 35.88 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | overshoot_mv 1.11e-13, overshoot_mv 1.11e-13 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | overshoot_mv 36.18, overshoot_mv 35.94 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | overshoot_mv 0.02701, overshoot_mv 0 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | overshoot_mv 34.3, overshoot_mv 35.39 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | overshoot_mv 0.02752, overshoot_mv 3.24e-06 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | overshoot_mv 34.35, overshoot_mv 35.47 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | overshoot_mv 1.071e-05, overshoot_mv 0.0002193 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | overshoot_mv 2.667e-06, overshoot_mv 1.11e-13 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | overshoot_mv 36.19, overshoot_mv 35.94 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | overshoot_mv 0.02697, overshoot_mv 0 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | overshoot_mv 34.29, overshoot_mv 35.39 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | overshoot_mv 0.02752, overshoot_mv 0 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | overshoot_mv 34.36, overshoot_mv 35.47 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | overshoot_mv 1.163e-05, overshoot_mv 0.0002191 | met |
 | ff_wcs | 0.0 | 1.8 | 3.3 | overshoot_mv 27.72, overshoot_mv 25.05 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | overshoot_mv 1.814e-07, overshoot_mv 0.0001423 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | overshoot_mv 7.173e-06, overshoot_mv 0.0001396 | met |
 | ff_wcs | 0.0 | 3.3 | 3.3 | overshoot_mv 27.77, overshoot_mv 25.11 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | overshoot_mv 2.222e-07, overshoot_mv 0 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | overshoot_mv 26.58, overshoot_mv 24.93 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | overshoot_mv 9.333e-06, overshoot_mv 0 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | overshoot_mv 3.498e-06, overshoot_mv 0 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | overshoot_mv 26.58, overshoot_mv 24.92 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | overshoot_mv 4.444e-07, overshoot_mv -1e-05 | met |
 | ff_wcs | 70.0 | 3.3 | 3.3 | overshoot_mv 26.65, overshoot_mv 25.01 | met |
 
 ### dropout
 
 | Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
 |---|---|---|---|---|---|
-| tt | 0.0 | 1.8 | 0.75 | overshoot_mv 1e-05 | met |
+| tt | 0.0 | 1.8 | 0.75 | overshoot_mv 0 | met |
 | tt | 0.0 | 1.8 | 3.3 | overshoot_mv 4e-05 | met |
 | tt | 0.0 | 3.3 | 0.75 | overshoot_mv 0 | met |
-| tt | 0.0 | 3.3 | 3.3 | overshoot_mv 3.186e-05 | met |
+| tt | 0.0 | 3.3 | 3.3 | overshoot_mv 3.7e-05 | met |
 | tt | 70.0 | 1.8 | 0.75 | overshoot_mv 1e-05 | met |
-| tt | 70.0 | 1.8 | 3.3 | overshoot_mv 2.729 | met |
-| tt | 70.0 | 3.3 | 0.75 | overshoot_mv 1e-05 | met |
-| tt | 70.0 | 3.3 | 3.3 | overshoot_mv 2.806 | met |
-| ss_cold | 0.0 | 1.8 | 0.75 | overshoot_mv 0.0001872 | met |
+| tt | 70.0 | 1.8 | 3.3 | overshoot_mv 2.737 | met |
+| tt | 70.0 | 3.3 | 0.75 | overshoot_mv 9.035e-07 | met |
+| tt | 70.0 | 3.3 | 3.3 | overshoot_mv 2.8 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | overshoot_mv 0.000197 | met |
 | ss_cold | 0.0 | 1.8 | 3.3 | overshoot_mv 0.0007731 | met |
-| ss_cold | 0.0 | 3.3 | 0.75 | overshoot_mv 7.022e-05 | met |
-| ss_cold | 0.0 | 3.3 | 3.3 | overshoot_mv 0.00079 | met |
-| ss_cold | 70.0 | 1.8 | 0.75 | overshoot_mv -1.111e-06 | met |
-| ss_cold | 70.0 | 1.8 | 3.3 | overshoot_mv 2.791 | met |
-| ss_cold | 70.0 | 3.3 | 0.75 | overshoot_mv 2.445e-06 | met |
-| ss_cold | 70.0 | 3.3 | 3.3 | overshoot_mv 2.87 | met |
-| ff_hot | 0.0 | 1.8 | 0.75 | overshoot_mv 4.596e-05 | met |
-| ff_hot | 0.0 | 1.8 | 3.3 | overshoot_mv 0.3061 | met |
-| ff_hot | 0.0 | 3.3 | 0.75 | overshoot_mv 4.556e-05 | met |
-| ff_hot | 0.0 | 3.3 | 3.3 | overshoot_mv 0.3198 | met |
-| ff_hot | 70.0 | 1.8 | 0.75 | overshoot_mv 0.1414 | met |
-| ff_hot | 70.0 | 1.8 | 3.3 | overshoot_mv 4.349 | met |
-| ff_hot | 70.0 | 3.3 | 0.75 | overshoot_mv 0.147 | met |
-| ff_hot | 70.0 | 3.3 | 3.3 | overshoot_mv 4.395 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | overshoot_mv 7.136e-05 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | overshoot_mv 0.0007815 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | overshoot_mv 0 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | overshoot_mv 2.788 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | overshoot_mv 1.341e-06 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | overshoot_mv 2.877 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | overshoot_mv 4.269e-05 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | overshoot_mv 0.3024 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | overshoot_mv 4.579e-05 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | overshoot_mv 0.3195 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | overshoot_mv 0.1436 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | overshoot_mv 4.331 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | overshoot_mv 0.1472 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | overshoot_mv 4.394 | met |
 | ss_bcs | 0.0 | 1.8 | 0.75 | overshoot_mv 1.111e-05 | met |
 | ss_bcs | 0.0 | 1.8 | 3.3 | overshoot_mv 3.487 | met |
-| ss_bcs | 0.0 | 3.3 | 0.75 | overshoot_mv 3.377e-06 | met |
-| ss_bcs | 0.0 | 3.3 | 3.3 | overshoot_mv 3.608 | met |
-| ss_bcs | 70.0 | 1.8 | 0.75 | overshoot_mv 0.1036 | met |
-| ss_bcs | 70.0 | 1.8 | 3.3 | overshoot_mv 9.076 | met |
-| ss_bcs | 70.0 | 3.3 | 0.75 | overshoot_mv 0.1055 | met |
-| ss_bcs | 70.0 | 3.3 | 3.3 | overshoot_mv 9.153 | met |
-| ff_wcs | 0.0 | 1.8 | 0.75 | overshoot_mv -2.084e-06 | met |
-| ff_wcs | 0.0 | 1.8 | 3.3 | overshoot_mv 3e-05 | met |
-| ff_wcs | 0.0 | 3.3 | 0.75 | overshoot_mv -8.354e-06 | met |
-| ff_wcs | 0.0 | 3.3 | 3.3 | overshoot_mv 4e-05 | met |
-| ff_wcs | 70.0 | 1.8 | 0.75 | overshoot_mv 1.02e-06 | met |
-| ff_wcs | 70.0 | 1.8 | 3.3 | overshoot_mv 6.889e-05 | met |
-| ff_wcs | 70.0 | 3.3 | 0.75 | overshoot_mv 3.933e-06 | met |
-| ff_wcs | 70.0 | 3.3 | 3.3 | overshoot_mv 6.111e-05 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | overshoot_mv 1.641e-05 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | overshoot_mv 3.607 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | overshoot_mv 0.1037 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | overshoot_mv 9.065 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | overshoot_mv 0.1035 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | overshoot_mv 9.152 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | overshoot_mv 9.804e-07 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | overshoot_mv 2.792e-05 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | overshoot_mv -1.638e-05 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | overshoot_mv 3e-05 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | overshoot_mv 0 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | overshoot_mv 6.699e-05 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | overshoot_mv -5.556e-06 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | overshoot_mv 7e-05 | met |
+
+### droop
+
+| Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
+|---|---|---|---|---|---|
+| tt | 0.0 | 1.8 | 0.75 | droop_mv 99.43, release_mv 84.57 | met |
+| tt | 0.0 | 1.8 | 3.3 | droop_mv 100.6, release_mv 92.18 | met |
+| tt | 0.0 | 3.3 | 0.75 | droop_mv 99.43, release_mv 84.55 | met |
+| tt | 0.0 | 3.3 | 3.3 | droop_mv 100.6, release_mv 92.18 | met |
+| tt | 70.0 | 1.8 | 0.75 | droop_mv 123, release_mv 109.3 | met |
+| tt | 70.0 | 1.8 | 3.3 | droop_mv 124.3, release_mv 111.1 | met |
+| tt | 70.0 | 3.3 | 0.75 | droop_mv 123, release_mv 109.3 | met |
+| tt | 70.0 | 3.3 | 3.3 | droop_mv 124.3, release_mv 111.1 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | droop_mv 99.34, release_mv 84.97 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | droop_mv 100.5, release_mv 93.52 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | droop_mv 99.34, release_mv 84.71 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | droop_mv 100.5, release_mv 93.48 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | droop_mv 122.9, release_mv 111.1 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | droop_mv 124.2, release_mv 113.1 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | droop_mv 122.9, release_mv 111.1 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | droop_mv 124.2, release_mv 113.1 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | droop_mv 99.48, release_mv 83.01 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | droop_mv 100.7, release_mv 90.23 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | droop_mv 99.48, release_mv 82.98 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | droop_mv 100.7, release_mv 90.23 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | droop_mv 123, release_mv 106.5 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | droop_mv 124.3, release_mv 108.3 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | droop_mv 123, release_mv 106.5 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | droop_mv 124.3, release_mv 108.2 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | droop_mv 99.49, release_mv 82.89 | met |
+| ss_bcs | 0.0 | 1.8 | 3.3 | droop_mv 100.7, release_mv 90.36 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | droop_mv 99.49, release_mv 82.75 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | droop_mv 100.7, release_mv 90.33 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | droop_mv 123, release_mv 106.6 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | droop_mv 124.3, release_mv 108.4 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | droop_mv 123, release_mv 106.6 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | droop_mv 124.3, release_mv 108.4 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | droop_mv 99.32, release_mv 85.07 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | droop_mv 100.5, release_mv 93.41 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | droop_mv 99.32, release_mv 85.04 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | droop_mv 100.5, release_mv 93.4 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | droop_mv 122.9, release_mv 111 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | droop_mv 124.2, release_mv 113 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | droop_mv 122.9, release_mv 111 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | droop_mv 124.2, release_mv 113 | met |
+
+### vddh_step
+
+| Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |
+|---|---|---|---|---|---|
+| tt | 0.0 | 1.8 | 0.75 | excursion_mv 10.09, up_10us_mv 6.608, down_10us_mv 4.671, up_1us_mv 10.09, down_1us_mv 6.077, excursion_mv 9.86, up_10us_mv 6.995, down_10us_mv 5.601, up_1us_mv 9.86, down_1us_mv 5.286 | met |
+| tt | 0.0 | 1.8 | 3.3 | excursion_mv 11.42, up_10us_mv 7.155, down_10us_mv 4.851, up_1us_mv 11.42, down_1us_mv 7.402, excursion_mv 11.41, up_10us_mv 7.716, down_10us_mv 5.944, up_1us_mv 11.41, down_1us_mv 6.68 | met |
+| tt | 0.0 | 3.3 | 0.75 | excursion_mv 10.08, up_10us_mv 6.611, down_10us_mv 4.671, up_1us_mv 10.08, down_1us_mv 6.077, excursion_mv 9.86, up_10us_mv 6.993, down_10us_mv 5.601, up_1us_mv 9.86, down_1us_mv 5.283 | met |
+| tt | 0.0 | 3.3 | 3.3 | excursion_mv 11.42, up_10us_mv 7.155, down_10us_mv 4.851, up_1us_mv 11.42, down_1us_mv 7.397, excursion_mv 11.41, up_10us_mv 7.714, down_10us_mv 5.943, up_1us_mv 11.41, down_1us_mv 6.678 | met |
+| tt | 70.0 | 1.8 | 0.75 | excursion_mv 9.687, up_10us_mv 6.055, down_10us_mv 4.5, up_1us_mv 9.687, down_1us_mv 5.554, excursion_mv 9.959, up_10us_mv 6.967, down_10us_mv 5.847, up_1us_mv 9.959, down_1us_mv 5.227 | met |
+| tt | 70.0 | 1.8 | 3.3 | excursion_mv 9.966, up_10us_mv 6.194, down_10us_mv 4.581, up_1us_mv 9.966, down_1us_mv 5.784, excursion_mv 10.27, up_10us_mv 7.161, down_10us_mv 5.994, up_1us_mv 10.27, down_1us_mv 5.374 | met |
+| tt | 70.0 | 3.3 | 0.75 | excursion_mv 9.686, up_10us_mv 6.059, down_10us_mv 4.5, up_1us_mv 9.686, down_1us_mv 5.555, excursion_mv 9.959, up_10us_mv 6.969, down_10us_mv 5.847, up_1us_mv 9.959, down_1us_mv 5.228 | met |
+| tt | 70.0 | 3.3 | 3.3 | excursion_mv 9.961, up_10us_mv 6.195, down_10us_mv 4.581, up_1us_mv 9.961, down_1us_mv 5.785, excursion_mv 10.27, up_10us_mv 7.162, down_10us_mv 5.995, up_1us_mv 10.27, down_1us_mv 5.373 | met |
+| ss_cold | 0.0 | 1.8 | 0.75 | excursion_mv 9.54, up_10us_mv 6.428, down_10us_mv 4.106, up_1us_mv 9.54, down_1us_mv 7.394, excursion_mv 9.325, up_10us_mv 6.735, down_10us_mv 4.977, up_1us_mv 9.325, down_1us_mv 7.047 | met |
+| ss_cold | 0.0 | 1.8 | 3.3 | excursion_mv 10.75, up_10us_mv 6.964, down_10us_mv 4.592, up_1us_mv 10.75, down_1us_mv 8.982, excursion_mv 10.72, up_10us_mv 7.42, down_10us_mv 5.257, up_1us_mv 10.72, down_1us_mv 8.732 | met |
+| ss_cold | 0.0 | 3.3 | 0.75 | excursion_mv 9.539, up_10us_mv 6.426, down_10us_mv 4.106, up_1us_mv 9.539, down_1us_mv 7.394, excursion_mv 9.327, up_10us_mv 6.734, down_10us_mv 4.976, up_1us_mv 9.327, down_1us_mv 7.049 | met |
+| ss_cold | 0.0 | 3.3 | 3.3 | excursion_mv 10.75, up_10us_mv 6.966, down_10us_mv 4.591, up_1us_mv 10.75, down_1us_mv 8.982, excursion_mv 10.72, up_10us_mv 7.419, down_10us_mv 5.257, up_1us_mv 10.72, down_1us_mv 8.731 | met |
+| ss_cold | 70.0 | 1.8 | 0.75 | excursion_mv 9.293, up_10us_mv 5.82, down_10us_mv 3.995, up_1us_mv 9.293, down_1us_mv 7.168, excursion_mv 9.481, up_10us_mv 6.641, down_10us_mv 5.25, up_1us_mv 9.481, down_1us_mv 6.707 | met |
+| ss_cold | 70.0 | 1.8 | 3.3 | excursion_mv 9.552, up_10us_mv 5.951, down_10us_mv 4.064, up_1us_mv 9.552, down_1us_mv 7.453, excursion_mv 9.751, up_10us_mv 6.799, down_10us_mv 5.382, up_1us_mv 9.751, down_1us_mv 6.993 | met |
+| ss_cold | 70.0 | 3.3 | 0.75 | excursion_mv 9.292, up_10us_mv 5.82, down_10us_mv 3.995, up_1us_mv 9.292, down_1us_mv 7.168, excursion_mv 9.482, up_10us_mv 6.641, down_10us_mv 5.25, up_1us_mv 9.482, down_1us_mv 6.707 | met |
+| ss_cold | 70.0 | 3.3 | 3.3 | excursion_mv 9.553, up_10us_mv 5.948, down_10us_mv 4.064, up_1us_mv 9.553, down_1us_mv 7.452, excursion_mv 9.749, up_10us_mv 6.799, down_10us_mv 5.383, up_1us_mv 9.749, down_1us_mv 6.993 | met |
+| ff_hot | 0.0 | 1.8 | 0.75 | excursion_mv 10.27, up_10us_mv 6.818, down_10us_mv 5.313, up_1us_mv 10.27, down_1us_mv 4.196, excursion_mv 10.14, up_10us_mv 7.26, down_10us_mv 6.27, up_1us_mv 10.14, down_1us_mv 5.583 | met |
+| ff_hot | 0.0 | 1.8 | 3.3 | excursion_mv 11.81, up_10us_mv 7.423, down_10us_mv 5.567, up_1us_mv 11.81, down_1us_mv 5.275, excursion_mv 11.94, up_10us_mv 8.076, down_10us_mv 6.721, up_1us_mv 11.94, down_1us_mv 5.899 | met |
+| ff_hot | 0.0 | 3.3 | 0.75 | excursion_mv 10.27, up_10us_mv 6.816, down_10us_mv 5.313, up_1us_mv 10.27, down_1us_mv 4.195, excursion_mv 10.14, up_10us_mv 7.262, down_10us_mv 6.269, up_1us_mv 10.14, down_1us_mv 5.583 | met |
+| ff_hot | 0.0 | 3.3 | 3.3 | excursion_mv 11.8, up_10us_mv 7.423, down_10us_mv 5.567, up_1us_mv 11.8, down_1us_mv 5.272, excursion_mv 11.94, up_10us_mv 8.077, down_10us_mv 6.721, up_1us_mv 11.94, down_1us_mv 5.899 | met |
+| ff_hot | 70.0 | 1.8 | 0.75 | excursion_mv 9.641, up_10us_mv 6.349, down_10us_mv 5.106, up_1us_mv 9.641, down_1us_mv 3.902, excursion_mv 10.3, up_10us_mv 7.364, down_10us_mv 6.518, up_1us_mv 10.3, down_1us_mv 6.021 | met |
+| ff_hot | 70.0 | 1.8 | 3.3 | excursion_mv 9.927, up_10us_mv 6.502, down_10us_mv 5.204, up_1us_mv 9.927, down_1us_mv 3.979, excursion_mv 10.66, up_10us_mv 7.583, down_10us_mv 6.691, up_1us_mv 10.66, down_1us_mv 6.197 | met |
+| ff_hot | 70.0 | 3.3 | 0.75 | excursion_mv 9.644, up_10us_mv 6.349, down_10us_mv 5.108, up_1us_mv 9.644, down_1us_mv 3.902, excursion_mv 10.3, up_10us_mv 7.364, down_10us_mv 6.517, up_1us_mv 10.3, down_1us_mv 6.022 | met |
+| ff_hot | 70.0 | 3.3 | 3.3 | excursion_mv 9.936, up_10us_mv 6.502, down_10us_mv 5.205, up_1us_mv 9.936, down_1us_mv 3.978, excursion_mv 10.66, up_10us_mv 7.583, down_10us_mv 6.691, up_1us_mv 10.66, down_1us_mv 6.196 | met |
+| ss_bcs | 0.0 | 1.8 | 0.75 | excursion_mv 10.52, up_10us_mv 7.132, down_10us_mv 5.481, up_1us_mv 10.52, down_1us_mv 4.05, excursion_mv 10.52, up_10us_mv 7.562, down_10us_mv 6.415, up_1us_mv 10.52, down_1us_mv 5.535 | met |
+| ss_bcs | 0.0 | 1.8 | 3.3 | excursion_mv 11.88, up_10us_mv 7.722, down_10us_mv 5.736, up_1us_mv 11.88, down_1us_mv 4.242, excursion_mv 12.15, up_10us_mv 8.348, down_10us_mv 6.848, up_1us_mv 12.15, down_1us_mv 5.836 | met |
+| ss_bcs | 0.0 | 3.3 | 0.75 | excursion_mv 10.52, up_10us_mv 7.135, down_10us_mv 5.48, up_1us_mv 10.52, down_1us_mv 4.05, excursion_mv 10.52, up_10us_mv 7.563, down_10us_mv 6.415, up_1us_mv 10.52, down_1us_mv 5.535 | met |
+| ss_bcs | 0.0 | 3.3 | 3.3 | excursion_mv 11.88, up_10us_mv 7.721, down_10us_mv 5.737, up_1us_mv 11.88, down_1us_mv 4.24, excursion_mv 12.15, up_10us_mv 8.347, down_10us_mv 6.849, up_1us_mv 12.15, down_1us_mv 5.836 | met |
+| ss_bcs | 70.0 | 1.8 | 0.75 | excursion_mv 9.738, up_10us_mv 6.604, down_10us_mv 5.282, up_1us_mv 9.738, down_1us_mv 3.978, excursion_mv 10.56, up_10us_mv 7.603, down_10us_mv 6.659, up_1us_mv 10.56, down_1us_mv 6.019 | met |
+| ss_bcs | 70.0 | 1.8 | 3.3 | excursion_mv 10.02, up_10us_mv 6.759, down_10us_mv 5.381, up_1us_mv 10.02, down_1us_mv 4.053, excursion_mv 10.89, up_10us_mv 7.82, down_10us_mv 6.831, up_1us_mv 10.89, down_1us_mv 6.19 | met |
+| ss_bcs | 70.0 | 3.3 | 0.75 | excursion_mv 9.738, up_10us_mv 6.604, down_10us_mv 5.282, up_1us_mv 9.738, down_1us_mv 3.979, excursion_mv 10.56, up_10us_mv 7.605, down_10us_mv 6.658, up_1us_mv 10.56, down_1us_mv 6.018 | met |
+| ss_bcs | 70.0 | 3.3 | 3.3 | excursion_mv 10.02, up_10us_mv 6.757, down_10us_mv 5.38, up_1us_mv 10.02, down_1us_mv 4.054, excursion_mv 10.89, up_10us_mv 7.82, down_10us_mv 6.831, up_1us_mv 10.89, down_1us_mv 6.191 | met |
+| ff_wcs | 0.0 | 1.8 | 0.75 | excursion_mv 9.544, up_10us_mv 6.16, down_10us_mv 4.428, up_1us_mv 9.544, down_1us_mv 8.049, excursion_mv 9.167, up_10us_mv 6.449, down_10us_mv 4.927, up_1us_mv 9.167, down_1us_mv 7.377 | met |
+| ff_wcs | 0.0 | 1.8 | 3.3 | excursion_mv 10.97, up_10us_mv 6.722, down_10us_mv 5.575, up_1us_mv 10.97, down_1us_mv 10.08, excursion_mv 10.78, up_10us_mv 7.183, down_10us_mv 5.223, up_1us_mv 10.78, down_1us_mv 9.531 | met |
+| ff_wcs | 0.0 | 3.3 | 0.75 | excursion_mv 9.544, up_10us_mv 6.164, down_10us_mv 4.428, up_1us_mv 9.544, down_1us_mv 8.049, excursion_mv 9.168, up_10us_mv 6.449, down_10us_mv 4.928, up_1us_mv 9.168, down_1us_mv 7.376 | met |
+| ff_wcs | 0.0 | 3.3 | 3.3 | excursion_mv 10.97, up_10us_mv 6.724, down_10us_mv 5.575, up_1us_mv 10.97, down_1us_mv 10.08, excursion_mv 10.78, up_10us_mv 7.183, down_10us_mv 5.221, up_1us_mv 10.78, down_1us_mv 9.531 | met |
+| ff_wcs | 70.0 | 1.8 | 0.75 | excursion_mv 9.865, up_10us_mv 5.635, down_10us_mv 3.922, up_1us_mv 9.865, down_1us_mv 7.434, excursion_mv 9.676, up_10us_mv 6.424, down_10us_mv 5.19, up_1us_mv 9.676, down_1us_mv 6.987 | met |
+| ff_wcs | 70.0 | 1.8 | 3.3 | excursion_mv 10.17, up_10us_mv 5.764, down_10us_mv 3.991, up_1us_mv 10.17, down_1us_mv 7.764, excursion_mv 10.01, up_10us_mv 6.604, down_10us_mv 5.322, up_1us_mv 10.01, down_1us_mv 7.318 | met |
+| ff_wcs | 70.0 | 3.3 | 0.75 | excursion_mv 9.864, up_10us_mv 5.635, down_10us_mv 3.923, up_1us_mv 9.864, down_1us_mv 7.434, excursion_mv 9.676, up_10us_mv 6.422, down_10us_mv 5.191, up_1us_mv 9.676, down_1us_mv 6.987 | met |
+| ff_wcs | 70.0 | 3.3 | 3.3 | excursion_mv 10.17, up_10us_mv 5.76, down_10us_mv 3.991, up_1us_mv 10.17, down_1us_mv 7.765, excursion_mv 10.01, up_10us_mv 6.605, down_10us_mv 5.323, up_1us_mv 10.01, down_1us_mv 7.317 | met |
