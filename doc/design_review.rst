@@ -170,12 +170,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 32
      - Carrier ripple on VDDH rectified through XCFF. At tt with 50 mV pp at 10 MHz added on the VDDH pin and 5 uA, XCFF put 57% of the pin's ripple on the top of R, where M2 rectifies it, and vref rose by 5 to 8 mV at the three corners, still rising after 70 us. 200 mV pp lifted the output by 82 mV.
      - serious
-     - XCFF takes VDDH through a low-pass of one rhigh (XRFF, about 1 MOhm) and a 0.5 pF MIM to VSS (XCFL), a corner near 300 kHz. One rhigh unit without the capacitor, as first proposed, was not enough. On the extracted core 50 mV pp now moves the output by 0.116, 0.157 and 0.181 mV at tt, ss_cold and ff_hot after 300 us of ripple, and 200 mV pp by 0.44 mV at tt. The datasheet states the ripple that the IP tolerates.
+     - XCFF takes VDDH through a low-pass of one rhigh (XRFF, about 1 MOhm) and a 0.5 pF MIM to VSS (XCFL), a corner near 300 kHz. One rhigh unit without the capacitor, as first proposed, was not enough. On the extracted core 50 mV pp now moves the output by 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot after 300 us of ripple (``make results``), and 200 mV pp by 0.44 mV at tt in a hand run of the bench's deck. The datasheet states the ripple that the IP tolerates.
      - The project's own row ``vddh_carrier_shift`` at every corner, on the extracted core (``signoff sim signoff/satreg.toml vddh_carrier``), and the 700 us run at ss_cold in the design notes.
    * - 33
      - A fast VDDH edge fires the start-up injector again. At tt a 1.8 to 3.3 V step in 1 us at 0.1 uA moved the output by 14.5 mV, and the down-step was not run.
      - moderate
-     - The ``vddh_step`` bench now steps VDDH up and down in 10 us and in 1 us at both loads. With XCFF's low-pass of entry 32 the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot, extracted (``signoff sim signoff/satreg.toml vddh_step``). The datasheet states the edges covered.
+     - The ``vddh_step`` bench now steps VDDH up and down in 10 us and in 1 us at both loads. With XCFF's low-pass of entry 32 the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot, extracted (``make results``). The datasheet states the edges covered.
      - The project's own row ``vddh_step`` at every corner, on the extracted core.
    * - 34
      - The load-release overshoot is worst at crossings that ``make crossings`` did not run, and neither ``droop`` nor ``vddh_step`` was among its benches.

@@ -37,10 +37,15 @@ DECK_NAMES = ["regulator", "temperature", "core", "bias", "reference", "noise_po
 # .nodeset lines that the noise deck includes, written in the run folder
 NODESETS = "noise_nodesets.spice"
 
-# A node of the noise run may move this much from the power-up's point. The op's
-# own convergence test accepts 0.33 mV on a 3.3 V node at reltol 1e-4, and a
-# circuit that falls out of its running state moves nodes by tens of millivolts
-NODE_TOLERANCE_V = 1e-3
+# A node of the noise run may move this much from the power-up's point, and vout
+# and vref this much. A node between two off devices is set by their leakage and
+# is still settling when the power-up ends: at ff_hot the inner nodes of the
+# OTA's dropout device moved by 16.9 mV, every other node by under 1 uV. A
+# circuit that falls out of its running state moves vref and the bias lines by
+# hundreds of millivolts.
+NODE_TOLERANCE_V = 50e-3
+STATE_TOLERANCE_V = 0.1e-3
+STATE_NODES = ("vout", "xdut.vref")
 
 # print all gives "name = value" lines, and a # marks branch currents and the devices' inner nodes
 NODE_LINE = re.compile(r"(?m)^\s*([^\s#=]+) = (\S+)\s*$")
@@ -166,6 +171,12 @@ def same_point(start, held):
     if moved:
         raise BenchError(f"the noise run's operating point is not the power-up's: {moved} nodes moved by more than "
                          f"{NODE_TOLERANCE_V * 1e3:g} mV, {worst} by {change[worst] * 1e3:.2f} mV")
+    for name in STATE_NODES:
+        if name not in change:
+            raise BenchError(f"the noise run printed no {name}")
+        if change[name] > STATE_TOLERANCE_V:
+            raise BenchError(f"the noise run's {name} is {change[name] * 1e3:.3f} mV from the power-up's, "
+                             f"more than {STATE_TOLERANCE_V * 1e3:g} mV")
     return {"nodes_compared": len(compared), "nodes_at_zero": len(held) - len(compared), "largest_change_v": change[worst]}
 
 

@@ -148,6 +148,6 @@ def test_noise_run_out_of_running_state_fails(place, deck):
 
 def test_noise_run_off_the_power_up_s_point_fails(place):
     texts = deck_texts()
-    texts["noise"] = node_lines(dict(NODES, **{"xdut.xref.base": 0.51})) + "\n" + texts["noise"].splitlines()[-1]
-    with pytest.raises(model_bench.BenchError, match="xdut.xref.base by 27.71 mV"):
+    texts["noise"] = node_lines(dict(NODES, **{"xdut.xref.base": 0.46})) + "\n" + texts["noise"].splitlines()[-1]
+    with pytest.raises(model_bench.BenchError, match="xdut.xref.base by 77.71 mV"):
         model_bench.fit(place, texts)

@@ -43,15 +43,33 @@ def test_same_point_is_recorded():
     assert record["largest_change_v"] == pytest.approx(1e-7)
 
 
+LEAKAGE_NODE = "xdut.xota.dropout_1"
+
+
 def test_node_moved_by_more_than_the_tolerance_fails():
-    held = dict(START, **{"xdut.vref": 0.60240804 + 1.2e-3})
-    with pytest.raises(model_bench.BenchError, match=r"1 nodes moved .* xdut.vref by 1.20 mV"):
+    start = dict(START, **{LEAKAGE_NODE: 1.00415})
+    held = dict(start, **{LEAKAGE_NODE: 1.00415 - 52e-3})
+    with pytest.raises(model_bench.BenchError, match=r"1 nodes moved .* xdut.xota.dropout_1 by 52.00 mV"):
+        model_bench.same_point(start, held)
+
+
+def test_leakage_node_within_the_tolerance_passes():
+    # as the dropout device's inner node at ff_hot
+    start = dict(START, **{LEAKAGE_NODE: 1.00415})
+    held = dict(start, **{LEAKAGE_NODE: 0.987285})
+    assert model_bench.same_point(start, held)["largest_change_v"] == pytest.approx(16.865e-3)
+
+
+@pytest.mark.parametrize("name", ["vout", "xdut.vref"])
+def test_state_node_moved_by_more_than_its_tolerance_fails(name):
+    held = dict(START, **{name: START[name] + 0.12e-3})
+    with pytest.raises(model_bench.BenchError, match=f"noise run's {name} is 0.120 mV"):
         model_bench.same_point(START, held)
 
 
-def test_node_within_the_tolerance_passes():
-    held = dict(START, **{"xdut.vref": 0.60240804 + 0.9e-3})
-    assert model_bench.same_point(START, held)["largest_change_v"] == pytest.approx(0.9e-3)
+def test_state_node_within_its_tolerance_passes():
+    held = dict(START, **{"xdut.vref": START["xdut.vref"] + 0.08e-3})
+    assert model_bench.same_point(START, held)["largest_change_v"] == pytest.approx(0.08e-3)
 
 
 def test_capacitor_only_node_is_counted_not_compared():

@@ -58,7 +58,7 @@ The block files were split out of a single script of about 1,300 lines that held
 
 ![satreg core layout](doc/satreg_layout.png)
 
-The generator and reference fill the left of the core, inside one ring of substrate ties. XCFF's low-pass lies above that ring, its rhigh resistor turned on its side under its MIM, whose bottom plate sits on VSS so that the resistor and the blocks below see no carrier ripple from its top plate. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
+The generator and reference fill the left of the core, inside one ring of substrate ties. XCFF's low-pass lies above that ring, its rhigh resistor turned on its side under its MIM, whose bottom plate sits on VSS and shields the resistor and the blocks below from its top plate. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
 
 | What | How it is drawn |
 |---|---|
@@ -83,7 +83,7 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 |---|---|---|---|---|---|
 | `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met |
 | `vout` | Output voltage at 27 C, 0.1 and 5 uA, untrimmed | at least 0.55, at most 0.65 V | 0.605 V (ff_hot temp=27), extracted | 0.605 V (ff_hot temp=27), schematic | met |
-| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.587 V (ss_cold temp=27 sample 5), extracted | 0.616 V (ff_hot temp=27 sample 2), schematic | met |
+| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.619 V (ff_hot temp=27 sample 12), extracted | 0.591 V (ss_cold temp=27 sample 13), schematic | met |
 | `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.26 mV (ff_hot), extracted | 0.40 mV (ff_hot), schematic | met |
 | `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.63 mV (ss_cold), extracted | 0.58 mV (ss_cold), schematic | met |
 | `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -58.5 dB (ff_hot), extracted | -64.4 dB (ff_hot), schematic | met |
@@ -92,21 +92,22 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.10 mV (tt), extracted | 0.10 mV (tt), schematic | met |
 | `function` | Output less reference after power-up, at every corner | at most 10 mV | 4.38 mV (ss_cold), extracted | 4.40 mV (ss_cold), schematic | met |
 | `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
-| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
+| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.054 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
 | `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
 | `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model | -1.482 mV/C (ff_hot), model | missed (stretch) |
 | `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
 | `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
-| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.7 mV (ff_hot temp=70 sample 3), extracted | 9.2 mV (ff_hot temp=70 sample 17), schematic | met |
+| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.4 mV (ff_hot temp=70 sample 3), extracted | 7.9 mV (ff_hot temp=70 sample 19), schematic | met |
 | `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 108 mV (ff_hot), extracted | 108 mV (ff_hot), schematic | met |
 | `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 20.1 uA (ss_cold), extracted | 20.1 uA (ss_cold), schematic | met |
-| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 16), schematic | met |
-| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.368 % (tt sample 5), extracted | 0.374 % (ss_cold sample 14), schematic | met |
-| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.000001 % (ff_hot), extracted | 0.00000046 % (ff_hot), schematic | met |
-| `vddh_step` | Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us | at most 20 mV | 7.2 mV (ff_hot), extracted | 3.8 mV (ff_hot), schematic | met |
-| `injector` | Start-up injector current after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
-| `injector_fast` | Start-up injector current after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 11), schematic | met |
+| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.366 % (tt sample 13), extracted | 0.319 % (ss_cold sample 19), schematic | met |
+| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.00000065 % (ss_cold), extracted | 0.0000013 % (ff_hot), schematic | met |
+| `vddh_step` | Output excursion for VDDH steps between 1.8 and 3.3 V, up and down, in 10 us and in 1 us | at most 20 mV | 10.9 mV (tt), extracted | 11.4 mV (ss_cold), schematic | met |
+| `vddh_carrier_shift` | Output shift with 50 mV pp at 10 MHz added on the VDDH pin | at most 1 mV | 0.18 mV (ff_hot), extracted | 0.13 mV (ff_hot), schematic | met |
+| `injector` | Current of a correct injector at the drawn one's voltages, after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `injector_fast` | Current of a correct injector at the drawn one's voltages, after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 <!-- end of results -->
 
 The `injector` rows give the current of a correct injector at the terminal voltages found on the simulated one. It is rebuilt in the benches on a copy of the device, because the extracted core has no device to probe, so it includes the drain junction's leakage. A cut or misdrawn injector is the LVS's to catch, since the copy reads as if it were whole. `make crossings` ran each block's shortest bench, with `droop` and `vddh_step` beside them, at every combination of the corners with passives on either side of their transistors, 0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, on the extracted netlist. `doc/crossings.md` records every run.
@@ -121,14 +122,14 @@ The `stability` bench is a command bench. `satreg/stability_bench.py` runs `benc
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state and every node that the second run does not read as exactly 0 V within 1 mV of the first. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a femtofarad's change moved the rms noise by up to 10% (see the design notes). `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state, vout and vref within 0.1 mV of the first run, and every other node that the second run does not read as exactly 0 V within 50 mV, because a node between two off devices is still settling on their leakage when the power-up ends. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a femtofarad's change moved the rms noise by up to 10% (see the design notes). `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
 
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
 |---|---|---|---|
-| tt | 0.205 | -1.491 | 164 uV rms |
+| tt | 0.205 | -1.491 | 165 uV rms |
 | ss_cold | 0.130 | -1.485 | 138 uV rms |
-| ff_hot | 0.289 | -1.481 | 181 uV rms |
+| ff_hot | 0.289 | -1.481 | 182 uV rms |
 <!-- end of model -->
 
 These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by 0.009, 0.015 and 0.018 mV/C at tt, ss_cold and ff_hot (model, -1.4914, -1.4853 and -1.4815 mV/C). At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
@@ -158,9 +159,9 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make rules` | the project's own check of LU.b and wide-metal spacing on the built core |
 | `make test` | the pytest tests of the measurement code, the rule check and the record generators |
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
-| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (20 minutes with `JOBS=6` as last run, with `make datasheet`) |
+| `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (48 minutes with `JOBS=4` as last run, with `make datasheet`, while `make crossings` shared the machine for its first 20 minutes) |
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
-| `make crossings` | the crossing runs, written to `doc/crossings.md` (33 minutes with `JOBS=4` as last run, while other runs shared the machine) |
+| `make crossings` | the crossing runs, written to `doc/crossings.md` (31 minutes with `JOBS=5` as last run, while `make results` shared the machine) |
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 

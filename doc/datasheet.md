@@ -30,7 +30,10 @@ The integrator connects VSENSE to VOUT at the load and places the 20 pF load cap
 | Temperature | 0 to 70 C |
 | Load current | 0.1 to 5 uA |
 | Load capacitance on VOUT | 20 pF |
+| Carrier ripple on VDDH | up to 50 mV pp |
+| VDDH edges | up to 1.5 V in 1 us, rising or falling |
 
+50 mV pp at 10 MHz on the VDDH pin moves the output by 0.18 mV at most (ff_hot, extracted), and a VDDH step between 1.8 and 3.3 V in 1 us or 10 us moves it by 10.9 mV at most (tt, extracted). 10 MHz stands in for the carrier, because the models are quasi-static.
 Every figure below is taken at the specification's three corners, each with its own supplies and temperature.
 
 | Corner | Devices | Resistors, capacitors, HBT | VDDH | VDDL | Temperature |
@@ -59,7 +62,7 @@ Each row of signoff's table is given with the limit, the worst value over its co
 |---|---|---|---|---|---|
 | `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met |
 | `vout` | Output voltage at 27 C, 0.1 and 5 uA, untrimmed | at least 0.55, at most 0.65 V | 0.605 V (ff_hot temp=27), extracted | 0.605 V (ff_hot temp=27), schematic | met |
-| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.587 V (ss_cold temp=27 sample 5), extracted | 0.616 V (ff_hot temp=27 sample 2), schematic | met |
+| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.619 V (ff_hot temp=27 sample 12), extracted | 0.591 V (ss_cold temp=27 sample 13), schematic | met |
 | `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.26 mV (ff_hot), extracted | 0.40 mV (ff_hot), schematic | met |
 | `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.63 mV (ss_cold), extracted | 0.58 mV (ss_cold), schematic | met |
 | `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -58.5 dB (ff_hot), extracted | -64.4 dB (ff_hot), schematic | met |
@@ -68,21 +71,22 @@ Each row of signoff's table is given with the limit, the worst value over its co
 | `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.10 mV (tt), extracted | 0.10 mV (tt), schematic | met |
 | `function` | Output less reference after power-up, at every corner | at most 10 mV | 4.38 mV (ss_cold), extracted | 4.40 mV (ss_cold), schematic | met |
 | `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
-| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.056 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
+| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.054 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
 | `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
 | `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model | -1.482 mV/C (ff_hot), model | missed (stretch) |
 | `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
 | `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
-| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.7 mV (ff_hot temp=70 sample 3), extracted | 9.2 mV (ff_hot temp=70 sample 17), schematic | met |
+| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.4 mV (ff_hot temp=70 sample 3), extracted | 7.9 mV (ff_hot temp=70 sample 19), schematic | met |
 | `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 108 mV (ff_hot), extracted | 108 mV (ff_hot), schematic | met |
 | `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 20.1 uA (ss_cold), extracted | 20.1 uA (ss_cold), schematic | met |
-| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 16), schematic | met |
-| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.368 % (tt sample 5), extracted | 0.374 % (ss_cold sample 14), schematic | met |
-| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.000001 % (ff_hot), extracted | 0.00000046 % (ff_hot), schematic | met |
-| `vddh_step` | Output excursion for a VDDH jump from 1.8 to 3.3 V in 10 us | at most 20 mV | 7.2 mV (ff_hot), extracted | 3.8 mV (ff_hot), schematic | met |
-| `injector` | Start-up injector current after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
-| `injector_fast` | Start-up injector current after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 11), schematic | met |
+| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.366 % (tt sample 13), extracted | 0.319 % (ss_cold sample 19), schematic | met |
+| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.00000065 % (ss_cold), extracted | 0.0000013 % (ff_hot), schematic | met |
+| `vddh_step` | Output excursion for VDDH steps between 1.8 and 3.3 V, up and down, in 10 us and in 1 us | at most 20 mV | 10.9 mV (tt), extracted | 11.4 mV (ss_cold), schematic | met |
+| `vddh_carrier_shift` | Output shift with 50 mV pp at 10 MHz added on the VDDH pin | at most 1 mV | 0.18 mV (ff_hot), extracted | 0.13 mV (ff_hot), schematic | met |
+| `injector` | Current of a correct injector at the drawn one's voltages, after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
+| `injector_fast` | Current of a correct injector at the drawn one's voltages, after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 
 ## Typical performance
 
@@ -113,11 +117,11 @@ VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector,
 | Corner | Load | VOUT within 1% of its final value after |
 |---|---|---|
 | tt | 0.1 uA | 706 us |
-| tt | 5 uA | 789 us |
-| ss_cold | 0.1 uA | 1297 us |
-| ss_cold | 5 uA | 1404 us |
-| ff_hot | 0.1 uA | 289 us |
-| ff_hot | 5 uA | 350 us |
+| tt | 5 uA | 790 us |
+| ss_cold | 0.1 uA | 1289 us |
+| ss_cold | 5 uA | 1405 us |
+| ff_hot | 0.1 uA | 290 us |
+| ff_hot | 5 uA | 349 us |
 
 ### Load step
 
@@ -129,7 +133,7 @@ The load steps from 0.1 to 5 uA at 2 ms and back at 3 ms, each edge in 1 us. The
 
 ![Output noise](datasheet_noise.png)
 
-The spectrum is the schematic's .noise at 1 uA (the model bench). The model fits it with a white level, a 1/f corner and a roll-off. The noise rms in the band is listed with the model record below.
+The spectrum is the schematic's .noise at 1 uA (the model bench), taken at a plain operating point that starts from the powered-up state, because the npn13G2's small-signal values after a transient depend on its last time step. The model fits it with a white level, a 1/f corner and a roll-off. The noise rms in the band is listed with the model record below.
 
 ## Outside the operating conditions
 
@@ -157,7 +161,7 @@ When VDDL falls towards VOUT the OTA's dropout device takes over and VOUT follow
 | ss_cold (0 C) | 24.8 mV | 24.8 mV | 0.711 V |
 | ff_hot (70 C) | 31.5 mV | 31.5 mV | 0.638 V |
 
-The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout bench to 70 mV under it for 10 ms at 70 C over 20 mismatch samples. On return the output overshoots by at most 30.1 mV (ff_hot) and 5.7 mV (ff_hot temp=70 sample 3), extracted.
+The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout bench to 70 mV under it for 10 ms at 70 C over 20 mismatch samples. On return the output overshoots by at most 30.1 mV (ff_hot) and 5.4 mV (ff_hot temp=70 sample 3), extracted.
 
 ![Brown-out](datasheet_brownout.png)
 
@@ -172,21 +176,21 @@ The brown-out bench drops VDDL to 10 mV under the output for 1 ms, the dropout b
 
 | Corner | Samples | VDDL less VOUT after 9 ms in dropout | Overshoot after |
 |---|---|---|---|
-| tt, 70 C | 20 | 29.5 to 35.2 mV | up to 0.0 mV |
-| ss_cold, 70 C | 20 | 25.5 to 31.0 mV | up to 0.0 mV |
-| ff_hot, 70 C | 20 | 33.4 to 39.3 mV | up to 5.7 mV |
+| tt, 70 C | 20 | 29.4 to 34.9 mV | up to 0.0 mV |
+| ss_cold, 70 C | 20 | 25.4 to 30.8 mV | up to 0.0 mV |
+| ff_hot, 70 C | 20 | 33.4 to 38.8 mV | up to 5.4 mV |
 
 ### VDDH dip
 
-The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The generator stops, VOUT falls with it, and on return the start-up circuit restarts the generator without help. The output error 2 ms after VDDH returns is at most 0.000001 % (ff_hot, extracted).
+The vddh_dip bench takes VDDH to zero for 100 us with 10 us edges at 0.1 uA. The generator stops, VOUT falls with it, and on return the start-up circuit restarts the generator without help. The output error 2 ms after VDDH returns is at most 0.00000065 % (ss_cold, extracted).
 
 ![VDDH dip](datasheet_vddh_dip.png)
 
 | Corner | Lowest VOUT during the dip | Back within 1% after VDDH returns |
 |---|---|---|
-| tt | 38 mV | 562 us |
-| ss_cold | 30 mV | 1031 us |
-| ff_hot | 60 mV | 241 us |
+| tt | 38 mV | 563 us |
+| ss_cold | 30 mV | 1029 us |
+| ff_hot | 60 mV | 235 us |
 
 ## Model record
 
@@ -194,9 +198,9 @@ The output model (the model bench) is fitted at each corner on the schematic's b
 
 | Corner | Least VOUT | at | Greatest VOUT | at | Noise rms, 10 Hz to 100 kHz | tc | Model less extracted core, worst |
 |---|---|---|---|---|---|---|---|
-| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6424 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 164.2 uV | -1.491 mV/C | 0.205 mV |
-| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 137.5 uV | -1.485 mV/C | 0.130 mV |
-| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.5 uV | -1.481 mV/C | 0.289 mV |
+| tt | 0.5370 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6424 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 164.6 uV | -1.491 mV/C | 0.205 mV |
+| ss_cold | 0.5389 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6437 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 138.1 uV | -1.485 mV/C | 0.130 mV |
+| ff_hot | 0.5397 V | 70 C, VDDH 1.8 V, VDDL 0.75 V, 5 uA | 0.6445 V | 0 C, VDDH 3.3 V, VDDL 3.3 V, 0.1 uA | 181.7 uV | -1.481 mV/C | 0.289 mV |
 
 The output at a few grid points, from the model of each corner's devices:
 
@@ -213,7 +217,7 @@ The output at a few grid points, from the model of each corner's devices:
 
 ## Layout
 
-The core measures 154.0 x 77.6 um (11,953 um2, `build/gds/satreg.gds` as `make results` built it). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS on the bottom. VOUT and VSENSE meet only outside the core.
+The core measures 154.0 x 89.5 um (13,783 um2, `build/gds/satreg.gds` as `make results` built it). VDDH is on the top edge, VDDL on the right, and VOUT, VSENSE and VSS on the bottom. VOUT and VSENSE meet only outside the core.
 
 ![satreg core layout](satreg_layout.png)
 

@@ -8,11 +8,11 @@ Failures met while building satreg, each with its cause and the fix, grouped by 
 
 Rows: `vddh_carrier_shift`, `vddh_step`.
 
-XCFF, which nulls the VDDH step, also put the carrier ripple on VDDH onto the top of R, where M2 rectifies it and lifts I0. On the extracted core at tt, with 50 mV pp at 10 MHz added on the VDDH pin through its 10 kOhm and 5 uA, vref rose by 2.25 mV in the first 10 us of ripple and was still rising (a hand-run deck on the extracted netlist, not kept). XCFF now takes VDDH through a low-pass: XRFF, an rhigh of about 1 MOhm, and XCFL, 0.5 pF to VSS, a corner near 300 kHz. It attenuates 10 MHz about thirty times and delays a VDDH edge by about 0.5 us, which the generator's own settling hides. With the same deck the 10 us reading fell from 2.25 to 0.074 mV. With XCFF taken out altogether the output moved by 0.64 mV at tt, still rising, and by 0.59 mV at ff_hot after 190 us of ripple, so the ripple also reaches the generator through the mirror's junctions, and the filtered XCFF partly cancels that path. A stronger filter (2 MOhm with the same capacitor) left 0.24 mV at tt after 190 us, against 0.13 mV with 1 MOhm, so one resistor with its capacitor was kept. These variants were run by hand on edited copies of the extracted netlist, with 5 ns steps, and the decks were not kept.
+XCFF, which nulls the VDDH step, also put the carrier ripple on VDDH onto the top of R, where M2 rectifies it and lifts I0. On the extracted core at tt, with 50 mV pp at 10 MHz added on the VDDH pin through its 10 kOhm and 5 uA, vref rose by 2.25 mV in the first 10 us of ripple and was still rising (a hand-run deck on the extracted netlist, not kept). XCFF now takes VDDH through a low-pass: XRFF, an rhigh of about 1 MOhm, and XCFL, 0.5 pF to VSS, a corner near 300 kHz. It attenuates 10 MHz about thirty times and delays the VDDH edge that it passes by about 0.5 us. With the same deck the 10 us reading fell from 2.25 to 0.074 mV. With XCFF taken out altogether the output moved by 0.64 mV at tt, still rising, and by 0.59 mV at ff_hot after 190 us of ripple, so the ripple also reaches the generator by other paths, which the filtered XCFF partly cancels. A stronger filter (2 MOhm with the same capacitor) left 0.24 mV at tt after 190 us, against 0.13 mV with 1 MOhm, so one resistor with its capacitor was kept. These variants were run by hand on edited copies of the extracted netlist, with 5 ns steps, and the decks were not kept.
 
-The shift settles with the loop, because vref moves within about 100 us and the output follows it at the loop's pace, which at ss_cold takes about 300 us. The `vddh_carrier` bench therefore applies the ripple for 300 us after the power-up and takes the mean over the last 10 us. The figure depends on the time step. Over the first 70 us at tt the output's shift read 0.100 mV with steps up to 5 ns, 0.102 mV with 3.7 or 10 ns, 0.059 mV with 2 ns, 0.071 mV with 1 ns and 0.068 mV with trtol 0.3, and 0.055 mV with the default trtol of 7 (the bench's deck with a 70 us run, by hand). The bench uses 2 ns, and its figures should be read as good to a few tens of uV. On the extracted core the bench reads 0.116, 0.157 and 0.181 mV at tt, ss_cold and ff_hot (`signoff sim signoff/satreg.toml vddh_carrier --corner CORNER`), and it takes 8 to 11 minutes a corner. The same deck run for 710 us at ss_cold read 0.157 mV at 310 us and 0.162 mV at 710 us, so at the slowest corner the bench's figure lies 0.005 mV under the settled one. At tt the deck read 0.128 mV with 0.1 uA instead of 5 uA, and 0.44 mV with 200 mV pp instead of 50 mV pp, settled after about 130 us. These three runs were made by hand from the bench's own deck and were not kept. A bench that skips cycles, such as a shorter run extrapolated to its end, was not adopted, because the shift settles with two time constants and its size already depends on the step.
+The shift settles with the loop, because vref moves within about 100 us and the output follows it at the loop's pace, which at ss_cold takes about 300 us. The `vddh_carrier` bench therefore applies the ripple for 300 us after the power-up and takes the mean over the last 10 us. The figure depends on the time step. Over the first 70 us at tt the output's shift read 0.100 mV with steps up to 5 ns, 0.102 mV with 3.7 or 10 ns, 0.059 mV with 2 ns, 0.071 mV with 1 ns and 0.068 mV with trtol 0.3, and 0.055 mV with the default trtol of 7 (the bench's deck with a 70 us run, by hand). The bench uses 2 ns, and its figures should be read as good to a few tens of uV. On the extracted core the bench reads 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot (`make results`), and it takes 8 to 11 minutes a corner. The same deck run for 710 us at ss_cold read 0.157 mV at 310 us and 0.162 mV at 710 us, so at the slowest corner the bench's figure lies 0.005 mV under the settled one. At tt the deck read 0.128 mV with 0.1 uA instead of 5 uA, and 0.44 mV with 200 mV pp instead of 50 mV pp, settled after about 130 us. These three runs were made by hand from the bench's own deck and were not kept. A bench that skips cycles, such as a shorter run extrapolated to its end, was not adopted, because the shift settles with two time constants and its size already depends on the step.
 
-The low-pass also helps the VDDH step, because the 1 us edges no longer reach R ahead of the junction coupling they cancel. The `vddh_step` bench now steps VDDH up and down in 10 us and in 1 us. Before the low-pass, the 1 us up-step moved the output by 14.5 mV at tt (extracted, `signoff sim signoff/satreg.toml vddh_step --corner tt`), and with it the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot (the same command at each corner). A 1 us edge still fires the start-up injector, since isu lags VDDH by about 0.9 V.
+The `vddh_step` bench now steps VDDH up and down in 10 us and in 1 us, and the low-pass lowered its worst step. Before the low-pass, the 1 us up-step moved the output by 14.5 mV at tt (extracted, `signoff sim signoff/satreg.toml vddh_step --corner tt`), and with it the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot (the same command at each corner).
 
 The low-pass sits above the generator's ring, with XRFF turned on its side under XCFL. The core grew from 154.0 by 77.6 um to 154.0 by 89.5 um. The extracted netlist has 0.39 fF of wiring from VDDH to cff, against the 0.5 pF of XCFL.
 
@@ -91,7 +91,7 @@ The first top-level run with ideal bias currents (tt, 5 uA) settled at VOUT = 0.
 
 Rows: the DRC of `signoff/satreg_core.toml`.
 
-The first drawing of XCFF's low-pass took cff from XRFF's via stack to XCFL's top plate on a TopMetal1 strap 1.3 um wide, and the kit's DRC flagged TM1.a (at least 1.64 um) at the strap (`signoff run signoff/satreg_core.toml`). The strap is now 1.7 um wide, and the DRC finds no marker.
+The first drawing of XCFF's low-pass took cff from XRFF's via stack to XCFL's top plate on a TopMetal1 strap 1.3 um wide, and the kit's DRC flagged TM1.a (at least 1.64 um) at the strap (`signoff run signoff/satreg_core.toml`). The strap is now 1.7 um wide, and the DRC finds no marker. The hand runs and `signoff sim` figures in the notes on the carrier ripple and the stability bench were made on the layout before this change, which adds about 1.6 um2 of TopMetal1 to cff. `make crossings`, `make results` and the datasheet were run after it.
 
 ### Two layout builds at once lost the kit's PCell modules
 
@@ -119,7 +119,7 @@ Rows: `stability`, and `make crossings`.
 
 With XCFF's low-pass in the core, the `stability` deck at ss_cold (0 C, VDDH 1.8 V, VDDL 0.75 V) stopped with "timestep too small" on the npn13G2 in the power-up for its second load, after the light load's power-up and .ac had run (`signoff sim signoff/satreg.toml stability --corner ss_cold`, and the same point in `make crossings`). Each load's power-up completed when it was the first of the run. With the heavy load first the deck met at ss_cold and at its crossings, but on the schematic at tt the light load's .ac, whose operating point is a fourth power-up from zero, then ran for 18 minutes without finishing (`make results`), and reloading the circuit with `mc_source` between the loads did not help. The cause may be state that one transient leaves for the next in the npn13G2's VBIC model, as in the note on the output noise below, but that was not shown.
 
-The `stability` bench is now a command bench (`satreg/stability_bench.py`) that runs `benches/stability.sp` once for each load in a folder of its own, so that no run powers up again after another load's .ac (each run still powers up for its op and again for its .ac, as the `ripple` bench does), and then takes the figures from both runs with the same post step as before. It meets at the three corners with a phase margin of at least 70.2 degrees (`signoff sim signoff/satreg.toml stability`, extracted) and at all 40 crossings. The `stability` runs in `doc/crossings.md` are those of the command bench, made with the `signoff sim benches/crossings.toml stability` command that `make crossings` runs, after the first `make crossings` had run the old deck.
+The `stability` bench is now a command bench (`satreg/stability_bench.py`) that runs `benches/stability.sp` once for each load in a folder of its own, so that no run powers up again after another load's .ac (each run still powers up for its op and again for its .ac, as the `ripple` bench does), and then takes the figures from both runs with the same post step as before. It meets at the three corners with a phase margin of at least 70.2 degrees (`signoff sim signoff/satreg.toml stability`, extracted) and at all 40 crossings. `make crossings` was then run again in full on the final layout, and every one of its 440 runs met.
 
 ### Output noise moved with a femtofarad
 
@@ -127,7 +127,7 @@ Rows: the model's noise, in the datasheet.
 
 The output noise of the model bench moved by up to 10% when XCFF was made 1% wider, with every node of the operating point the same to seven digits (164.24 uV rms from 10 Hz to 100 kHz with XCFF at 7u by 7u, 161.53 uV at 7.07u by 7u and 147.63 uV at 7.07u by 7.07u, `signoff sim signoff/satreg.toml model --corner tt` on copies of the commit before the fix, not kept). The per-device noise summary showed that only the reference diode XQ1 moved, and with it every device of the generator by one factor. ngspice 45's VBIC model, which the kit uses for the npn13G2, adds the companion conductance of each junction capacitance for the present time step to the small-signal conductances that it stores during a transient, and the set-up of .ac and .noise does not store them again. After `optran` the diode's gpi therefore followed the length of the last time step, which any change in the circuit or in reltol moves. The smallest deck that shows it is `benches/review/vbic_noise.sp`, XQ1 alone at 8 nA (`signoff sim benches/review.toml vbic_noise --corner tt --schematic`). After a plain op the diode's gpi is 5.7e-10 S and the noise at its base 167.6 nV/rtHz at 1 kHz, the shot noise of 8 nA across its small-signal resistance. After optran with 10 ns steps the same op gives 4.8e-7 S and 49.3 nV/rtHz. Hand-run copies with step ceilings of 2 us, 200 ns and 50 ns gave 165, 149 and 113 nV/rtHz, and were not kept. The kit's rhigh made its full 4kTR noise either way.
 
-The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) must lie within 1 mV of the first. In the runs so far they agreed within 0.1 uV. The three XCFF sizes above then gave 164.629, 164.632 and 164.630 uV at tt, and the 1 kHz density 2.4814 uV/rtHz for all three (the same command, not kept). The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, and those two benches were not rerun with two passes.
+The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. At tt and ss_cold every node agreed within 0.1 uV. At ff_hot the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, moved by 16.9 mV, while every other node agreed within 0.1 uV (the model bench of `make results`, schematic). A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. The three XCFF sizes above then gave 164.629, 164.632 and 164.630 uV at tt, and the 1 kHz density 2.4814 uV/rtHz for all three (the same command, not kept). The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, and those two benches were not rerun with two passes.
 
 ### Model bench too slow for CI
 
