@@ -9,7 +9,7 @@ PYTHON   ?= $(VENV)/bin/python
 # signoff's post steps and the model bench call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical corners crossings results datasheet gds picture rules test signoff check
+.PHONY: all venv typical corners crossings results datasheet noise-perturbations gds picture rules test signoff check
 
 all: typical
 
@@ -56,6 +56,12 @@ results: gds
 # doc/datasheet.md and its plots from the runs of results, with an op run at light load a corner
 datasheet: results
 	$(PYTHON) doc/make_datasheet.py build/results --work build/w_ds
+
+# the model bench's noise at tt with XCFF or reltol nudged, recorded in doc/noise_perturbations.md
+noise-perturbations: venv
+	@mkdir -p build
+	$(PYTHON) doc/make_noise_perturbations.py build/noise_perturbations > doc/noise_perturbations.tmp
+	mv doc/noise_perturbations.tmp doc/noise_perturbations.md
 
 # the core's layout, and the picture of it in doc/
 gds: venv

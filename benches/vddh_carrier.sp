@@ -22,10 +22,10 @@ save v(vout) v(xdut.vref) i(vh)
 * that only the ripple is simulated at the carrier's step
 optran 0 0 0 2u 2.5m 0
 
-* The shift settles with the loop, in about 300 us at ss_cold. A step of at most
-* 2 ns is needed, because the rectified shift moved by a factor of two between
-* 5 ns and 2 ns steps and by a fifth between 2 ns and 1 ns. The samples are
-* every 10 ns, so a mean over whole cycles has no ripple left in it.
+* The shift settles with the loop, in about 300 us at ss_cold. Its size moves by
+* about 0.02 mV with the step ceiling (the vddh_carrier_step review deck), so the
+* ceiling is held at 2 ns. The samples are every 10 ns, so a mean over whole
+* cycles has no ripple left in it.
 tran 10n 310u 0 2n
 linearize
 let vref = v(xdut.vref)

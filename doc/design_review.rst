@@ -170,8 +170,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 32
      - Carrier ripple on VDDH rectified through XCFF. At tt with 50 mV pp at 10 MHz added on the VDDH pin and 5 uA, XCFF put 57% of the pin's ripple on the top of R, where M2 rectifies it, and vref rose by 5 to 8 mV at the three corners, still rising after 70 us. 200 mV pp lifted the output by 82 mV.
      - serious
-     - XCFF takes VDDH through a low-pass of one rhigh (XRFF, about 1 MOhm) and a 0.5 pF MIM to VSS (XCFL), a corner near 300 kHz. One rhigh unit without the capacitor, as first proposed, was not enough. On the extracted core 50 mV pp now moves the output by 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot after 300 us of ripple (``make results``), and 200 mV pp by 0.44 mV at tt in a hand run of the bench's deck. The datasheet states the ripple that the IP tolerates.
-     - The project's own row ``vddh_carrier_shift`` at every corner, on the extracted core (``signoff sim signoff/satreg.toml vddh_carrier``), and the 700 us run at ss_cold in the design notes.
+     - XCFF takes VDDH through a low-pass of one rhigh (XRFF, about 1 MOhm) and a 0.5 pF MIM to VSS (XCFL), a corner near 300 kHz. One rhigh unit without the capacitor, as first proposed, was not enough. On the extracted core 50 mV pp now moves the output by 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot after 300 us of ripple (``make results``). The datasheet states the ripple that the IP tolerates.
+     - The project's own row ``vddh_carrier_shift`` at every corner, on the extracted core (``signoff sim signoff/satreg.toml vddh_carrier``), and ``vddh_carrier_long`` and ``vddh_carrier_light`` of ``benches/review.toml``.
    * - 33
      - A fast VDDH edge fires the start-up injector again. At tt a 1.8 to 3.3 V step in 1 us at 0.1 uA moved the output by 14.5 mV, and the down-step was not run.
      - moderate
@@ -190,6 +190,6 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 36
      - The output noise is not reproducible. On the extracted core a 1% change of XCFF, a few femtofarads of wiring or reltol 1e-5 moved the noise at 1 kHz between 2.16 and 2.47 uV/rtHz, with the same operating point.
      - moderate
-     - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and the model bench's noise at tt reads 164.63 uV rms for XCFF at 7u, 7.07u by 7u and 7.07u by 7.07u, where it read 164.24, 161.53 and 147.63 uV before (on the core before entry 32's fix). The review's 2.08 uV/rtHz with XCFF at 5.9 um was not reproduced, and its 3.6 fF wiring capacitor runs from VSS to xr, not to the middle of R.
-     - The model bench's noise run at every corner, and the design notes' cause and perturbation runs.
+     - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and ``make noise-perturbations`` (``doc/noise_perturbations.md``) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. A study on copies of the project, whose runs were not kept, did not reproduce the review's 2.08 uV/rtHz with XCFF at 5.9 um, and found its 3.6 fF wiring capacitor between VSS and xr, not the middle of R.
+     - The model bench's noise run at every corner, ``make noise-perturbations``, and ``vbic_noise`` of ``benches/review.toml``.
 

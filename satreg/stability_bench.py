@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 from satreg import post
-from satreg.measure import MeasureError
 from satreg.model_bench import BenchError, environment, simulate
 
 DECKS = Path(__file__).resolve().parent.parent / "benches"
@@ -34,13 +33,10 @@ def main():
         place = environment()
         for load, current in LOADS.items():
             run_load(place, load, current)
-        results = post.figures("stability", place["dir"])
-    except (BenchError, MeasureError, OSError) as problem:
+    except (BenchError, OSError) as problem:
         print(f"stability bench failed: {problem}", file=sys.stderr)
         return 1
-    for figure, value in results:
-        print(f"{figure} = {value:.6g}")
-    return 0
+    return post.main(["stability", place["dir"]])
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
 import math
+import os
+import stat
 
 import numpy as np
 import pytest
@@ -44,3 +46,24 @@ def loop_probe(gain, pole1, pole2, frequency):
     loop = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
     vy = 0.4 - 0.1j
     return {"vx": -loop * vy, "vy": np.full_like(loop, vy)}
+
+
+def install_ngspice(folder, script):
+    """A shell script standing in for ngspice, first on PATH once bench_place is in use."""
+    path = folder / "ngspice"
+    path.write_text(script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.fixture
+def bench_place(tmp_path, monkeypatch):
+    """A command bench's run folder and SIGNOFF_ settings, with tmp_path first on PATH."""
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    values = {"dir": folder, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
+              "corner": "tt", "temp": "27", "vdd": "2.5", "vddl": "1.0"}
+    for name, value in values.items():
+        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
+    return values
+

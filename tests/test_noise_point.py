@@ -1,9 +1,8 @@
-import os
-import stat
 from pathlib import Path
 
 import pytest
 
+from conftest import install_ngspice
 from satreg import model_bench
 
 CASE = Path(__file__).resolve().parent / "cases" / "noise_point"
@@ -99,35 +98,26 @@ case "$2" in
   *) echo "$2" ;;
 esac
 """
-    path = folder / "ngspice"
-    path.write_text(script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    install_ngspice(folder, script)
 
 
-@pytest.fixture
-def place(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    return {"dir": folder, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
 
-
-def test_noise_run_gets_the_nodesets_of_the_point(tmp_path, place):
+def test_noise_run_gets_the_nodesets_of_the_point(tmp_path, bench_place):
     fake_ngspice(tmp_path, CASE / "noise_point.out")
-    texts = model_bench.simulate_all(place)
+    texts = model_bench.simulate_all(bench_place)
     assert list(texts) == model_bench.DECK_NAMES
-    assert (place["dir"] / "seen.spice").read_text() == (CASE / "noise_nodesets.spice").read_text()
-    commands = {deck: [line.split()[0] for line in (place["dir"] / f"{deck}.sp").read_text().splitlines()
+    assert (bench_place["dir"] / "seen.spice").read_text() == (CASE / "noise_nodesets.spice").read_text()
+    commands = {deck: [line.split()[0] for line in (bench_place["dir"] / f"{deck}.sp").read_text().splitlines()
                        if line.strip() and not line.startswith("*")] for deck in ("noise_point", "noise")}
     assert "optran" in commands["noise_point"]
     assert "optran" not in commands["noise"]
-    assert ".include noise_nodesets.spice" in (place["dir"] / "noise.sp").read_text()
+    assert ".include noise_nodesets.spice" in (bench_place["dir"] / "noise.sp").read_text()
 
 
-def test_point_that_prints_nothing_stops_the_noise_run(tmp_path, place):
+def test_point_that_prints_nothing_stops_the_noise_run(tmp_path, bench_place):
     empty = tmp_path / "empty.out"
     empty.write_text("noise_point corner 0.602315 0.602408 4.17227E-08\n")
     fake_ngspice(tmp_path, empty)
     with pytest.raises(model_bench.BenchError, match="noise_point run printed no node voltages"):
-        model_bench.simulate_all(place)
-    assert not (place["dir"] / "noise.out").exists()
+        model_bench.simulate_all(bench_place)
+    assert not (bench_place["dir"] / "noise.out").exists()

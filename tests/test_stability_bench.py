@@ -1,10 +1,7 @@
-import os
-import stat
-
 import numpy as np
 import pytest
 
-from conftest import format_table, loop_probe, two_pole_answer
+from conftest import format_table, install_ngspice, loop_probe, two_pole_answer
 from satreg import stability_bench
 from satreg.model_bench import BenchError
 
@@ -27,21 +24,8 @@ current=$(sed -n 's/^\\.param iload=\\(.*\\)$/\\1/p' "$2")
 [ "$current" = "{fail_on}" ] && {{ echo "Error: Transient op failed, timestep too small"; exit 1; }}
 cp "{folder}/op_$current.txt" stability_op.txt && cp "{folder}/ac_$current.txt" stability.txt
 """
-    path = folder / "ngspice"
-    path.write_text(script)
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    install_ngspice(folder, script)
 
-
-@pytest.fixture
-def place(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    values = {"dir": folder, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice",
-              "corner": "tt", "temp": "27", "vdd": "2.5", "vddl": "1.0"}
-    for name, value in values.items():
-        monkeypatch.setenv(f"SIGNOFF_{name.upper()}", str(value))
-    return values
 
 
 def expected():
@@ -56,7 +40,7 @@ def printed(text):
     return [(name, float(value)) for name, value in (line.split(" = ") for line in text.splitlines())]
 
 
-def test_each_load_runs_alone_and_light_comes_first(tmp_path, place, capsys):
+def test_each_load_runs_alone_and_light_comes_first(tmp_path, bench_place, capsys):
     fake_ngspice(tmp_path)
     assert stability_bench.main() == 0
     values = printed(capsys.readouterr().out)
@@ -64,31 +48,31 @@ def test_each_load_runs_alone_and_light_comes_first(tmp_path, place, capsys):
     for (name, value), (_, answer) in zip(values, expected()):
         assert value == pytest.approx(answer, rel=2e-3), name
     for load, current in stability_bench.LOADS.items():
-        deck = (place["dir"] / load / "stability_load.sp").read_text()
+        deck = (bench_place["dir"] / load / "stability_load.sp").read_text()
         assert f".param iload={current}" in deck
-        header = place["header"]
+        header = bench_place["header"]
         assert f'.include "{header}"' in deck and ".include header.spice" not in deck
 
 
-def test_dead_generator_prints_nan(tmp_path, place, capsys):
+def test_dead_generator_prints_nan(tmp_path, bench_place, capsys):
     fake_ngspice(tmp_path, state=(0.0, 0.0))
     assert stability_bench.main() == 0
     assert all(np.isnan(value) for _, value in printed(capsys.readouterr().out))
 
 
-def test_failed_run_of_either_load_fails_the_bench(tmp_path, place, capsys):
+def test_failed_run_of_either_load_fails_the_bench(tmp_path, bench_place, capsys):
     fake_ngspice(tmp_path, fail_on="5u")
     assert stability_bench.main() == 1
     result = capsys.readouterr()
     assert result.out == "" and "stability_load failed" in result.err
 
 
-def test_deck_without_its_load_line_fails(tmp_path, place):
+def test_deck_without_its_load_line_fails(tmp_path, bench_place):
     decks = tmp_path / "decks"
     decks.mkdir()
     (decks / "stability.sp").write_text("no load here\n")
     with pytest.raises(BenchError, match="exactly once"):
-        stability_bench.run_load(place, "light", "0.1u", decks=decks)
+        stability_bench.run_load(bench_place, "light", "0.1u", decks=decks)
 
 
 def test_the_deck_sets_its_load_once():

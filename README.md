@@ -114,7 +114,7 @@ The `injector` rows give the current of a correct injector at the terminal volta
 
 The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from the runs of `make results` and holds the full table with its plots (`make datasheet`). Its zero-load operating points come from the deck in `benches/datasheet/`, which only the datasheet generator runs.
 
-`benches/review.toml` adds the decks in `benches/review/` to the sign-off configuration. They give figures that no row holds (the gain from VDDL at the bottom of its range, the settling after a late VDDL, the OTA's mirror gate capacitance, and the npn13G2's small-signal conductance and noise after a plain op and after optran), and each runs alone with `signoff sim benches/review.toml BENCH --corner CORNER`.
+`benches/review.toml` adds the decks in `benches/review/` to the sign-off configuration. They give figures that no row holds (the gain from VDDL at the bottom of its range, the settling after a late VDDL, the OTA's mirror gate capacitance, the npn13G2's small-signal conductance and noise after a plain op and after optran, and the `vddh_carrier` bench's circuit at 0.1 uA, held for 500 us and with three step ceilings), and each runs alone with `signoff sim benches/review.toml BENCH --corner CORNER`.
 
 The `stability` bench is a command bench. `satreg/stability_bench.py` runs `benches/stability.sp` once for each load, each in an ngspice run of its own, because a power-up that followed the other load's .ac in the same run could stop or stall on the npn13G2 (see the design notes). Its figures come from the same post step as the deck benches'.
 
@@ -122,7 +122,7 @@ The `stability` bench is a command bench. `satreg/stability_bench.py` runs `benc
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state, vout and vref within 0.1 mV of the first run, and every other node that the second run does not read as exactly 0 V within 50 mV, because a node between two off devices is still settling on their leakage when the power-up ends. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a femtofarad's change moved the rms noise by up to 10% (see the design notes). `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state, vout and vref within 0.1 mV of the first run, and every other node that the second run does not read as exactly 0 V within 50 mV, because a node between two off devices is still settling on their leakage when the power-up ends. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a change of a femtofarad moved the noise by up to 14% (see the design notes), and `make noise-perturbations` records the figure under such changes in `doc/noise_perturbations.md`. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
 
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
@@ -161,6 +161,7 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 | `make check` | the tests, the layout, the rule check, then `signoff run` on each configuration in `signoff/` |
 | `make results` | every row on the schematic and on the extracted layout, written to `doc/results.md` (48 minutes with `JOBS=4` as last run, with `make datasheet`, while `make crossings` shared the machine for its first 20 minutes) |
 | `make datasheet` | `make results`, then `doc/datasheet.md` and its plots |
+| `make noise-perturbations` | the model bench's noise at tt with XCFF or reltol nudged, written to `doc/noise_perturbations.md` |
 | `make crossings` | the crossing runs, written to `doc/crossings.md` (31 minutes with `JOBS=5` as last run, while `make results` shared the machine) |
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
@@ -172,4 +173,4 @@ The test command is `make check`. CI runs `.ci/run`, which installs make, ngspic
 - `doc/design_review.rst` keeps the findings of the plan reviews, their fixes and the runs that cover them.
 - `doc/design_notes.md` records each design failure met on the way, with its cause and fix.
 - `doc/datasheet.md` is the datasheet, generated from `make results`.
-- `doc/results.md` and `doc/crossings.md` are the records of `make results` and `make crossings`.
+- `doc/results.md`, `doc/crossings.md` and `doc/noise_perturbations.md` are the records of `make results`, `make crossings` and `make noise-perturbations`.

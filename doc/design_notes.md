@@ -8,11 +8,13 @@ Failures met while building satreg, each with its cause and the fix, grouped by 
 
 Rows: `vddh_carrier_shift`, `vddh_step`.
 
-XCFF, which nulls the VDDH step, also put the carrier ripple on VDDH onto the top of R, where M2 rectifies it and lifts I0. On the extracted core at tt, with 50 mV pp at 10 MHz added on the VDDH pin through its 10 kOhm and 5 uA, vref rose by 2.25 mV in the first 10 us of ripple and was still rising (a hand-run deck on the extracted netlist, not kept). XCFF now takes VDDH through a low-pass: XRFF, an rhigh of about 1 MOhm, and XCFL, 0.5 pF to VSS, a corner near 300 kHz. It attenuates 10 MHz about thirty times and delays the VDDH edge that it passes by about 0.5 us. With the same deck the 10 us reading fell from 2.25 to 0.074 mV. With XCFF taken out altogether the output moved by 0.64 mV at tt, still rising, and by 0.59 mV at ff_hot after 190 us of ripple, so the ripple also reaches the generator by other paths, which the filtered XCFF partly cancels. A stronger filter (2 MOhm with the same capacitor) left 0.24 mV at tt after 190 us, against 0.13 mV with 1 MOhm, so one resistor with its capacitor was kept. These variants were run by hand on edited copies of the extracted netlist, with 5 ns steps, and the decks were not kept.
+XCFF, which nulls the VDDH step, also put the carrier ripple on VDDH onto the top of R, where M2 rectifies it and lifts I0 (entry 32 of the review table gives the review's figures). XCFF now takes VDDH through a low-pass: XRFF, an rhigh of about 1 MOhm, and XCFL, 0.5 pF to VSS, a corner near 300 kHz. It attenuates 10 MHz about thirty times and delays the VDDH edge that it passes by about 0.5 us. Hand runs on edited copies of the extracted netlist, whose decks were not kept and whose figures are therefore not given, showed that the output still shifts a little with XCFF taken out altogether, so the ripple also reaches the generator by other paths that the filtered XCFF partly cancels, and that 2 MOhm with the same capacitor left a larger shift than 1 MOhm. One resistor with its capacitor was kept.
 
-The shift settles with the loop, because vref moves within about 100 us and the output follows it at the loop's pace, which at ss_cold takes about 300 us. The `vddh_carrier` bench therefore applies the ripple for 300 us after the power-up and takes the mean over the last 10 us. The figure depends on the time step. Over the first 70 us at tt the output's shift read 0.100 mV with steps up to 5 ns, 0.102 mV with 3.7 or 10 ns, 0.059 mV with 2 ns, 0.071 mV with 1 ns and 0.068 mV with trtol 0.3, and 0.055 mV with the default trtol of 7 (the bench's deck with a 70 us run, by hand). The bench uses 2 ns, and its figures should be read as good to a few tens of uV. On the extracted core the bench reads 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot (`make results`), and it takes 8 to 11 minutes a corner. The same deck run for 710 us at ss_cold read 0.157 mV at 310 us and 0.162 mV at 710 us, so at the slowest corner the bench's figure lies 0.005 mV under the settled one. At tt the deck read 0.128 mV with 0.1 uA instead of 5 uA, and 0.44 mV with 200 mV pp instead of 50 mV pp, settled after about 130 us. These three runs were made by hand from the bench's own deck and were not kept. A bench that skips cycles, such as a shorter run extrapolated to its end, was not adopted, because the shift settles with two time constants and its size already depends on the step.
+The shift settles with the loop, because vref moves within about 100 us and the output follows it at the loop's pace, which at ss_cold takes about 300 us. The `vddh_carrier` bench therefore applies the ripple for 300 us after the power-up and takes the mean over the last 10 us. The figure depends on the time step. Over the first 70 us at tt the output's shift reads 0.080 mV with steps of at most 5 ns, 0.060 mV with 2 ns and 0.076 mV with 1 ns (`signoff sim benches/review.toml vddh_carrier_step --corner tt`, extracted). The figure does not converge as the step shrinks, so it should be read as good to about 0.02 mV. The bench holds the ceiling at 2 ns. On the extracted core the bench reads 0.116, 0.156 and 0.181 mV at tt, ss_cold and ff_hot (`make results`), and it takes 8 to 11 minutes a corner. Held for 500 us at ss_cold, the same circuit reads 0.156 mV over 300 to 310 us and 0.161 mV over 500 to 510 us (`signoff sim benches/review.toml vddh_carrier_long --corner ss_cold`, extracted), so at the slowest corner the bench's figure lies 0.005 mV under the figure after 500 us. At 0.1 uA instead of 5 uA it reads 0.128 mV at tt (`vddh_carrier_light`, the same way). A bench that skips cycles, such as a shorter run extrapolated to its end, was not adopted, because the shift settles with two time constants and its size already depends on the step.
 
-The `vddh_step` bench now steps VDDH up and down in 10 us and in 1 us, and the low-pass lowered its worst step. Before the low-pass, the 1 us up-step moved the output by 14.5 mV at tt (extracted, `signoff sim signoff/satreg.toml vddh_step --corner tt`), and with it the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot (the same command at each corner).
+What else the low-pass passes was looked at on the extracted core. It adds no path to VDDL or VOUT (the extracted netlist has no wiring capacitance from cff to either), and the 915 MHz VDDL rejection reads -58.5 dB at ff_hot as before (`ripple`, `make results`). VDDL ripple at 10 MHz, the subject of the carrier_shift row still pending, was not run on this core. Fast VDDH edges and both loads are the `vddh_step` bench's, below.
+
+The `vddh_step` bench now steps VDDH up and down in 10 us and in 1 us, and the low-pass lowered its worst step. Before the low-pass, the 1 us up-step moved the output by 14.5 mV at tt (extracted, `signoff sim signoff/satreg.toml vddh_step --corner tt` with this bench on commit f2c9707's core), and with it the worst step reads 10.9, 9.5 and 10.7 mV at tt, ss_cold and ff_hot (`make results`).
 
 The low-pass sits above the generator's ring, with XRFF turned on its side under XCFL. The core grew from 154.0 by 77.6 um to 154.0 by 89.5 um. The extracted netlist has 0.39 fF of wiring from VDDH to cff, against the 0.5 pF of XCFL.
 
@@ -91,7 +93,7 @@ The first top-level run with ideal bias currents (tt, 5 uA) settled at VOUT = 0.
 
 Rows: the DRC of `signoff/satreg_core.toml`.
 
-The first drawing of XCFF's low-pass took cff from XRFF's via stack to XCFL's top plate on a TopMetal1 strap 1.3 um wide, and the kit's DRC flagged TM1.a (at least 1.64 um) at the strap (`signoff run signoff/satreg_core.toml`). The strap is now 1.7 um wide, and the DRC finds no marker. The hand runs and `signoff sim` figures in the notes on the carrier ripple and the stability bench were made on the layout before this change, which adds about 1.6 um2 of TopMetal1 to cff. `make crossings`, `make results` and the datasheet were run after it.
+The first drawing of XCFF's low-pass took cff from XRFF's via stack to XCFL's top plate on a TopMetal1 strap 1.3 um wide, and the kit's DRC flagged TM1.a (at least 1.64 um) at the strap (`signoff run signoff/satreg_core.toml`). The strap is now 1.7 um wide, and the DRC finds no marker. The change adds about 1.6 um2 of TopMetal1 to cff. `make crossings`, `make results`, the datasheet and the review decks named in the note on the carrier ripple were run after it.
 
 ### Two layout builds at once lost the kit's PCell modules
 
@@ -125,9 +127,9 @@ The `stability` bench is now a command bench (`satreg/stability_bench.py`) that 
 
 Rows: the model's noise, in the datasheet.
 
-The output noise of the model bench moved by up to 10% when XCFF was made 1% wider, with every node of the operating point the same to seven digits (164.24 uV rms from 10 Hz to 100 kHz with XCFF at 7u by 7u, 161.53 uV at 7.07u by 7u and 147.63 uV at 7.07u by 7.07u, `signoff sim signoff/satreg.toml model --corner tt` on copies of the commit before the fix, not kept). The per-device noise summary showed that only the reference diode XQ1 moved, and with it every device of the generator by one factor. ngspice 45's VBIC model, which the kit uses for the npn13G2, adds the companion conductance of each junction capacitance for the present time step to the small-signal conductances that it stores during a transient, and the set-up of .ac and .noise does not store them again. After `optran` the diode's gpi therefore followed the length of the last time step, which any change in the circuit or in reltol moves. The smallest deck that shows it is `benches/review/vbic_noise.sp`, XQ1 alone at 8 nA (`signoff sim benches/review.toml vbic_noise --corner tt --schematic`). After a plain op the diode's gpi is 5.7e-10 S and the noise at its base 167.6 nV/rtHz at 1 kHz, the shot noise of 8 nA across its small-signal resistance. After optran with 10 ns steps the same op gives 4.8e-7 S and 49.3 nV/rtHz. Hand-run copies with step ceilings of 2 us, 200 ns and 50 ns gave 165, 149 and 113 nV/rtHz, and were not kept. The kit's rhigh made its full 4kTR noise either way.
+The output noise moved by up to 14% when XCFF or a few femtofarads of wiring were changed by 1%, with every node of the operating point the same to seven digits (entry 36 of the review table). In a study on copies of the project, whose runs were not kept, the model bench's noise moved the same way, and ngspice's per-device noise summary showed that only the reference diode XQ1 moved, and with it every device of the generator by one factor. ngspice 45's VBIC model, which the kit uses for the npn13G2, adds the companion conductance of each junction capacitance for the present time step to the small-signal conductances that it stores during a transient, and the set-up of .ac and .noise does not store them again. After `optran` the diode's gpi therefore followed the length of the last time step, which any change in the circuit or in reltol moves. The smallest deck that shows it is `benches/review/vbic_noise.sp`, XQ1 alone at 8 nA (`signoff sim benches/review.toml vbic_noise --corner tt --schematic`). After a plain op the diode's gpi is 5.7e-10 S and the noise at its base 167.6 nV/rtHz at 1 kHz, the shot noise of 8 nA across its small-signal resistance. After optran with 10 ns steps the same op gives 4.8e-7 S and 49.3 nV/rtHz. The model bench's reference deck checks that the kit's rhigh units make their noise.
 
-The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. At tt and ss_cold every node agreed within 0.1 uV. At ff_hot the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, moved by 16.9 mV, while every other node agreed within 0.1 uV (the model bench of `make results`, schematic). A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. The three XCFF sizes above then gave 164.629, 164.632 and 164.630 uV at tt, and the 1 kHz density 2.4814 uV/rtHz for all three (the same command, not kept). The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, and those two benches were not rerun with two passes.
+The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. In the model bench of `make results` (schematic, and the same on the extracted run) the largest change was 0.1 uV at tt and ss_cold. At ff_hot it was 16.9 mV, on the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, and every other node of that run's two outputs agreed within 0.1 uV. A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. With the two runs, `make noise-perturbations` (`doc/noise_perturbations.md`) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, but those benches were not run with two passes, so that was not checked.
 
 ### Model bench too slow for CI
 
