@@ -1,5 +1,5 @@
 * satreg bias: delta-VGS current generator and its copies of I0
-.subckt satreg_bias vddh ngate isu iref itail ilim vss
+.subckt satreg_bias vddh ngate isu iref itail ilim idet vss
 
 * core pair, k2 = 2 k1
 XM1 m1d ngate vss vss sg13_hv_nmos w=10u l=10u ng=1 $ 100 um2 for matching, weak inversion at I0
@@ -66,6 +66,7 @@ XPSREF iref vss xr xr sg13_hv_pmos w=2u l=4u ng=1 $ as XPS1, in a well of its ow
 XPTAIL pt pgate vddh vddh sg13_hv_pmos w=10u l=10u ng=1 $ unit, itail = I0
 XPCTAIL itail pcas pt vddh sg13_hv_pmos w=40u l=0.5u ng=4 $ as XPC1, itail up to about 1.5 V at VDDH 1.8 V
 XPLIM ilim pgate vddh vddh sg13_hv_pmos w=2.5u l=10u ng=1 $ I0/4, plain
+XPDET idet pgate vddh vddh sg13_hv_pmos w=2.5u l=10u ng=1 $ I0/4 into the VDDL detector, plain
 XPSU isu pgate vddh vddh sg13_hv_pmos w=40u l=10u ng=4 $ 4 I0, slews isu with a 1.5 V/10 us VDDH edge
 
 .ends satreg_bias

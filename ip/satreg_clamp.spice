@@ -2,11 +2,15 @@
 
 .subckt satreg_clamp ilim vg vout vss
 
-* replica of the pass device at about 1/25000 of its W/L, fed from ilim (I0/4).
-* The output holds within 10 mV up to about 20 uA at ss_cold, 40 uA at tt and
-* 160 uA at ff_hot, since the trip follows I0 and the replica's threshold
-XMR1 ilim vg rmid vss sg13_hv_nmos w=0.3u l=8u ng=1
-XMR2 rmid vg vout vss sg13_hv_nmos w=0.3u l=8u ng=1
+* replica of the pass device at about 1/23000 of its W/L, seven 10 um units, fed
+* from ilim (I0/4). The trip follows I0 and the replica's threshold.
+XMR1 ilim vg r1 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR2 r1 vg r2 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR3 r2 vg r3 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR4 r3 vg r4 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR5 r4 vg r5 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR6 r5 vg r6 vss sg13_hv_nmos w=0.3u l=10u ng=1
+XMR7 r6 vg vout vss sg13_hv_nmos w=0.3u l=10u ng=1
 
 * pulls vg down once ilim falls a threshold below it; its well sits on vg
 * so that it stays off with ilim at vddh in normal operation

@@ -1,19 +1,10 @@
 * satreg error amplifier, current-mirror OTA on I0
-.subckt satreg_ota vddh itail inp inn headroom out vss
+.subckt satreg_ota vddh itail inp inn out vss
 
 * input pair
 * Wells sit on the common source to avoid body effect, since a cascoded tail does not fit at 1.8 V.
 XM1 sink_gate inp itail itail sg13_hv_pmos w=10u l=10u ng=1  $ 100 um2 for offset, near weak inversion at I0/2
 XM2 leg_gate inn itail itail sg13_hv_pmos w=10u l=10u ng=1   $ matches XM1
-
-* dropout: as VDDL comes within a few tens of mV of the target, these devices
-* take over from XM1, so the loop regulates VOUT just under VDDL instead of
-* winding vg up. Four 1u/1u, so that their offset against XM2 stays well under
-* the dropout margin while VDDL edges still couple little into itail.
-XM1B_1 sink_gate headroom dropout_1 itail sg13_hv_pmos w=1u l=1u ng=1
-XM1B_2 dropout_1 headroom itail itail sg13_hv_pmos w=1u l=1u ng=1
-XM1B_3 sink_gate headroom dropout_2 itail sg13_hv_pmos w=1u l=1u ng=1
-XM1B_4 dropout_2 headroom itail itail sg13_hv_pmos w=1u l=1u ng=1
 
 * inp side, mirrored straight to out
 XM3_1 sink_gate sink_gate sink_diode_1 vss sg13_hv_nmos w=1u l=10u ng=1  $ 40 um stack, gate node 199 fF extracted at tt
