@@ -6,12 +6,13 @@ satreg model fit, bias block and start-up over temperature, each output on its n
 .include ip/satreg_ref.spice
 .include ip/satreg_ota.spice
 .include ip/satreg_clamp.spice
+.include ip/satreg_detect.spice
 
 VH vddh_src 0 {vdd}
 RH vddh_src vddh 10k
 VL vddl 0 {vddl}
 
-XBIAS vddh ngate isu iref itail ilim 0 satreg_bias
+XBIAS vddh ngate isu iref itail ilim idet 0 satreg_bias
 XSTART vddh isu ngate 0 satreg_startup
 
 * iref into the reference, through an ammeter
@@ -21,14 +22,17 @@ XREF vref 0 satreg_ref
 * itail into the OTA with both inputs on vref, so that the tail sits where the
 * pair holds it
 VTAIL itail tail 0
-XOTA vddh tail vref vref vddl vg 0 satreg_ota
+XOTA vddh tail vref vref vg 0 satreg_ota
+
+* idet into the VDDL detector, which stays off with VDDL clear of vref
+XDET idet vddl vref vg 0 satreg_detect
 
 * the output held on vref, as the loop holds it, and vg where a copy of the
 * pass device carries 1 uA from it. EOUT only senses vref, and IPASS feeds the
 * loop's own nodes, so neither draws current from an output being measured
 EOUT vout 0 vref 0 1
 IPASS vddl vg 1u
-XPASS vg vg vout 0 sg13_hv_nmos w=200u l=0.45u ng=20
+XPASS vg vg vout 0 sg13_hv_nmos w=150u l=1.5u ng=15
 
 * ilim into the clamp, which leaves it near VDDH while the output regulates
 XCLAMP ilim vg vout 0 satreg_clamp

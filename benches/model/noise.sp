@@ -7,6 +7,7 @@ satreg model fit, output noise of the whole regulator on its schematic
 .include ip/satreg_ref.spice
 .include ip/satreg_ota.spice
 .include ip/satreg_clamp.spice
+.include ip/satreg_detect.spice
 
 VH vddh_src 0 {vdd}
 RH vddh_src vddh 10k

@@ -7,6 +7,7 @@ satreg model fit, operating point of the output noise run, after power-up
 .include ip/satreg_ref.spice
 .include ip/satreg_ota.spice
 .include ip/satreg_clamp.spice
+.include ip/satreg_detect.spice
 
 VH vddh_src 0 {vdd}
 RH vddh_src vddh 10k

@@ -7,6 +7,7 @@ satreg model fit, whole regulator on its schematic over temperature
 .include ip/satreg_ref.spice
 .include ip/satreg_ota.spice
 .include ip/satreg_clamp.spice
+.include ip/satreg_detect.spice
 
 * one power-up a temperature, then every point held for one hold after a 10 us
 * edge. The tran step in the control section must equal the hold
