@@ -102,15 +102,26 @@ def load_drop(iload, rout):
 
 
 def dropout_voltage(temp_c, iload, vd0, vd_t, vd_i):
-    """Vd(T, I) = vd0 + vd_t dT + vd_i log10(I / 1 uA), VDDL less VOUT deep in dropout."""
+    """Vd(T, I) = vd0 + vd_t dT + vd_i log10(I / 1 uA), VDDL less VOUT where the takeover sets in."""
     dt = np.asarray(temp_c, float) - T0_C
     return vd0 + vd_t * dt + vd_i * np.log10(np.asarray(iload, float) / 1e-6)
 
 
-def dropout(vreg, vddl, temp_c, vd, n):
-    """VOUT = vreg - s ln(1 + exp((vreg + Vd - VDDL)/s)), s = n VT: a smooth min of vreg and VDDL - Vd."""
+def takeover(vreg, vddl, temp_c, vd, n, alpha):
+    """VOUT = vreg - alpha s ln(1 + exp((vreg + Vd - VDDL)/s)), s = n VT.
+
+    Above the knee the output is vreg. Below it the output falls by alpha per volt of VDDL,
+    because the pair's own imbalance asks for more steering as the output falls, so the
+    gap that the detector holds shrinks."""
     s = n * thermal_voltage(temp_c)
-    return vreg - s * np.logaddexp(0, (vreg + vd - np.asarray(vddl, float)) / s)
+    return vreg - alpha * s * np.logaddexp(0, (vreg + vd - np.asarray(vddl, float)) / s)
+
+
+def dropout(vreg, vddl, temp_c, iload, vd, n, alpha, r_on):
+    """The takeover's output, kept under VDDL - Ron I by a smooth min of width VT/4, where the pass device is fully on."""
+    ceiling = np.asarray(vddl, float) - r_on * np.asarray(iload, float)
+    s = 0.25 * thermal_voltage(temp_c)
+    return -s * np.logaddexp(-takeover(vreg, vddl, temp_c, vd, n, alpha) / s, -ceiling / s)
 
 
 @dataclass
@@ -128,6 +139,8 @@ class Regulator:
     vd_t: float
     vd_i: float
     n_dropout: float
+    alpha_dropout: float
+    r_on: float
 
     def regulated(self, vref, temp_c, vddh, vddl, iload):
         """vreg = vref + Vos(T) + line(VDDH) + line(VDDL) - Rout I."""
@@ -137,7 +150,7 @@ class Regulator:
     def output(self, vref, temp_c, vddh, vddl, iload):
         vreg = self.regulated(vref, temp_c, vddh, vddl, iload)
         vd = dropout_voltage(temp_c, iload, self.vd0, self.vd_t, self.vd_i)
-        return dropout(vreg, vddl, temp_c, vd, self.n_dropout)
+        return dropout(vreg, vddl, temp_c, iload, vd, self.n_dropout, self.alpha_dropout, self.r_on)
 
 
 # Noise
@@ -286,14 +299,15 @@ def fit_load(iload, vout):
 
 
 def fit_dropout(temp_c, vddl, iload, vreg, vout):
-    """vd0, vd_t, vd_i and n of the dropout from VDDL sweeps, given vreg at each point."""
+    """vd0, vd_t, vd_i, n, alpha and Ron of the takeover from VDDL sweeps, given vreg at each point."""
     points = np.vstack([temp_c, vddl, iload, vreg])
 
-    def model(p, vd0, vd_t, vd_i, n):
-        return dropout(p[3], p[1], p[0], dropout_voltage(p[0], p[2], vd0, vd_t, vd_i), n)
+    def model(p, vd0, vd_t, vd_i, n, alpha, r_on):
+        return dropout(p[3], p[1], p[0], p[2], dropout_voltage(p[0], p[2], vd0, vd_t, vd_i), n, alpha, r_on)
 
-    return least_squares(model, points, vout, [0.03, 0.0, 0.0, 1.5], bounds=([-0.5, -0.01, -0.1, 0.2], [0.5, 0.01, 0.1, 10]),
-                         scale=[0.01, 1e-4, 1e-3, 0.1])
+    return least_squares(model, points, vout, [0.05, 0.0, 0.0, 0.5, 0.6, 1e3],
+                         bounds=([-0.5, -0.01, -0.1, 0.05, 0.1, 0.0], [0.5, 0.01, 0.1, 10, 1.0, 1e5]),
+                         scale=[0.01, 1e-4, 1e-3, 0.1, 0.1, 1e3])
 
 
 def fit_offset(temp_c, vos):

@@ -219,7 +219,7 @@ def fit(place, texts):
     vddl0 = float(np.median(temperature["vddl"]))
     slope = model.least_squares(lambda v, c, a: c + model.line_vddl(v, vddl0, a), clear["vddl"],
                                 clear["vout"] - clear["vref"] + model.load_drop(clear["load"], rout.parameters[1]), [0.0, 0.0])
-    partial = model.Regulator(vddh0, vddl0, 0, 0, 0, *line.parameters[1:], slope.parameters[1], rout.parameters[1], 0, 0, 0, 1)
+    partial = model.Regulator(vddh0, vddl0, 0, 0, 0, *line.parameters[1:], slope.parameters[1], rout.parameters[1], 0, 0, 0, 1, 1, 0)
     # offset of the OTA: what is left of vout - vref once line and load are taken out
     vos = temperature["vout"] - partial.regulated(temperature["vref"], temperature["temp"], temperature["vddh"], temperature["vddl"], temperature["load"])
     offset = model.fit_offset(temperature["temp"], vos)

@@ -70,18 +70,19 @@ def test_fit_reference_recovers_parameters():
 
 
 def test_fit_dropout_recovers_parameters():
-    given = (0.028, -3e-5, 2e-4, 1.6)
-    temp, vddl, load = (grid.ravel() for grid in np.meshgrid([0.0, 27.0, 70.0], np.linspace(0.55, 0.9, 8), [1e-7, 5e-6]))
+    given = (0.065, 2.5e-4, 5e-4, 0.35, 0.55, 1.5e3)
+    temp, vddl, load = (grid.ravel() for grid in np.meshgrid([0.0, 27.0, 70.0], np.linspace(0.45, 0.9, 10), [1e-7, 5e-6]))
     vreg = 0.6 - 1.5e-3 * (temp - 27)
-    vout = model.dropout(vreg, vddl, temp, model.dropout_voltage(temp, load, *given[:3]), given[3])
+    vout = model.dropout(vreg, vddl, temp, load, model.dropout_voltage(temp, load, *given[:3]), *given[3:])
     fit = model.fit_dropout(temp, vddl, load, vreg, vout)
     assert fit.parameters == pytest.approx(given, rel=1e-3, abs=1e-7)
 
 
 def test_dropout_ends():
-    # far above: the regulated value; far below: VDDL less Vd
-    assert float(model.dropout(0.6, 3.3, 27.0, 0.03, 1.5)) == pytest.approx(0.6, abs=1e-9)
-    assert float(model.dropout(0.6, 0.1, 27.0, 0.03, 1.5)) == pytest.approx(0.07, abs=1e-6)
+    # far above: the regulated value; below the knee: alpha per volt of VDDL; far below: VDDL less Ron I
+    assert float(model.dropout(0.6, 3.3, 27.0, 1e-6, 0.06, 0.35, 0.55, 1e3)) == pytest.approx(0.6, abs=1e-9)
+    assert float(model.dropout(0.6, 0.56, 27.0, 1e-6, 0.06, 0.35, 0.55, 1e3)) == pytest.approx(0.6 - 0.55 * 0.1, abs=1e-3)
+    assert float(model.dropout(0.6, 0.1, 27.0, 1e-6, 0.06, 0.35, 0.55, 1e3)) == pytest.approx(0.099, abs=1e-6)
 
 
 def test_noise_rms_of_white_noise():
@@ -148,7 +149,7 @@ def test_read_points_missing_table_fails():
 
 def synthetic_model(vos1=0.0):
     reference = model.Reference(1.2e-17, 1.02, 0.95, 4.5, 8.0e6, -2.3e-3, 2.1e-6)
-    regulator = model.Regulator(2.5, 1.2, 0.0, vos1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.028, 0.0, 0.0, 1.5)
+    regulator = model.Regulator(2.5, 1.2, 0.0, vos1, 0.0, 0.0, 0.0, 0.0, 0.0, 0.028, 0.0, 0.0, 1.5, 1.0, 0.0)
     return model.Model((2.2e6, -2.3e-3, 1.8e-6), reference, regulator, model.Noise(2.7e-6, 38.0, 1.5e3, 1.0))
 
 

@@ -14,7 +14,7 @@ KNOWN = model.Model(
     (2.2e6, -1.5e-3, 2e-6),
     model.Reference(is0=7.6e-18, nf=1.01, eg=1.12, xti=3.0, rs0=7.8e6, rs_tc1=-1.5e-3, rs_tc2=2e-6),
     model.Regulator(vddh0=VDDH, vddl0=VDDL, vos0=-85e-6, vos1=2e-7, vos2=-1e-9, a1=2e-4, a2=-3e-5, vddl_slope=1.5e-4,
-                    rout=4.3, vd0=0.03, vd_t=-1e-4, vd_i=0.01, n_dropout=1.5),
+                    rout=4.3, vd0=0.06, vd_t=2.5e-4, vd_i=0.01, n_dropout=0.35, alpha_dropout=0.55, r_on=1.5e3),
     model.Noise(white=2e-6, corner=10.0, pole=3e3, order=1.0),
 )
 IDDH = 45e-9
@@ -88,8 +88,8 @@ def test_fit_chain_recovers_known_parameters(place):
     assert [regulator.vos0, regulator.vos1] == pytest.approx([-85e-6, 2e-7], rel=1e-2, abs=1e-8)
     assert [regulator.a1, regulator.rout, regulator.vddl_slope] == pytest.approx([2e-4, 4.3, 1.5e-4], rel=1e-2)
     # dropout split
-    assert [regulator.vd0, regulator.vd_i, regulator.n_dropout] == pytest.approx([0.03, 0.01, 1.5], rel=1e-2)
-    assert regulator.vd_t == pytest.approx(-1e-4, rel=2e-2)
+    assert [regulator.vd0, regulator.vd_i, regulator.n_dropout, regulator.alpha_dropout] == pytest.approx([0.06, 0.01, 0.35, 0.55], rel=1e-2)
+    assert regulator.vd_t == pytest.approx(2.5e-4, rel=2e-2)
     assert [whole.noise.white, whole.noise.pole] == pytest.approx([2e-6, 3e3], rel=1e-2)
     assert model_bench.largest(record["schematic_error_v"]) < 1e-6
 
