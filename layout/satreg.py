@@ -9,8 +9,10 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from drawing import LABEL, PIN, Pen, load_kit_pcells, place
-from satreg_bias import draw_bias
+from satreg_bias import IDET_ROW, draw_bias
 from satreg_clamp import draw_clamp
+from satreg_detect import DETECT_WIDTH, VDDL_TAP, VG_ROW, VSENSE_ROW, VSS_ROW, draw_detect
+from satreg_detect import IDET_ROW as DETECT_IDET_ROW
 from satreg_ota import OTA_HEIGHT, draw_ota
 from satreg_ref import draw_ref
 from satreg_startup import draw_startup
@@ -38,13 +40,14 @@ GENERATOR = SimpleNamespace(
     vref_port=58.15,
 )
 
-# pass cell outline and its port boxes; the clamp adds ilim
-PASS_WIDTH = 25.5
+# pass cell outline and its port boxes; the clamp adds ilim and vg
+# The VDDL strap stands 1.45 um clear of the fingers to keep its coupling to the gate ends low.
+PASS_WIDTH = 45.5
+PASS_HEIGHT = 17.7
 PASS_PORTS = {
-    "VDDL": (1.6, 15.45, 18.5, 16.7),
-    "VOUT": (0.0, 2.4, 17.8, 3.6),
-    "VSS": (0.0, 0.25, 25.5, 0.85),
-    "vg": (18.0, 4.05, 25.5, 4.55),
+    "VDDL": (1.6, PASS_HEIGHT - 1.25, 30.1, PASS_HEIGHT),
+    "VOUT": (0.0, 2.4, 35.6, 3.6),
+    "VSS": (0.0, 0.25, PASS_WIDTH, 0.85),
 }
 
 # MIM cell: a Metal4 pad for each plate, the top plate's on the left edge
@@ -52,11 +55,12 @@ MIM_PAD = 2.4
 MIM_GAP = 1.0
 MIM_STRAP = 2.0
 
-# block origins; the OTA and the pass cell sit to the right of the generator,
-# and a channel under the core carries VSS, vref and VDDL
+# block origins; the OTA, the pass cell and the detector sit to the right of the
+# generator, and a channel under the core carries VSS and vref
 GENERATOR_AT = (0.0, 0.0)
 OTA_AT = (107.5, 0.0)
 PASS_AT = (107.5, 38.0)
+DETECT_AT = (107.5, IDET_ROW - DETECT_IDET_ROW)
 
 # capacitors over the blocks, which keep below Metal4; Cc clears the
 # generator's own MIMs (from y 56.25 up) and Cout its right half
@@ -110,52 +114,49 @@ def draw_pass(layout):
     cell = layout.create_cell("satreg_pass")
     pen = Pen(cell)
 
-    # pass device, 20 fingers of 10 um
+    # pass device, 15 fingers of 10 um, drains on the even strips
     x_pass, y_pass = 1.6, 5.0
-    pen.pcell("nmosHV", {"w": "200u", "l": "0.45u", "ng": 20}, x_pass, y_pass)
-    pitch = 0.83
-    fingers = 20
-    top = y_pass + 10.0
+    device = pen.mos("nmosHV", {"w": "150u", "l": "1.5u", "ng": 15}, x_pass, y_pass)
+    gate = pen.gate_bar(device, "bottom", "vg")
+    top = device.activ.top
 
-    # drain fingers up to VDDL
-    for k in range(0, fingers + 1, 2):
-        x = x_pass + 0.15 + k * pitch
-        pen.box("Metal1", x - 0.08, top - 0.1, x + 0.08, 15.5)
-    pen.box("Metal1", x_pass, 15.45, x_pass + 16.9, 16.45)
-    pen.box("Metal2", *PASS_PORTS["VDDL"])
-    pen.via_array(1, x_pass, 15.45, x_pass + 16.9, 16.45)
+    # Drains go up to VDDL and sources down past the gate line to VOUT, because
+    # VDDL beside VOUT couples the carrier past the loop.
+    vddl = PASS_PORTS["VDDL"]
+    for index in range(0, len(device.strips), 2):
+        strip = pen.strip(device, index, "VDDL")
+        pen.box("Metal1", strip.left, top - 0.1, strip.right, vddl[1] + 0.05, "VDDL")
+    pen.box("Metal1", vddl[0], vddl[1], vddl[2], vddl[3] - 0.25, "VDDL")
+    pen.box("Metal2", *vddl, "VDDL")
+    pen.via_array(1, vddl[0], vddl[1], vddl[2], vddl[3] - 0.25)
 
-    # source fingers down to the VOUT strap on Metal2
-    for k in range(1, fingers, 2):
-        x = x_pass + 0.15 + k * pitch
-        pen.box("Metal1", x - 0.105, y_pass, x + 0.105, y_pass + 1.35)
-        pen.box("Metal2", x - 0.105, 3.5, x + 0.105, y_pass + 1.35)
+    # sources down to the VOUT strap on Metal2, over the gate line
+    vout = PASS_PORTS["VOUT"]
+    for index in range(1, len(device.strips), 2):
+        x = pen.strip(device, index, "VOUT").center().x
+        pen.box("Metal1", x - 0.105, y_pass, x + 0.105, y_pass + 1.35, "VOUT")
+        pen.box("Metal2", x - 0.105, vout[3] - 0.1, x + 0.105, y_pass + 1.35, "VOUT")
         for row in range(3):
             y = y_pass + 0.1 + 0.48 * row
             pen.box("Via1", x - 0.095, y, x + 0.095, y + 0.19)
-    pen.box("Metal2", *PASS_PORTS["VOUT"])
+    pen.box("Metal2", *vout, "VOUT")
 
-    # gate bar under the fingers
-    pen.box("GatPoly", x_pass + 0.34, 4.0, x_pass + 16.56, 4.6)
-    for k in range(fingers):
-        x = x_pass + 0.565 + k * pitch
-        pen.box("GatPoly", x - 0.225, 4.5, x + 0.225, y_pass - 0.1)
-        pen.box("Cont", x - 0.08, 4.22, x + 0.08, 4.38)
-    pen.box("Metal1", x_pass + 0.2, 4.05, 18.9, 4.55)
-    pen.box("Metal2", *PASS_PORTS["vg"])
-    pen.via_array(1, 18.0, 4.05, 18.9, 4.55)
+    # replica beside the device, its gate line joined to the device's
+    x_replica = 33.0
+    pen.box("Metal1", gate.right, gate.bottom, x_replica + 0.5, gate.top, "vg")
+    draw_clamp(pen, x_replica, y_pass)
 
-    draw_clamp(pen, x_pass)
-
-    # substrate ties on both sides and under the replica; the side strips start their
+    # substrate ties round the device and along the bottom; the side strips start their
     # contacts above the bottom strip so that the two rows do not collide in the corners
-    substrate_tie(pen, 0.3, 0.3, 25.2, 0.8)
+    substrate_tie(pen, 0.3, 0.3, PASS_WIDTH - 0.3, 0.8)
     substrate_tie(pen, 0.3, 0.8, 0.8, 15.3, contacts=False)
-    substrate_tie(pen, 19.4, 0.8, 19.9, 15.3, contacts=False)
+    substrate_tie(pen, 31.1, y_pass, 31.6, 15.3, contacts=False)
+    substrate_tie(pen, 31.6, 14.8, PASS_WIDTH - 0.3, 15.3, contacts=False)
     pen.cuts("Cont", 0.3, 0.9, 0.8, 15.3, 0.16, 0.3, 0.17)
-    pen.cuts("Cont", 19.4, 0.9, 19.9, 15.3, 0.16, 0.3, 0.17)
-    pen.box("Metal2", *PASS_PORTS["VSS"])
-    pen.via_array(1, 0.3, 0.3, 25.2, 0.8)
+    pen.cuts("Cont", 31.1, y_pass, 31.6, 15.3, 0.16, 0.3, 0.17)
+    pen.cuts("Cont", 31.6, 14.8, PASS_WIDTH - 0.3, 15.3, 0.16, 0.3, 0.17)
+    pen.box("Metal2", *PASS_PORTS["VSS"], "VSS")
+    pen.via_array(1, 0.3, 0.3, PASS_WIDTH - 0.3, 0.8)
 
     # one thick-oxide region over every device and tie
     pen.box("ThickGateOx", 0.0, 0.0, PASS_WIDTH, 15.7)
@@ -207,17 +208,20 @@ def draw_satreg(layout):
     generator = draw_generator(layout)
     ota = draw_ota(layout)
     output = draw_pass(layout)
+    detector = draw_detect(layout)
     cc = draw_mim(layout, "satreg_cc", CC_SIDE, 39.3, 35.2)
     cout = draw_mim(layout, "satreg_cout", COUT_SIDE, 38.5, 3.4)
-    drop_block_labels(layout, [generator, ota, output])
+    drop_block_labels(layout, [generator, ota, output, detector])
 
     place(top, generator, *GENERATOR_AT)
     place(top, ota, *OTA_AT)
     place(top, output, PASS_AT[0] + PASS_WIDTH, PASS_AT[1], mirror=True)
+    place(top, detector, *DETECT_AT)
     cc_width = mim_size(CC_SIDE)[0]
     cout_width = mim_size(COUT_SIDE)[0]
     place(top, cc, CC_AT[0] + cc_width, CC_AT[1], mirror=True)
     place(top, cout, COUT_AT[0] + cout_width, COUT_AT[1], mirror=True)
+    detect_x, detect_y = DETECT_AT
 
     # VSS: generator, Cc and Cout pads, OTA and pass straps, on a Metal4 rail under the core
     pen.box("Metal4", 19.0, -5.0, 136.0, -3.4)
@@ -230,42 +234,46 @@ def draw_satreg(layout):
     pen.via(2, 135.5, 0.7, upper=4, pad=0.25, inner=0.25)
     pen.via(2, 135.5, 38.55, upper=4, pad=0.25, inner=0.25)
 
+    # the detector's rail and the pass cell's upper ties take VSS from the generator's ring
+    pen.via(1, GENERATOR.width - 0.5, detect_y + VSS_ROW)
+    pen.horizontal("Metal2", GENERATOR.width - 0.5, detect_x, detect_y + VSS_ROW)
+    for x in (GENERATOR.width - 0.5, PASS_AT[0] + 0.8):
+        pen.via(1, x, 53.05)
+    pen.horizontal("Metal2", GENERATOR.width - 0.5, PASS_AT[0] + 0.8, 53.05)
+
     # vref under the core on Metal3, from the generator's stub to the OTA's inp
     pen.box("Metal3", 57.85, -1.3, 58.45, 0.0)
     pen.box("Metal3", 57.85, -1.3, 109.95, -0.7)
     pen.box("Metal3", 109.65, -1.3, 109.95, 0.0)
 
-    # VDDL: OTA headroom, round the right edge on Metal5 and Metal4, to the pass drain strap
-    pen.box("Metal3", 110.45, -2.75, 110.75, 0.0)
-    pen.via(3, 110.6, -2.5, upper=5, pad=0.25, inner=0.25)
-    pen.box("Metal5", 110.35, -2.75, 153.75, -2.25)
-    pen.via(4, 153.5, -2.5, pad=0.25)
-    pen.box("Metal4", 153.25, -2.75, 153.75, 54.35)
-    pen.via(3, 153.5, 54.1, pad=0.25)
-    pen.box("Metal3", 124.0, 53.85, 153.75, 54.35)
-    pen.via_array(2, 124.0, 53.85, 131.4, 54.35)
+    # VDDH from the generator's well tie column to the OTA's supply strap, and up to its pin
+    pen.via(1, 102.8, 34.41)
+    pen.box("Metal2", 102.65, 34.11, 108.6, 34.71)
+    pen.via(3, 80.0, 71.5, pad=0.25)
+    pen.box("Metal4", 79.25, 71.2, 91.0, 71.8)
 
-    # itail from the generator's right edge over the pass cell, down to the OTA
-    pen.box("Metal3", 100.35, 51.65, 151.05, 52.25)
-    pen.via(3, 150.9, 51.95)
-    pen.box("Metal4", 150.75, 0.2, 151.05, 52.2)
+    # itail from the generator's right edge down the gap, then between the OTA and the pass cell
+    pen.box("Metal3", 100.35, 51.65, 107.05, 52.25)
+    pen.box("Metal3", 106.75, 36.9, 107.05, 52.25)
+    pen.via(2, 106.9, 36.9)
+    pen.box("Metal2", 106.75, 36.6, 151.05, 37.2)
+    pen.via(2, 150.9, 36.9, upper=4)
+    pen.box("Metal4", 150.75, 0.2, 151.05, 37.05)
     pen.via(3, 150.9, 0.5)
 
-    # VDDH from the generator's top edge to the OTA's supply strap
-    pen.via(3, 80.0, 71.5, pad=0.25)
-    pen.box("Metal4", 79.25, 71.2, 140.3, 71.8)
-    pen.box("Metal4", 139.7, OTA_HEIGHT - 1.5, 140.3, 71.8)
-    pen.via(2, 140.0, OTA_HEIGHT - 1.19, upper=4, pad=0.25, inner=0.25)
-
-    # ilim over the top of Cout and down onto the pass cell's replica
+    # ilim over the generator and down the gap onto the replica
     pen.via(3, 55.35, 64.0, pad=0.25)
-    pen.box("Metal4", 55.05, 63.75, 112.15, 64.25)
-    pen.box("Metal4", 111.85, 39.45, 112.15, 64.25)
-    pen.via(2, 112.0, 39.65, upper=4, pad=0.2, inner=0.2)
+    pen.box("Metal4", 55.05, 63.75, 106.45, 64.25)
+    pen.box("Metal4", 105.95, 48.8, 106.45, 64.25)
+    pen.via(2, 106.2, 49.0, upper=4, pad=0.2, inner=0.2)
+    pen.box("Metal2", 106.0, 48.8, PASS_AT[0], 49.2)
 
-    # vg: OTA output to the pass gate, and on to Cc's pad
-    pen.box("Metal3", 108.85, OTA_HEIGHT - 1.0, 109.15, 42.55)
-    pen.via(2, 109.0, 42.3, upper=4, pad=0.15, inner=0.15)
+    # idet from the generator's right edge to the detector's well tie
+    pen.horizontal("Metal2", GENERATOR.width - 0.15, detect_x, IDET_ROW)
+
+    # vg: OTA output to the pass gate and Cc's pad, and on up to the drain of XMS
+    pen.box("Metal3", 108.85, OTA_HEIGHT - 1.0, 109.15, detect_y + VG_ROW + 0.15)
+    pen.via(2, 109.0, 42.45, upper=4, pad=0.15, inner=0.15)
     pen.box("Metal4", 54.2, 42.05, 109.15, 42.55)
 
     # VOUT: pass source strap to Cout's pad and down the right edge to its pin
@@ -277,12 +285,24 @@ def draw_satreg(layout):
     pen.via(3, 152.3, 41.0, pad=0.25)
     pen.box("Metal4", 152.05, -5.0, 152.55, 41.3)
 
-    # VSENSE straight down from the OTA's inn, apart from VOUT up to the pins
+    # VDDL: the pass drain strap and the lower end of XRLP, both above the pass device
+    # and away from every VOUT wire
+    strap_low, strap_high = (PASS_AT[1] + y for y in PASS_PORTS["VDDL"][1::2])
+    pen.vertical("Metal2", detect_x + VDDL_TAP[0], strap_low, detect_y + VDDL_TAP[1])
+    pen.box("Metal2", 151.4, strap_low, 153.0, strap_high)
+
+    # VSENSE from its pin to the OTA's inn, and up the right edge to the gate of XD2
+    vsense_y = detect_y + VSENSE_ROW
     pen.box("Metal3", 151.55, -5.0, 151.85, 0.0)
+    pen.box("Metal3", 151.55, -4.3, 153.85, -3.8)
+    pen.via(3, 153.6, -4.05, pad=0.25)
+    pen.box("Metal4", 153.35, -4.3, 153.85, vsense_y + 0.25)
+    pen.via(2, 153.6, vsense_y, upper=4, pad=0.25, inner=0.25)
+    pen.box("Metal2", detect_x + DETECT_WIDTH - 0.6, vsense_y - 0.15, 153.85, vsense_y + 0.15)
 
     # pins and probe labels
     pen.pin("Metal4", "VDDH", 89.0, 71.2, 91.0, 72.62)
-    pen.pin("Metal4", "VDDL", 153.25, 20.0, 154.0, 21.0)
+    pen.pin("Metal2", "VDDL", 152.4, strap_low, 153.0, strap_high)
     pen.pin("Metal4", "VOUT", 152.05, -5.0, 152.55, -4.4)
     pen.pin("Metal3", "VSENSE", 151.55, -5.0, 151.85, -4.4)
     pen.pin("Metal4", "VSS", 59.0, -5.0, 61.0, -3.4)

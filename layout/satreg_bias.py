@@ -7,6 +7,7 @@ UNIT = {"w": "10u", "l": "10u", "ng": 1}
 CASCODE = {"w": "40u", "l": "0.5u", "ng": 4}
 STACK = {"w": "1u", "l": "10u", "ng": 1}
 SHIELD = {"w": "2u", "l": "4u", "ng": 1}
+QUARTER = {"w": "2.5u", "l": "10u", "ng": 1}
 FILTER_RHIGH = {"w": "0.5u", "l": "30u", "b": 11}
 
 # x of the columns and of the M2 tracks that run along them
@@ -20,14 +21,22 @@ RTOP_ROW, NCAS_ROW = 56.4, 23.4
 XR_HOP = (41.6, 43.0)
 
 
+# idet leaves the generator's right edge on this Metal2 row
+IDET_ROW = 65.9
+
 # XCFF's low-pass sits above the ring: XRFF turned on its side, XCFL over it
 FILTER_X, FILTER_Y = 52.0, 74.0
 
 
+def filter_resistor(pen, x, y):
+    """About 1 MOhm of rhigh on its side, both ends on its right; returns the lower and the upper end."""
+    pen.pcell("rhigh", FILTER_RHIGH, x, y, rotation=1)
+    return (x + 0.28, y + 0.25), (x + 0.32, y + 7.73)
+
+
 def draw_filter(pen, plan):
-    # XRFF, both ends on its right: VDDH below, cff above
-    pen.pcell("rhigh", FILTER_RHIGH, FILTER_X, FILTER_Y, rotation=1)
-    vddh_end, cff_end = FILTER_Y + 0.25, FILTER_Y + 7.73
+    # XRFF: VDDH below, cff above
+    (_, vddh_end), (_, cff_end) = filter_resistor(pen, FILTER_X, FILTER_Y)
 
     # VDDH up from the well tie row on Metal2, over the ring
     pen.horizontal("Metal1", FILTER_X + 0.28, 54.0, vddh_end, "VDDH")
@@ -144,13 +153,19 @@ def draw_bias(pen, plan):
     # mirror row on the VDDH well, every source on the left and up to the well tie
     mirror = {}
     x = 2.2
-    for name, params in [("XPSU", {"w": "40u", "l": "10u", "ng": 4}), ("XPLIM", {"w": "2.5u", "l": "10u", "ng": 1}),
+    for name, params in [("XPSU", {"w": "40u", "l": "10u", "ng": 4}), ("XPLIM", QUARTER),
                          ("XPREF", UNIT), ("XP1", UNIT), ("XP2", UNIT), ("XPTAIL", UNIT)]:
         mirror[name] = pen.mos(PMOS, params, x, 59.4)
         x = mirror[name].activ.right + 0.8
     bars = [pen.gate_bar(device, "bottom", "pgate") for device in mirror.values()]
     pen.box("Metal1", bars[0].left, bars[0].bottom, bars[-1].right, bars[0].top, "pgate")
     pgate_y = bars[0].center().y
+
+    # XPDET over XPLIM at the poly end caps, so that its gate joins XPLIM's; XPLIM's
+    # source strap up to the well tie passes over XPDET's source
+    xplim = mirror["XPLIM"]
+    xpdet = pen.mos(PMOS, QUARTER, xplim.activ.left, xplim.activ.top + 0.36)
+    pen.strip(xpdet, 0, "VDDH")
 
     # VDDH guard in poly and Metal1 between the gate line and the tie row. The gate
     # line sits on the well edge, and without the guard about 7 fF of its fringe
@@ -284,6 +299,11 @@ def draw_bias(pen, plan):
     ilim_x, _ = pen.strip_via(mirror["XPLIM"], 1, 61.5, "ilim", 3)
     pen.box("Metal3", ilim_x - 0.3, 61.35, ilim_x + 0.3, plan.height, "ilim")
 
+    # idet along its own row to the right edge, clear of the drain rows of the mirror
+    idet_x, idet_y = pen.strip_via(xpdet, 1, xpdet.activ.top - 0.3, "idet")
+    pen.vertical("Metal2", idet_x, idet_y, IDET_ROW, "idet")
+    pen.horizontal("Metal2", idet_x, plan.width - 0.15, IDET_ROW, "idet")
+
     # wells and their ties
     pen.box("NWell", 1.58, 58.6, ntap_x + 1.02, 71.3)
     pen.box("NWell", column_x - 0.7, 10.98, ntap_x + 1.02, 58.6)
@@ -307,3 +327,4 @@ def draw_bias(pen, plan):
     pen.pin("Metal3", "VDDH", 79.25, ntap_row + 0.05, 80.75, plan.height)
     pen.pin("Metal3", "itail", plan.width - 0.6, itail_y - 0.3, plan.width, itail_y + 0.3)
     pen.pin("Metal3", "ilim", ilim_x - 0.3, plan.height - 0.6, ilim_x + 0.3, plan.height)
+    pen.pin("Metal2", "idet", plan.width - 0.6, IDET_ROW - 0.15, plan.width, IDET_ROW + 0.15)

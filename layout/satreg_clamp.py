@@ -1,52 +1,70 @@
 # satreg_clamp: replica of the pass device and the vg pull-down, drawn into the pass cell
 
-from drawing import place
+UNITS = 7
+ROW_PITCH = 0.66
+ILIM_PORT = (38.6, 10.8, 45.5, 11.2)
+VG_PORT = (37.0, 4.3, 45.5, 4.8)
 
-ILIM_PORT = (18.35, 1.45, 25.5, 1.85)
 
+def draw_clamp(pen, x_replica, y_replica):
+    """The replica's lower-left Activ corner is at (x_replica, y_replica), level with the pass device."""
+    # XMR7 at the bottom up to XMR1 at the top, in the pass device's orientation.
+    # The rows are pitched at the poly end caps, so the seven gates merge into one plate on vg.
+    rows = [pen.mos("nmosHV", {"w": "0.3u", "l": "10u", "ng": 1}, x_replica, y_replica + ROW_PITCH * k)
+            for k in range(UNITS)]
+    pen.gate_bar(rows[0], "bottom", "vg")
 
-def draw_clamp(pen, x_pass):
-    """x_pass is the left edge of the pass device, which the replica lines up with."""
-    # replica XMR2 (source VOUT) and XMR1 (drain ilim) share their middle diffusion and
-    # take their gates straight off the pass device's gate bar, in the same orientation
-    y_replica = 1.5
-    replica = pen.master("nmosHV", {"w": "0.3u", "l": "8u", "ng": 1})
-    place(pen.cell, replica, x_pass, y_replica)
-    place(pen.cell, replica, x_pass + 8.38, y_replica)
-    for x in (x_pass + 4.34, x_pass + 8.38 + 4.34):
-        pen.box("GatPoly", x - 0.25, y_replica + 0.4, x + 0.25, 4.1)
+    # serpentine: each pair of rows shares the end on alternating sides
+    nets = ["VOUT"] + [f"r{k}" for k in range(UNITS - 1, 0, -1)] + ["ilim"]
+    for k, row in enumerate(rows):
+        left, right = (nets[k], nets[k + 1]) if k % 2 == 0 else (nets[k + 1], nets[k])
+        pen.strip(row, 0, left)
+        pen.strip(row, 1, right)
+        if k < UNITS - 1:
+            side = 1 if k % 2 == 0 else 0
+            upper = rows[k + 1].strips[side]
+            pen.box("Metal1", upper.left, row.strips[side].bottom, upper.right, upper.top, nets[k + 1])
 
-    # VOUT end of XMR2 up to the strap
-    pen.box("Metal1", x_pass + 0.02, y_replica, x_pass + 0.28, 3.55)
-    for y in (2.5, 2.98):
-        pen.box("Via1", x_pass + 0.055, y, x_pass + 0.245, y + 0.19)
+    # VOUT off the bottom row, down to the pass cell's VOUT strap
+    strip = rows[0].strips[0]
+    pen.box("Metal1", strip.left - 0.83, strip.bottom, strip.right, strip.top + 0.06, "VOUT")
+    x_vout = strip.left - 0.57
+    pen.box("Via1", x_vout - 0.095, strip.bottom + 0.085, x_vout + 0.095, strip.bottom + 0.275)
+    pen.box("Metal2", x_vout - 0.2, 2.4, x_vout + 0.2, strip.top + 0.06, "VOUT")
 
-    # rmid is only the shared diffusion; its Metal1 is grown to the minimum area
-    pen.box("Metal1", x_pass + 8.45, 1.2, x_pass + 8.61, 2.1)
+    # vg port on Metal2 over a widened stretch of the gate line
+    pen.box("Metal1", VG_PORT[0], VG_PORT[1], VG_PORT[2] - 0.3, VG_PORT[3], "vg")
+    pen.box("Metal2", *VG_PORT, "vg")
+    pen.via_array(1, VG_PORT[0], VG_PORT[1], VG_PORT[2] - 0.3, VG_PORT[3])
 
-    # ilim off the far end of XMR1
-    pen.box("Metal1", 18.4, 1.45, 18.7, 1.85)
-    pen.box("Via1", 18.455, 1.555, 18.645, 1.745)
-    pen.box("Metal2", *ILIM_PORT)
+    # ilim off the top row, up to the port and to the gate of XMC
+    strip = rows[-1].strips[1]
+    pen.box("Metal1", strip.left, strip.bottom - 0.03, strip.right + 0.7, strip.top + 0.03, "ilim")
+    x_ilim, y_ilim = strip.right + 0.45, strip.center().y
+    pen.via(1, x_ilim, y_ilim, "ilim", pad=None)
+    pen.box("Metal2", x_ilim - 0.2, y_ilim - 0.15, x_ilim + 0.2, ILIM_PORT[3], "ilim")
+    pen.box("Metal2", *ILIM_PORT, "ilim")
 
-    # clamp PMOS XMC in its own well on vg
-    x_clamp, y_clamp = 22.4, 3.0
-    place(pen.cell, pen.master("pmosHV", {"w": "1u", "l": "1u", "ng": 1}), x_clamp, y_clamp)
-    pen.box("NWell", 20.7, 1.6, 24.7, 4.62)
-    pen.box("Activ", 21.32, y_clamp, 21.92, y_clamp + 1.0)
-    pen.cuts("Cont", 21.32, y_clamp, 21.92, y_clamp + 1.0, 0.16, 0.28, 0.2)
+    # clamp PMOS XMC over the replica, in its own well on vg
+    x_clamp, y_clamp = 38.0, 11.6
+    xmc = pen.mos("pmosHV", {"w": "1u", "l": "1u", "ng": 1}, x_clamp, y_clamp)
+    pen.box("NWell", x_clamp - 1.7, y_clamp - 1.4, x_clamp + 2.3, y_clamp + 1.62)
+    pen.box("Activ", x_clamp - 1.08, y_clamp, x_clamp - 0.48, y_clamp + 1.0)
+    pen.cuts("Cont", x_clamp - 1.08, y_clamp, x_clamp - 0.48, y_clamp + 1.0, 0.16, 0.28, 0.2)
 
-    # well tie and source share one Metal1 block on vg
-    pen.box("Metal1", 21.47, y_clamp, x_clamp + 0.23, y_clamp + 1.0)
-    pen.box("Metal2", 21.47, y_clamp, x_clamp + 0.23, 4.55)
-    pen.via_array(1, 21.47, y_clamp, x_clamp + 0.23, y_clamp + 1.0)
+    # well tie and source share one Metal1 block, fed with vg from the port below
+    pen.strip(xmc, 0, "vg")
+    pen.box("Metal1", x_clamp - 0.93, y_clamp, x_clamp + 0.23, y_clamp + 1.0, "vg")
+    x_vg = x_clamp - 0.5
+    pen.via(1, x_vg, y_clamp + 0.5, "vg", pad=None)
+    pen.box("Metal2", x_vg - 0.2, VG_PORT[1], x_vg + 0.2, y_clamp + 0.65, "vg")
 
-    # gate contact below the channel, fed with ilim
-    pen.box("GatPoly", x_clamp + 0.34, 2.25, x_clamp + 1.34, y_clamp - 0.1)
-    pen.box("Cont", x_clamp + 0.76, 2.4, x_clamp + 0.92, 2.56)
-    pen.box("Metal1", 23.0, 1.9, 23.48, 2.75)
-    pen.box("Metal2", 23.0, 1.45, 23.48, 2.3)
-    pen.box("Via1", 23.145, 2.0, 23.335, 2.19)
+    # gate contact below the channel, on ilim
+    pen.box("GatPoly", x_clamp + 0.34, ILIM_PORT[1] + 0.05, x_clamp + 1.34, y_clamp - 0.1)
+    pen.box("Cont", x_clamp + 0.76, ILIM_PORT[1] + 0.12, x_clamp + 0.92, ILIM_PORT[1] + 0.28)
+    pen.box("Metal1", x_clamp + 0.6, ILIM_PORT[1] - 0.05, x_clamp + 1.08, ILIM_PORT[3] + 0.25, "ilim")
+    pen.box("Via1", x_clamp + 0.745, ILIM_PORT[1] + 0.105, x_clamp + 0.935, ILIM_PORT[1] + 0.295)
 
-    # drain down to the substrate tie
-    pen.box("Metal1", x_clamp + 1.45, 0.3, x_clamp + 1.75, y_clamp + 1.0)
+    # drain up to the tie row over the cell
+    strip = pen.strip(xmc, 1, "VSS")
+    pen.box("Metal1", strip.left, strip.bottom, strip.right, 15.0, "VSS")

@@ -20,7 +20,6 @@ CHAIN_X = ROW_X + (ROW_WIDTH - 4 * PITCH - 0.3) / 2
 TRACKS = {
     "out": 1.5,
     "inp": 2.3,
-    "headroom": 3.1,
     "sink_gate": 3.9,
     "leg_gate": 4.7,
     "cascode": 5.5,
@@ -136,7 +135,7 @@ def draw_cascode(pen, nmos_cascode, y):
     return x + 0.7
 
 
-def draw_pair(pen, pmos_half, pmos_headroom, well_y, link_x):
+def draw_pair(pen, pmos_half, well_y, link_x):
     # input pair on the itail well: 2x2 common centroid of half devices, dummies at the row ends
     #   row 2:  dummy  XM2  XM1  dummy
     #   row 1:  dummy  XM1  XM2  dummy
@@ -155,29 +154,9 @@ def draw_pair(pen, pmos_half, pmos_headroom, well_y, link_x):
     # (pSD.b) between the dummies and the pair.
     pen.box("pSD", left - 0.18, row1 - 0.4, right + 0.18, top + 0.4)
 
-    # XM1B under the left dummy, four devices in one row sharing their diffusions:
-    # itail, XM1B_2, dropout_1, XM1B_1, sink_gate, XM1B_3, dropout_2, XM1B_4, itail.
-    # The gates are contacted below so that their Metal2 stays clear of the inp wire under row 1.
-    headroom_x = 7.0
-    pitch = 1.38
+    # well ties under the pair and over its top row
     tie_y = well_y + 0.62
-    ends = [headroom_x + index * pitch for index in range(5)]
-    for device_x in ends[:-1]:
-        place(pen.cell, pmos_headroom, device_x, tie_y)
-    pen.box("pSD", ends[0] - 0.18, tie_y - 0.4, ends[4] + 0.48, row1 - 0.4)
-    pen.box("GatPoly", ends[0] + 0.34, well_y + 0.16, ends[3] + 1.34, tie_y - 0.1)
-    for device_x in ends[:-1]:
-        pen.box("Cont", device_x + 0.76, well_y + 0.23, device_x + 0.92, well_y + 0.39)
-    pen.box("Metal1", ends[0] + 0.4, well_y + 0.18, ends[3] + 1.3, well_y + 0.44)
-    to_track(pen, "headroom", ends[0] + 0.85, well_y + 0.31)
-    pen.box("Metal1", ends[2], tie_y + 0.2, ends[2] + 0.3, tie_y + 0.8)
-    to_track(pen, "sink_gate", ends[2] + 0.15, tie_y + 0.5)
-
-    # well ties, each part ending on an itail end of the XM1B row
-    well_tie(pen, left, ends[0] - 0.3, tie_y)
-    pen.box("Metal1", ends[0] - 0.3, tie_y + 0.07, ends[0] + 0.23, tie_y + 0.33)
-    well_tie(pen, ends[4] + 0.65, right, tie_y)
-    pen.box("Metal1", ends[4] + 0.07, tie_y + 0.07, ends[4] + 0.65, tie_y + 0.33)
+    well_tie(pen, left, right, tie_y)
     well_tie(pen, left, right, top + 0.57)
     pen.box("Metal1", link_x, tie_y - 1.1, link_x + 0.3, tie_y + 0.33)
 
@@ -247,7 +226,6 @@ def draw_ota(layout):
     nmos = pen.master("nmosHV", {"w": "1u", "l": "10u", "ng": 1})
     nmos_cascode = pen.master("nmosHV", {"w": "2u", "l": "10u", "ng": 1})
     pmos_half = pen.master("pmosHV", {"w": "5u", "l": "10u", "ng": 1})
-    pmos_headroom = pen.master("pmosHV", {"w": "1u", "l": "1u", "ng": 1})
     pmos_load = pen.master("pmosHV", {"w": "1u", "l": "10u", "ng": 1})
     right = ROW_X + ROW_WIDTH
 
@@ -257,7 +235,7 @@ def draw_ota(layout):
     cascode_y = top_tie + 0.96
     link_x = draw_cascode(pen, nmos_cascode, cascode_y)
     well_y = cascode_y + 2.7
-    pair = draw_pair(pen, pmos_half, pmos_headroom, well_y, link_x)
+    pair = draw_pair(pen, pmos_half, well_y, link_x)
     load_y = pair["well_top"] + 1.9
     vddh_tie = draw_load(pen, pmos_load, load_y)
     pen.box("NWell", ROW_X - 0.62, well_y, right + 0.62, pair["well_top"])
@@ -271,7 +249,6 @@ def draw_ota(layout):
     spans = {
         "out": (rows["XM4"] + 0.5, OTA_HEIGHT - 0.15),
         "inp": (0.15, row2 + 5.31),
-        "headroom": (0.15, well_y + 0.31),
         "sink_gate": (rows["XM3"] + 0.5, row2 + 3.5),
         "leg_gate": (rows["XM5"] + 0.5, row2 + 1.5),
         "cascode": (rows["XM6"] + 0.5, cascode_y + 1.0),
@@ -290,7 +267,7 @@ def draw_ota(layout):
     pen.pin("Metal2", "vddh", ROW_X, vddh_tie - 0.1, right, vddh_tie + 0.5)
 
     # ports
-    for net in ("inp", "headroom", "itail", "inn"):
+    for net in ("inp", "itail", "inn"):
         track = TRACKS[net]
         pen.pin("Metal3", net, track - 0.15, 0.0, track + 0.15, 1.0)
     track = TRACKS["out"]

@@ -52,13 +52,15 @@ The clamp is a current limit for overloads. Its replica sees the same vg and VOU
 
 ## Layout
 
-The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py` and `satreg_clamp.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 154.0 by 89.5 um (13,783 um2).
+The core is drawn in klayout.db Python under `layout/`, one file per block as in `ip/`: `satreg_bias.py`, `satreg_startup.py`, `satreg_ref.py`, `satreg_ota.py`, `satreg_clamp.py` and `satreg_detect.py` draw their blocks, `drawing.py` holds the layer table, the kit's PCell loader and the drawing helpers they share, and `satreg.py` places the pass device, the capacitors and the blocks and draws the straps between them. Every device is a kit PCell (library SG13_dev) and every strap is chosen by hand. `python3 layout/satreg.py build/gds` writes `build/gds/satreg.gds` with the top cell `satreg`, 153.85 by 89.5 um (13,770 um2).
 
 The block files were split out of a single script of about 1,300 lines that held three layer tables and three sets of drawing helpers. Right after the split, KLayout's flat XOR of the new GDS against the one the single script built came out empty on all 40 layers and the labels matched, so the split did not change the drawn core.
 
 ![satreg core layout](doc/satreg_layout.png)
 
-The generator and reference fill the left of the core, inside one ring of substrate ties. XCFF's low-pass lies above that ring, its rhigh resistor turned on its side under its MIM, whose bottom plate sits on VSS and shields the resistor and the blocks below from its top plate. The OTA sits to the right with the pass device and its clamp above it. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS, vref and VDDL. The straps between blocks run on Metal3 to Metal5.
+The generator and reference fill the left of the core, inside one ring of substrate ties. XCFF's low-pass lies above that ring, its rhigh resistor turned on its side under its MIM, whose bottom plate sits on VSS and shields the resistor and the blocks below from its top plate. The OTA sits to the right with the pass device and its clamp above it, and the VDDL detector above them under its own MIM. Cc and Cout lie over these blocks on Metal5 and TopMetal1, with their bottom plates on VSS, because the blocks keep to Metal1 to Metal3. A channel under the core carries VSS and vref. The straps between blocks run on Metal2 to Metal4.
+
+VDDL is kept to the top of the pass cell, where the drain strap, the lower end of XRLP and the pin lie, while VOUT leaves the pass cell at its bottom and runs down the right edge to its pin. No VDDL wire runs beside a VOUT or VSENSE wire. The extracted netlist holds 3.05 fF between VDDL and VOUT and 5.92 fF between VDDL and vg (`signoff extract signoff/satreg_core.toml`), most of both inside the pass device, between its drain strips and its source strips and gates.
 
 | What | How it is drawn |
 |---|---|
@@ -66,13 +68,14 @@ The generator and reference fill the left of the core, inside one ring of substr
 | R and Rs | the nine rhigh units in one row, equal and in one direction, in the order dummy, Rs7, Rs6, Rs5, R2, Rs4, R1, Rs3, Rs2, Rs1, dummy, so R and Rs share a centroid |
 | PMOS copies of I0 | one row on a shared VDDH well, the cascodes in a column beside it; the iref shield in a well of its own |
 | Mirror gate line and xr | a VDDH guard in poly and Metal1 between the gate line and the substrate ties, and xr on Metal4 under Cout's VSS plate, so that a VDDH edge does not move I0 or iref through the wiring |
-| OTA input pair | each device as two 5u/10u halves in a 2 by 2 common-centroid group with dummies at the row ends, the dropout device in the same well |
+| OTA input pair | each device as two 5u/10u halves in a 2 by 2 common-centroid group with dummies at the row ends |
 | OTA mirrors | the four-device NMOS stacks in adjacent rows, dummy rows at both ends |
-| Pass device and clamp | 20 fingers of 10 um between a VDDL strap and a VOUT strap, the replica in a strip under them in the same orientation |
+| Pass device and clamp | 15 fingers of 10 um between a VDDL strap above and a VOUT strap below, the seven replica units beside it in the same orientation, stacked at the poly end caps so that their gates form one plate |
+| VDDL detector | the four pair units in one row on the idet well, in the order dummy, XD1A, XD2, XD1B, XD1C, dummy; XN2A, XN1 and XN2B in one row between dummies; XDM and XMS side by side; XRLP drawn as XRFF, under XCLP with the devices |
 | XCFF's low-pass | XRFF (one rhigh of twelve 30 um segments) under XCFL (33 by 10 um) above the generator's ring, VDDH fed up from the well ties on Metal2 and cff taken to both MIM top plates on TopMetal1 |
-| Pins | VDDH on the top edge, VDDL on the right, VOUT, VSENSE and VSS on the bottom; VOUT and VSENSE meet only outside the core. vref, vg, ngate and isu are labelled for probing |
+| Pins | VDDH on the top edge, VDDL on the right at the pass drain strap, VOUT, VSENSE and VSS on the bottom; VOUT and VSENSE meet only outside the core. vref, vg, ngate and isu are labelled for probing |
 
-The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS (netgen) matches the circuits uniquely, with 83 elements on each side, five of them the pins (the netgen report of `signoff run signoff/satreg_core.toml`). That DRC leaves out the kit's density and antenna rules, which were not run. The extraction is capacitance only, with no wire resistance or inductance. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 11.3 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
+The kit's DRC, as `signoff run signoff/satreg_core.toml` runs it, finds no marker, and the LVS (netgen) matches the circuits uniquely, with 93 elements on each side, five of them the pins (the netgen report of `signoff run signoff/satreg_core.toml`). That DRC leaves out the kit's density and antenna rules, which were not run. The extraction is capacitance only, with no wire resistance or inductance. `layout/rules.py` measures the two rules that the kit's deck misses on the built GDS: every part of every N+ area outside a well lies within 14.2 um of a substrate tie (at most 20 um), and no wide-metal space falls under its limit.
 
 ## Results
 
