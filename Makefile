@@ -1,6 +1,6 @@
 CONFIG   := signoff/satreg.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step vddh_carrier model
+BENCHES  := output function quiescent line load droop brownout dropout trip startup bias_start vddh_dip ripple stability sequence vddh_step vddh_carrier vddl_line vddl_rejection takeover_stability vddl_carrier model
 CORNERS  := tt ss_cold ff_hot
 CORNER   ?= tt
 VENV     := build/venv

@@ -230,6 +230,28 @@ def rejection_db(frequency, output, supply, at):
     return rejection
 
 
+def worst_gain(frequency, output, supply, band):
+    """Highest supply-to-output gain in dB over a band, and its frequency.
+
+    The band's edges are interpolated as rejection_db does, so a sweep that
+    does not land on them still covers the whole band.
+    """
+    frequency = np.asarray(frequency, float)
+    low, high = band
+    if not low < high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain_db = 20 * np.log10(np.abs(output / supply))
+    edges = [at_frequency(frequency, gain_db, edge) for edge in band]
+    inside = (frequency > low) & (frequency < high)
+    gains = np.concatenate(([edges[0]], gain_db[inside], [edges[1]]))
+    places = np.concatenate(([low], frequency[inside], [high]))
+    if not np.all(np.isfinite(gains)):
+        raise MeasureError(f"supply gain is not finite between {low:g} and {high:g} Hz")
+    worst = int(np.argmax(gains))
+    return float(gains[worst]), float(places[worst])
+
+
 def loop_gain(vx, vy):
     """Loop gain of a voltage injection, vx on the driving side and vy on the sensing side."""
     with np.errstate(divide="ignore", invalid="ignore"):

@@ -22,6 +22,13 @@ LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
 # VDDH steps of the vddh_step bench in ms, up and down in 10 us, then up and down in 1 us
 VDDH_STEPS_MS = (2.0, 3.0, 4.0, 5.0)
 
+# VDDL of the vddl_line bench in ms, 0.75 V until 2 ms, then a ramp to 3.3 V held from 42 to 43 ms
+VDDL_RAMP_MS = (2.0, 42.0, 43.0)
+
+# Cases of the takeover_stability bench, each load with VDDL 70 and 45 mV above the output
+TAKEOVER_GAPS_MV = (70, 45)
+TAKEOVER_CASES = [f"{load}_{gap}mv" for load in LIGHT_HEAVY for gap in TAKEOVER_GAPS_MV]
+
 # Load levels of the trip bench, 5 uA until 2 ms and then one every 250 us,
 # each taken over its last 50 us
 TRIP_LEVELS = [(1.95, 2.0)] + [(2.2 + 0.25 * step, 2.25 + 0.25 * step) for step in range(14)]
@@ -150,16 +157,47 @@ BENCHES = {
         "windows": {"before": (0.005, 0.010), "end": (0.300, 0.310), "earlier": (0.200, 0.210),
                     "state": [(0.005, 0.010), (0.300, 0.310)]},
     },
+    "vddl_line": {
+        "files": ["vddl_line.txt"],
+        "columns": ["vout", "vref", "iddh", "vddl"],
+        "figures": ["dvout_mv", "settled_mv"],
+        "windows": {"before": (VDDL_RAMP_MS[0] - 0.1, VDDL_RAMP_MS[0]),
+                    "after": (VDDL_RAMP_MS[0], VDDL_RAMP_MS[2]),
+                    "settled": (VDDL_RAMP_MS[2] - 0.1, VDDL_RAMP_MS[2]),
+                    "state": [(VDDL_RAMP_MS[0] - 0.1, VDDL_RAMP_MS[0]), (VDDL_RAMP_MS[2] - 0.1, VDDL_RAMP_MS[2])]},
+    },
+    "vddl_carrier": {
+        "files": ["vddl_carrier.txt"],
+        "columns": ["vout", "vref", "iddh"],
+        "figures": ["shift_mv", "vref_shift_mv", "last_rise_mv"],
+        "windows": {"before": (0.005, 0.010), "end": (0.300, 0.310), "earlier": (0.200, 0.210),
+                    "state": [(0.005, 0.010), (0.300, 0.310)]},
+    },
     "ripple": {
         "files": [("ripple_op.txt", "ripple.txt")],
         "columns": ["vout", "vddl"],
         "figures": ["psrr_db"],
         "frequencies_hz": (915e6,),
     },
+    "vddl_rejection": {
+        "files": [("vddl_rejection_op.txt", "vddl_rejection.txt")],
+        "columns": ["vout", "vddl"],
+        "figures": ["rejection_db", "worst_hz"],
+        "band_hz": (10.0, 3e9),
+    },
     "stability": {
         "files": [(f"stability_op_{load}.txt", f"stability_{load}.txt") for load in LIGHT_HEAVY],
         "columns": ["vx", "vy"],
         "figures": ["phase_margin_deg", "dc_gain_db", "ugf_hz"],
+    },
+    # The gap run of a case is a transient, and it must end in the running state as well
+    "takeover_stability": {
+        "files": [(f"takeover_gap_{case}.txt", f"takeover_stability_op_{case}.txt", f"takeover_stability_{case}.txt")
+                  for case in TAKEOVER_CASES],
+        "columns": ["vx", "vy"],
+        "op_columns": ["vout", "vddl"],
+        "figures": ["phase_margin_deg", "dc_gain_db", "ugf_hz", "gap_mv"],
+        "gap_window": (3.9, 4.0),
     },
     "vddl_gain": {
         "files": [("vddl_gain_op.txt", "vddl_gain.txt")],
@@ -247,19 +285,38 @@ def vddh_carrier(wave, windows):
     return [end, shift("vref", windows["end"]), end - shift("vout", windows["earlier"])]
 
 
-def ripple(wave, bench):
+def vddl_line(wave, windows):
+    vout = wave["vout"]
+    settled = measure.mean_over(wave.scale, vout, windows["settled"]) - measure.mean_over(wave.scale, vout, windows["before"])
+    return [1e3 * measure.excursion(wave.scale, vout, windows["before"], windows["after"]), 1e3 * settled]
+
+
+def vddl_carrier(wave, windows):
+    shift, vref_shift, last_rise = vddh_carrier(wave, windows)
+    return [abs(shift), vref_shift, last_rise]
+
+
+def ripple(wave, point, bench):
     return [measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], bench["frequencies_hz"][0])]
 
 
-def vddl_gain(wave, bench):
+def vddl_rejection(wave, point, bench):
+    return list(measure.worst_gain(wave.scale, wave["vout"], wave["vddl"], bench["band_hz"]))
+
+
+def vddl_gain(wave, point, bench):
     low, high = (measure.rejection_db(wave.scale, wave["vout"], wave["vddl"], frequency)
                  for frequency in bench["frequencies_hz"])
     return [low, high, 10 ** (low / 20)]
 
 
-def stability(wave, bench):
+def stability(wave, point, bench):
     margin = measure.phase_margin(wave.scale, measure.loop_gain(wave["vx"], wave["vy"]))
     return [margin.phase_deg, margin.dc_gain_db, margin.unity_hz]
+
+
+def takeover_stability(wave, point, bench):
+    return stability(wave, point, bench) + [1e3 * (point["vddl"][0] - point["vout"][0])]
 
 
 FIGURES = {
@@ -278,8 +335,12 @@ FIGURES = {
     "sequence": sequence,
     "vddh_step": vddh_step,
     "vddh_carrier": vddh_carrier,
+    "vddl_line": vddl_line,
+    "vddl_carrier": vddl_carrier,
     "ripple": ripple,
+    "vddl_rejection": vddl_rejection,
     "stability": stability,
+    "takeover_stability": takeover_stability,
     "vddl_gain": vddl_gain,
 }
 
@@ -309,15 +370,25 @@ def transient_run(name, bench, path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def ac_run(name, bench, op_path, wave_path):
-    point = measure.read_table(op_path, "op", STATE_COLUMNS)
+def ac_run(name, bench, op_path, wave_path, gap_path=None):
+    point = measure.read_table(op_path, "op", STATE_COLUMNS + bench.get("op_columns", []))
     wave = measure.read_table(wave_path, "ac", bench["columns"])
+    alive = True
+    if gap_path:
+        gap_run = measure.read_table(gap_path, "tran", STATE_COLUMNS)
+        window = tuple(1e-3 * edge for edge in bench["gap_window"])
+        try:
+            measure.check_window(gap_run.scale, window)
+        except MeasureError as error:
+            raise MeasureError(f"{gap_path}: {error}") from None
+        alive = generator_runs(measure.mean_over(gap_run.scale, gap_run["vref"], window),
+                               measure.mean_over(gap_run.scale, gap_run["iddh"], window))
     try:
-        for frequency in bench.get("frequencies_hz", ()):
+        for frequency in (*bench.get("frequencies_hz", ()), *bench.get("band_hz", ())):
             measure.check_point(wave.scale, frequency, "Hz")
-        if not generator_runs(point["vref"][0], point["iddh"][0]):
+        if not (alive and generator_runs(point["vref"][0], point["iddh"][0])):
             return [math.nan] * len(bench["figures"])
-        return checked(bench, FIGURES[name](wave, bench))
+        return checked(bench, FIGURES[name](wave, point, bench))
     except MeasureError as error:
         raise MeasureError(f"{wave_path}: {error}") from None
 
@@ -336,7 +407,8 @@ def figures(name, folder):
     results = []
     for entry in bench["files"]:
         if isinstance(entry, tuple):
-            values = ac_run(name, bench, folder / entry[0], folder / entry[1])
+            *gap_path, op_path, wave_path = (folder / path for path in entry)
+            values = ac_run(name, bench, op_path, wave_path, *gap_path)
         else:
             values = transient_run(name, bench, folder / entry)
         results.extend(zip(bench["figures"], values))

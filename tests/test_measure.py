@@ -321,6 +321,45 @@ def test_rejection_refuses_frequency_outside_sweep():
         measure.rejection_db(frequency, np.ones(31), np.ones(31), 915e6)
 
 
+def test_worst_gain_takes_the_peak_and_its_frequency():
+    frequency = np.logspace(1, 10, 181)
+    ratio = 1j * frequency / 1e4
+    output = 0.1 * ratio / (1 + ratio) ** 2
+    gain, at = measure.worst_gain(frequency, output, np.ones_like(output), (10, 3e9))
+    assert gain == pytest.approx(20 * math.log10(0.05)) and at == pytest.approx(1e4)
+
+
+def test_worst_gain_interpolates_the_band_edge():
+    # rising 20 dB a decade, so the worst point is the band's top, between two points
+    frequency = np.logspace(1, 10, 10)
+    output = frequency / 1e10 + 0j
+    gain, at = measure.worst_gain(frequency, output, np.ones_like(output), (10, 3e9))
+    assert gain == pytest.approx(20 * math.log10(0.3)) and at == 3e9
+
+
+def test_worst_gain_ignores_points_outside_the_band():
+    frequency = np.logspace(0, 10, 11)
+    output = np.array([5, 0.01, 0.01, 0.02, 0.01, 0.01, 0.01, 0.01, 0.01, 0.01, 5], complex)
+    gain, at = measure.worst_gain(frequency, output, np.ones(11), (10, 1e9))
+    assert gain == pytest.approx(20 * math.log10(0.02)) and at == pytest.approx(1e3)
+
+
+@pytest.mark.parametrize("band, message", [((10, 3e9), r"3e\+09 Hz lies outside"), ((1, 1e9), "1 Hz lies outside"),
+                                           ((1e6, 1e3), "is empty")])
+def test_worst_gain_refuses_a_band_the_sweep_does_not_cover(band, message):
+    frequency = np.logspace(1, 9, 81)
+    with pytest.raises(MeasureError, match=message):
+        measure.worst_gain(frequency, np.ones(81, complex), np.ones(81), band)
+
+
+def test_worst_gain_refuses_a_zero_supply():
+    frequency = np.logspace(1, 10, 10)
+    supply = np.ones(10, complex)
+    supply[4] = 0
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.worst_gain(frequency, np.ones(10, complex), supply, (10, 3e9))
+
+
 # Phase margin
 
 def probe(loop):

@@ -48,7 +48,8 @@ def write_wave(folder, name, end_ms, vout, vref=0.6, iddh=45e-9, extra_ms=(), **
 
 def write_ac(folder, name, frequency, op=(0.6, 45e-9), **vectors):
     (folder / name).write_text(format_table({"frequency": frequency, **vectors}))
-    op_names = {"ripple.txt": "ripple_op.txt", "vddl_gain.txt": "vddl_gain_op.txt"}
+    op_names = {"ripple.txt": "ripple_op.txt", "vddl_gain.txt": "vddl_gain_op.txt",
+                "vddl_rejection.txt": "vddl_rejection_op.txt"}
     op_name = op_names.get(name, name.replace("stability_", "stability_op_"))
     (folder / op_name).write_text(format_table({"a": [1.0], "vref": [op[0]], "iddh": [op[1]]}))
 
@@ -181,6 +182,21 @@ def vddh_carrier(folder, **state):
     return [("shift_mv", 0.4), ("vref_shift_mv", 0.0), ("last_rise_mv", 0.4 - 0.31)]
 
 
+def vddl_line(folder, **state):
+    # 0.6 V at VDDL 0.75 V, a peak 3.5 mV up at 10 ms of the ramp, settled 3 mV up at 3.3 V
+    vout = shape([0, 1.5, 1.6, 2.0, 10.0, 30.0, 42.0], [0.6, 0.5, 0.6, 0.6, 0.6035, 0.603, 0.603])
+    vddl = shape([0, 2.0, 42.0], [0.75, 0.75, 3.3])
+    write_wave(folder, "vddl_line.txt", 43.0, vout, vddl=vddl, **state)
+    return [("dvout_mv", 3.5), ("settled_mv", 3.0)]
+
+
+def vddl_carrier(folder, **state):
+    # 2 mV down by 100 us into the ripple, 2.4 mV from 250 us on
+    vout = shape([0, 0.01, 0.1, 0.2, 0.25], [0.6, 0.6, 0.598, 0.598, 0.5976])
+    write_wave(folder, "vddl_carrier.txt", 0.31, vout, extra_ms=np.linspace(0, 0.31, 3101), **state)
+    return [("shift_mv", 2.4), ("vref_shift_mv", 0.0), ("last_rise_mv", -2.4 + 2.04)]
+
+
 def ripple(folder, op=(0.6, 45e-9)):
     frequency = np.logspace(6, 10, 29)
     vddl = np.full(frequency.shape, 1 + 0j)
@@ -196,6 +212,15 @@ def vddl_gain(folder, op=(0.6, 45e-9)):
     return [("gain_10hz_db", low), ("gain_100hz_db", high), ("gain_10hz", 10 ** (low / 20))]
 
 
+def vddl_rejection(folder, op=(0.6, 45e-9)):
+    # a band-pass peak of 0.05 at 10 kHz, on a point of the sweep
+    frequency = np.logspace(1, 10, 181)
+    vddl = np.full(frequency.shape, 0.5 - 0.2j)
+    ratio = 1j * frequency / 1e4
+    write_ac(folder, "vddl_rejection.txt", frequency, op, vout=0.1 * ratio / (1 + ratio) ** 2 * vddl, vddl=vddl)
+    return [("rejection_db", 20 * math.log10(0.05)), ("worst_hz", 1e4)]
+
+
 def stability(folder, op=(0.6, 45e-9)):
     frequency = np.logspace(0, 9, 181)
     expected = []
@@ -206,10 +231,27 @@ def stability(folder, op=(0.6, 45e-9)):
     return expected
 
 
+def takeover_stability(folder, op=(0.6, 45e-9), gap_state=None):
+    # the gap run's state follows the op's unless it is given, and each case has its own second pole
+    frequency = np.logspace(0, 9, 181)
+    gap_state = gap_state or {"vref": op[0], "iddh": op[1]}
+    expected = []
+    for case, pole2, gap_mv in [("light_70mv", 1e6, 70.0), ("light_45mv", 5e5, 45.0004),
+                                ("heavy_70mv", 3e5, 69.9996), ("heavy_45mv", 2e5, 45.0)]:
+        write_wave(folder, f"takeover_gap_{case}.txt", 4.0, 0.56, vddl=0.56 + gap_mv * 1e-3, iddl=1e-7, **gap_state)
+        (folder / f"takeover_stability_op_{case}.txt").write_text(format_table(
+            {"a": [1.0], "vref": [op[0]], "iddh": [op[1]], "vout": [0.56], "vddl": [0.56 + gap_mv * 1e-3]}))
+        (folder / f"takeover_stability_{case}.txt").write_text(format_table(
+            {"frequency": frequency, **loop_probe(1e3, 1e3, pole2, frequency)}))
+        unity, margin = two_pole_answer(1e3, 1e3, pole2)
+        expected += [("phase_margin_deg", margin), ("dc_gain_db", 60.0), ("ugf_hz", unity), ("gap_mv", gap_mv)]
+    return expected
+
+
 BENCHES = {bench.__name__: bench for bench in [
     output, function, quiescent, line, load, droop, brownout, dropout, trip, startup, bias_start, vddh_dip, sequence, vddh_step,
-    vddh_carrier, ripple, stability, vddl_gain]}
-AC_BENCHES = {"ripple", "stability", "vddl_gain"}
+    vddh_carrier, vddl_line, vddl_carrier, ripple, vddl_rejection, stability, takeover_stability, vddl_gain]}
+AC_BENCHES = {"ripple", "vddl_rejection", "stability", "takeover_stability", "vddl_gain"}
 
 
 def test_every_bench_has_a_case():
@@ -276,6 +318,8 @@ STATE_WINDOWS_MS = {
     "sequence": [(2.9, 3.0)],
     "vddh_step": [(1.9, 2.0), (5.9, 6.0)],
     "vddh_carrier": [(0.005, 0.010), (0.300, 0.310)],
+    "vddl_line": [(1.9, 2.0), (42.9, 43.0)],
+    "vddl_carrier": [(0.005, 0.010), (0.300, 0.310)],
 }
 
 
@@ -297,6 +341,36 @@ def test_alive_only_in_state_windows_prints_numbers(tmp_path, bench):
     BENCHES[bench](tmp_path, vref=shape(anchors, levels))
     values = printed(run_post(bench, tmp_path))
     assert not any(math.isnan(value) for _, value in values)
+
+
+@pytest.mark.parametrize("gap_state", [{"vref": 0.0}, {"iddh": 0.0},
+                                       {"vref": shape([0, 3.89, 3.9], [0.6, 0.6, 0.0])}])
+def test_dead_gap_run_prints_nan_for_takeover(tmp_path, gap_state):
+    takeover_stability(tmp_path, gap_state={"vref": 0.6, "iddh": 45e-9, **gap_state})
+    values = printed(run_post("takeover_stability", tmp_path))
+    assert len(values) == 16 and all(math.isnan(value) for _, value in values)
+
+
+def test_gap_run_alive_only_at_its_end_prints_numbers(tmp_path):
+    takeover_stability(tmp_path, gap_state={"vref": shape([0, 3.89, 3.9], [0.0, 0.0, 0.6]), "iddh": 45e-9})
+    values = printed(run_post("takeover_stability", tmp_path))
+    assert not any(math.isnan(value) for _, value in values)
+
+
+def test_vddl_rejection_takes_the_worst_point_in_the_band(tmp_path):
+    # a gain of 2 above 5 GHz lies outside the band and does not count
+    frequency = np.logspace(1, 10, 181)
+    vout = np.where(frequency > 5e9, 2.0, 0.01) + 0j
+    vout[np.isclose(frequency, 1e3)] = 0.02
+    write_ac(tmp_path, "vddl_rejection.txt", frequency, vout=vout, vddl=np.ones_like(vout))
+    assert_printed(run_post("vddl_rejection", tmp_path), [("rejection_db", 20 * math.log10(0.02)), ("worst_hz", 1e3)])
+
+
+def test_vddl_carrier_shift_is_a_size(tmp_path):
+    # the mirror image of the vddl_carrier case, a rise, gives the same shift
+    vout = shape([0, 0.01, 0.1, 0.2, 0.25], [0.6, 0.6, 0.602, 0.602, 0.6024])
+    write_wave(tmp_path, "vddl_carrier.txt", 0.31, vout, extra_ms=np.linspace(0, 0.31, 3101))
+    assert_printed(run_post("vddl_carrier", tmp_path), [("shift_mv", 2.4), ("vref_shift_mv", 0.0), ("last_rise_mv", 0.36)])
 
 
 def test_generator_state_limits():
@@ -378,6 +452,50 @@ def test_frequency_outside_sweep_fails(tmp_path):
     frequency = np.logspace(3, 8, 21)
     write_ac(tmp_path, "ripple.txt", frequency, vout=0.01 * np.ones(21, complex), vddl=np.ones(21, complex))
     assert_fails(run_post("ripple", tmp_path), "ripple.txt", "Hz lies outside")
+
+
+def test_vddl_line_short_run_fails(tmp_path):
+    write_wave(tmp_path, "vddl_line.txt", 42.0, 0.6, vddl=0.75)
+    assert_fails(run_post("vddl_line", tmp_path), "vddl_line.txt", "window 0.002 to 0.043 s", "lies outside the data")
+
+
+def test_vddl_carrier_short_run_fails_even_when_dead(tmp_path):
+    time = np.linspace(0, 0.2 * MS, 2001)
+    zero = np.zeros_like(time)
+    (tmp_path / "vddl_carrier.txt").write_text(format_table({"time": time, "vout": zero, "vref": zero, "iddh": zero}))
+    assert_fails(run_post("vddl_carrier", tmp_path), "vddl_carrier.txt", "lies outside the data")
+
+
+def test_vddl_rejection_sweep_short_of_the_band_fails(tmp_path):
+    frequency = np.logspace(1, 9, 161)
+    write_ac(tmp_path, "vddl_rejection.txt", frequency, vout=0.01 * np.ones(161, complex), vddl=np.ones(161, complex))
+    assert_fails(run_post("vddl_rejection", tmp_path), "vddl_rejection.txt", "3e+09 Hz lies outside")
+
+
+def test_vddl_rejection_missing_op_file_fails(tmp_path):
+    vddl_rejection(tmp_path)
+    (tmp_path / "vddl_rejection_op.txt").unlink()
+    assert_fails(run_post("vddl_rejection", tmp_path), "vddl_rejection_op.txt", "missing file")
+
+
+@pytest.mark.parametrize("name", ["takeover_gap_heavy_45mv.txt", "takeover_stability_op_light_45mv.txt",
+                                  "takeover_stability_heavy_70mv.txt"])
+def test_takeover_missing_file_fails(tmp_path, name):
+    takeover_stability(tmp_path)
+    (tmp_path / name).unlink()
+    assert_fails(run_post("takeover_stability", tmp_path), name, "missing file")
+
+
+def test_takeover_short_gap_run_fails(tmp_path):
+    takeover_stability(tmp_path)
+    write_wave(tmp_path, "takeover_gap_light_70mv.txt", 3.5, 0.56, vddl=0.63, iddl=1e-7)
+    assert_fails(run_post("takeover_stability", tmp_path), "takeover_gap_light_70mv.txt", "lies outside the data")
+
+
+def test_takeover_op_without_vddl_fails(tmp_path):
+    takeover_stability(tmp_path)
+    (tmp_path / "takeover_stability_op_light_70mv.txt").write_text(format_table({"a": [1.0], "vref": [0.6], "iddh": [45e-9]}))
+    assert_fails(run_post("takeover_stability", tmp_path), "takeover_stability_op_light_70mv.txt", "missing column 'vout', 'vddl'")
 
 
 def test_loop_without_crossing_fails(tmp_path):

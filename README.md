@@ -118,6 +118,8 @@ The datasheet, `doc/datasheet.md`, is written by `doc/make_datasheet.py` from th
 
 The `stability` bench is a command bench. `satreg/stability_bench.py` runs `benches/stability.sp` once for each load, each in an ngspice run of its own, because a power-up that followed the other load's .ac in the same run could stop or stall on the npn13G2 (see the design notes). Its figures come from the same post step as the deck benches'.
 
+The `takeover_stability` bench measures the same loop gain with VDDL 70 and 45 mV above the output, at both loads. `satreg/takeover_bench.py` runs two decks for each case. `benches/takeover_gap.sp` is a transient in which VDDL's pin sits on the output plus the gap, and it gives the source voltage that `benches/takeover_stability.sp` then holds fixed through the 1 kOhm, so that VDDL carries none of the injected signal. The bench fails when the second run's gap differs from the first's by more than 1 mV, and it prints the gap of each case as `gap_mv`.
+
 ## Model
 
 `satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
