@@ -9,7 +9,7 @@ PYTHON   ?= $(VENV)/bin/python
 # signoff's post steps and the model bench call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv typical corners crossings results datasheet noise-perturbations gds picture rules test signoff check
+.PHONY: all venv typical corners crossings results datasheet noise-perturbations pass-attempts gds picture rules test signoff check
 
 all: typical
 
@@ -62,6 +62,12 @@ noise-perturbations: venv
 	@mkdir -p build
 	$(PYTHON) doc/make_noise_perturbations.py build/noise_perturbations > doc/noise_perturbations.tmp
 	mv doc/noise_perturbations.tmp doc/noise_perturbations.md
+
+# VDDL rejection, start-up and takeover margin with the pass device or Cc changed, recorded in doc/pass_attempts.md
+pass-attempts: venv
+	@mkdir -p build
+	$(PYTHON) doc/make_pass_attempts.py build/pass_attempts > doc/pass_attempts.tmp
+	mv doc/pass_attempts.tmp doc/pass_attempts.md
 
 # the core's layout, and the picture of it in doc/
 gds: venv
