@@ -35,6 +35,8 @@ corners:
 # each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.md
 CROSSING_BENCHES := function line startup bias_start vddh_dip stability sequence brownout dropout droop vddh_step
 CROSSING_CORNERS := tt ss_cold ff_hot ss_bcs ff_wcs
+# the VDDL detector's benches set VDDL themselves, so they cross temperature and VDDH only
+DETECTOR_CROSSING_BENCHES := vddl_line takeover_stability
 JOBS ?= 4
 
 crossings: gds
@@ -44,7 +46,12 @@ crossings: gds
 			--at temp=0,70 --at vdd=1.8,3.3 --at vddl=0.75,3.3 --out build/crossings/$$corner \
 			> build/crossings-$$corner.log 2>&1 || echo "== some crossing runs at $$corner missed, see doc/crossings.md"; \
 	done
-	$(PYTHON) doc/make_crossings.py build/crossings > doc/crossings.md
+	@for corner in $(CROSSING_CORNERS); do \
+		signoff sim benches/crossings.toml $(DETECTOR_CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+			--at temp=0,70 --at vdd=1.8,3.3 --out build/crossings_detector/$$corner \
+			> build/crossings_detector-$$corner.log 2>&1 || echo "== some detector crossing runs at $$corner missed, see doc/crossings.md"; \
+	done
+	$(PYTHON) doc/make_crossings.py build/crossings build/crossings_detector > doc/crossings.md
 
 # every row on the schematic and on the extracted layout, recorded in doc/results.md
 results: gds

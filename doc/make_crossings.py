@@ -1,9 +1,9 @@
 """Writes doc/crossings.md from the run folders of `make crossings`.
 
-Usage: python3 doc/make_crossings.py RUNS > doc/crossings.md, where RUNS holds one
-sign-off output folder a corner (build/crossings/CORNER). Every run that the
-crossing grid asks for is listed, with its figures from the bench's post script,
-or with the simulator's error when it gave none.
+Usage: python3 doc/make_crossings.py RUNS DETECTOR_RUNS > doc/crossings.md, where each holds
+one sign-off output folder a corner (build/crossings/CORNER and build/crossings_detector/CORNER).
+Every run that the crossing grid asks for is listed, with its figures from the bench's post
+script, or with the simulator's error when it gave none.
 """
 
 import csv
@@ -22,6 +22,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "ss_bcs", "ff_wcs"]
 TEMPS = ["0.0", "70.0"]
 VDDH = ["1.8", "3.3"]
 VDDL = ["0.75", "3.3"]
+
+# The VDDL detector's benches set VDDL themselves and cross temperature and VDDH only
+DETECTOR_BENCHES = ["vddl_line", "takeover_stability"]
+SET_BY_BENCH = "set by the bench"
 
 CORNER_NOTES = {
     "tt": "typical transistors and passives",
@@ -53,6 +57,23 @@ def limits():
 
 def run_folder(runs, corner, bench, temp, vddh, vddl):
     return runs / corner / "spec" / bench / f"{corner}_temp_{temp}_vdd_{vddh}_vddl_{vddl}"
+
+
+def detector_runs(runs, corner, bench, temp, vddh):
+    """Figures of every run at one point, one a load where the bench's rows sweep it, light first."""
+    bench_folder = runs / corner / "spec" / bench
+    folders = sorted(bench_folder.glob(f"{corner}_temp_{temp}_vdd_{vddh}"))
+    folders += sorted(bench_folder.glob(f"{corner}_iload_*_temp_{temp}_vdd_{vddh}"),
+                      key=lambda folder: float(folder.name.split("_iload_")[1].split("u_")[0]))
+    if not folders:
+        return [], "not run"
+    figures = []
+    for folder in folders:
+        found, error = read_run(folder)
+        if error:
+            return [], error
+        figures += found
+    return figures, None
 
 
 def read_run(folder):
@@ -97,29 +118,35 @@ def verdict(bench, figures, bounds):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 doc/make_crossings.py RUNS", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python3 doc/make_crossings.py RUNS DETECTOR_RUNS", file=sys.stderr)
         return 2
-    runs = Path(argv[1])
-    if not runs.is_dir():
-        print(f"make_crossings: {runs} is not a folder", file=sys.stderr)
-        return 1
+    runs, detector_folder = Path(argv[1]), Path(argv[2])
+    for folder in (runs, detector_folder):
+        if not folder.is_dir():
+            print(f"make_crossings: {folder} is not a folder", file=sys.stderr)
+            return 1
 
     bounds = limits()
     tables, problems, total = [], [], 0
-    for bench in BENCHES:
+    for bench in BENCHES + DETECTOR_BENCHES:
         lines = [f"### {bench}", "", "| Corner | Temp (C) | VDDH (V) | VDDL (V) | Figures | Result |",
                  "|---|---|---|---|---|---|"]
-        for corner, temp, vddh, vddl in itertools.product(CORNERS, TEMPS, VDDH, VDDL):
+        source, levels = (detector_folder, [SET_BY_BENCH]) if bench in DETECTOR_BENCHES else (runs, VDDL)
+        for corner, temp, vddh, vddl in itertools.product(CORNERS, TEMPS, VDDH, levels):
             total += 1
-            figures, error = read_run(run_folder(runs, corner, bench, temp, vddh, vddl))
+            if vddl == SET_BY_BENCH:
+                figures, error = detector_runs(source, corner, bench, temp, vddh)
+            else:
+                figures, error = read_run(run_folder(source, corner, bench, temp, vddh, vddl))
             if error:
                 result = f"no value: {error}"
             else:
                 misses = verdict(bench, figures, bounds)
                 result = "missed: " + ", ".join(misses) if misses else "met"
             if result != "met":
-                problems.append(f"- `{bench}` at {corner}, {temp} C, VDDH {vddh} V, VDDL {vddl} V: {result}")
+                where = f"VDDL {vddl} V" if vddl != SET_BY_BENCH else "VDDL set by the bench"
+                problems.append(f"- `{bench}` at {corner}, {temp} C, VDDH {vddh} V, {where}: {result}")
             shown = ", ".join(f"{name} {value:.4g}" for name, value in figures) or "none"
             lines.append(f"| {corner} | {temp} | {vddh} | {vddl} | {shown} | {result} |")
         tables.append("\n".join(lines))
@@ -128,6 +155,8 @@ def main(argv):
            "This file is written by `doc/make_crossings.py` from the runs of `make crossings`. "
            "Each block's shortest bench, with `droop` and `vddh_step` beside them, ran at every combination of the corners below, "
            "0 and 70 C, VDDH 1.8 and 3.3 V and VDDL 0.75 and 3.3 V, without mismatch. "
+           "The VDDL detector's benches, `vddl_line` and `takeover_stability`, set VDDL themselves, so they ran at every "
+           "combination of the corners, temperatures and VDDH levels only. "
            "A figure is judged against the bound of the binding or own row that uses it. "
            "The netlist column gives what signoff simulated: the schematic, or the extracted layout (configured). "
            "Where a light and a heavy load both print a figure, both are shown in that order. "

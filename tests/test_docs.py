@@ -49,6 +49,30 @@ def test_crossing_that_did_not_run_is_reported(tmp_path):
     assert make_crossings.read_run(tmp_path / "nothing") == ([], "not run")
 
 
+def test_detector_crossing_reads_both_loads_light_first(tmp_path):
+    bench = tmp_path / "tt" / "spec" / "vddl_line"
+    for load, figure in (("5u", "0.2"), ("0.1u", "0.1")):
+        folder = bench / f"tt_iload_{load}_temp_0.0_vdd_1.8"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"dvout_mv = {figure}\n")
+    assert make_crossings.detector_runs(tmp_path, "tt", "vddl_line", "0.0", "1.8") == \
+        ([("dvout_mv", 0.1), ("dvout_mv", 0.2)], None)
+
+
+def test_detector_crossing_with_a_failed_load_reports_it(tmp_path):
+    bench = tmp_path / "tt" / "spec" / "vddl_line"
+    (bench / "tt_iload_0.1u_temp_0.0_vdd_1.8").mkdir(parents=True)
+    (bench / "tt_iload_0.1u_temp_0.0_vdd_1.8" / "post.log").write_text("dvout_mv = 0.1\n")
+    (bench / "tt_iload_5u_temp_0.0_vdd_1.8").mkdir(parents=True)
+    (bench / "tt_iload_5u_temp_0.0_vdd_1.8" / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-3\n")
+    figures, error = make_crossings.detector_runs(tmp_path, "tt", "vddl_line", "0.0", "1.8")
+    assert figures == [] and error.startswith("Timestep too small")
+
+
+def test_detector_crossing_that_did_not_run_is_reported(tmp_path):
+    assert make_crossings.detector_runs(tmp_path, "tt", "takeover_stability", "70.0", "3.3") == ([], "not run")
+
+
 @pytest.mark.parametrize("figures, misses", [
     ([("error_mv", 3.0), ("error_mv", 9.9)], []),
     ([("error_mv", 12.0), ("error_mv", 3.0)], ["error_mv 12"]),
@@ -67,15 +91,20 @@ def test_crossing_verdict_checks_a_lower_bound():
 def test_crossings_document_lists_every_missing_run(tmp_path, capsys):
     folder = run_folder(tmp_path)
     (folder / "post.log").write_text("error_mv = 3\nerror_mv = 4\n")
-    assert make_crossings.main(["make_crossings", str(tmp_path)]) == 0
+    detector = tmp_path / "detector"
+    detector.mkdir()
+    assert make_crossings.main(["make_crossings", str(tmp_path), str(detector)]) == 0
     text = capsys.readouterr().out
-    total = len(make_crossings.BENCHES) * len(make_crossings.CORNERS) * 8
+    corners = len(make_crossings.CORNERS)
+    total = len(make_crossings.BENCHES) * corners * 8 + len(make_crossings.DETECTOR_BENCHES) * corners * 4
     assert f"1 of {total} runs met every bound." in text
     assert "`line` at tt, 0.0 C, VDDH 1.8 V, VDDL 0.75 V: no value: not run" in text
+    assert "`takeover_stability` at tt, 0.0 C, VDDH 1.8 V, VDDL set by the bench: no value: not run" in text
 
 
 def test_crossings_need_their_folder(tmp_path):
-    assert make_crossings.main(["make_crossings", str(tmp_path / "absent")]) == 1
+    assert make_crossings.main(["make_crossings", str(tmp_path / "absent"), str(tmp_path)]) == 1
+    assert make_crossings.main(["make_crossings", str(tmp_path), str(tmp_path / "absent")]) == 1
 
 
 # Results table

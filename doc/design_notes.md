@@ -54,24 +54,33 @@ Rows: `vddh_step`, `injector_fast`.
 
 With the isu copy at a quarter of I0, as first planned, a 10 us VDDH edge from 1.8 to 3.3 V leaves isu 1.08 V below VDDH on its hold capacitor. At tt the injector then pushed 260 nA into ngate, vref reached 0.80 V and the output rose by 62 mV (schematic). The isu copy is now four times I0, so it keeps isu within a few tens of mV of VDDH during the edge. In steady state isu sits at VDDH, so the larger copy carries only the leak.
 
+## VDDL detector (`satreg_detect`)
+
+### Soft takeover of the OTA's dropout device
+
+Rows: `function_mismatch`, `vddl_line`, `vddl_line_mismatch`, `vddl_rejection_low`, `carrier_shift`.
+
+Until this release the takeover was four 1u/1u PMOS beside XM1 with VDDL on their gates. Their share of the tail changed by e only every n VT, so at ss_cold with VDDL at 0.75 V they already carried part of it. The output sat 4.4 mV under vref (`function` of `make results` at ss_cold on the core of commit 94f0bc3, extracted), it followed VDDL at 0.110 V/V at 10 Hz (`signoff sim benches/review.toml vddl_gain --corner ss_cold` on that core, extracted), and carrier ripple on VDDL was rectified in the devices' mean current and pulled the output down (design review, entry 27).
+
+A takeover is needed because of the brown-out. With VDDL held 10 mV under the output for 1 ms and brought back in 1 us, the first cut's output rose 165 mV above its value at tt and 0.1 uA (`brownout` on the first cut's schematic), because the OTA wound vg up to the replica clamp while VDDL sat under the target.
+
+The dropout devices are gone. `satreg_detect` compares a low-passed VDDL with VSENSE in a PMOS pair on I0/4 (idet, the copy XPDET in the bias block). The VDDL side is three units against one, and its NMOS mirror copies half of the VSENSE side against it, so the pair is off until VDDL comes within about nVT ln 6 of VSENSE (60 mV at 0 C, 80 mV at 70 C). Below that point XN1 can no longer sink the VDDL side's current. The excess flows into XDM and XMS copies it five times onto vg, 1.25 I0 at most. Above the point XN1 holds the sense node near VSS and XMS is off, so the output is not moved at all. The RC of about 1 MOhm and 0.6 pF on the VDDL input averages the carrier before the exponential pair, and at about 150 kHz it still follows the 1 us edges of the brown-out benches.
+
+### Phase margin at the onset of the takeover
+
+Rows: `takeover_stability`.
+
+Just below its switching point the detector adds its slope to the pair's, and in trial decks on the schematic that were not kept the margin at ff_hot and 0.1 uA was lowest with VDDL 75 to 80 mV above the output, where the takeover begins, not at the 70 and 45 mV of the row. With XMS eight times XDM (2 I0 at most) and the pair's mirror at one to one, the margin there was 45.2 degrees with Cc at 4 pF. The onset slope is the detector's largest current times its mirror ratio over the sum (g/(1+g) with g the ratio), so the mirror now copies half (g = 0.5) and XMS is five times XDM, which gave 52.3 degrees at that point in the same decks. A larger Cc raised the margin too, but it slows the start-up (see the pass device note). With 1.25 I0 the detector still holds vg in deep dropout, where VOUT falls under VDDL down to the pass device's on-drop.
+
+### Pass device against VDDL rejection
+
+Rows: `vddl_rejection`, `vddl_rejection_low`, `startup`, `clamp_trip_mismatch`. Both rejection rows are unmet.
+
+The plan made the pass device longer at a constant IC, 600 um by 1.5 um, to bring its drain conductance under 1% of its source transconductance. Its rejection stayed at -30 dB from 5 kHz to 1 MHz, where the loop gain is below one, because most of VDDL now came through the gate. The device's gate-drain overlap capacitance grows with its width, 165 fF at 600 um, and with Cc it divides VDDL onto vg, which the follower passes on to the output. That path is Cgd over the gate's total capacitance whatever the length, so the drain-conductance term and the overlap term must both stay under about -44 dB for -40 dB in total.
+
+The pass device is now 150 um by 1.5 um (IC about 1.3 at 5 uA), with about 40 fF of overlap, and the clamp's replica became seven 0.3u/10u units, so that the trip stays where it was (21.3 uA at ss_cold, `trip` of `make results`). The cases of `make pass-attempts`, in `doc/pass_attempts.md`, are the three recorded attempts at the two rows. A larger Cc brings both rows to their limits, but the OTA slews vg up at I0 over Cc, so at 5.5 pF the output settled within 1% only about 2 ms after the ramp at ss_cold, and at 8 pF the `startup` row fails. With Cc at 5 pF, two of twenty mismatch samples of the `trip` bench at ss_cold had not settled by 2 ms, where the bench takes its 5 uA level, and read a trip of 6.2 uA (schematic, in a run that was not kept). Cc stays at 4 pF. Reaching -40 dB would take a gate that is held by more than the OTA's I0 can slew, for example a start-up boost of the OTA's tail, which this release does not have.
+
 ## OTA (`satreg_ota`)
-
-### Dropout device
-
-Rows: `brownout`, `dropout_mismatch`, `function`, `sequence_peak`.
-
-The dropout device is now four 1u/1u PMOS, two in series in each of two branches, beside XM1 with its gate on VDDL. It reached this size in four steps:
-
-| Size | What failed | Run |
-|---|---|---|
-| four 1u/1u (now) | At VDDL 0.75 V and 0 C the output sits 4.4 mV under vref, and near the bottom of VDDL's range it follows VDDL at 0.110 V/V. Both are within today's rows, and the takeover of the next release answers them | `function` of `make results` at ss_cold, extracted, and `signoff sim benches/review.toml vddl_gain --corner ss_cold`, extracted |
-| one 0.6u/1u | Its output held only 8.5 mV under VDDL in deep dropout at ss and 70 C, against a threshold mismatch of about 5.8 mV sigma. A review deck with the kit's mismatch found 22 of 200 samples in which the margin was gone and vg wound up to the clamp, and one overshot by 148 mV after a 20 ms dip 73 mV deep | review deck at ss, 70 C, not kept |
-| one 1u/0.5u | The short HV PMOS has a lower threshold than the 10 um XM1, so at the pair's current it conducts like a device about 13 times its W/L. At ss_cold it took 13 mV from the output in normal operation | `function` at ss_cold, schematic |
-| two 10u/10u | Its gate capacitance of about 0.5 pF coupled every VDDL edge into itail and vref. At ff_hot the 2.8 V edge of the brown-out took vref to -0.09 V and ngspice stopped | `brownout` at ff_hot, schematic |
-
-Four 1u/1u double the W/L of 0.6u/1u and quadruple its area, so the offset falls by half. The review deck then gave a margin of at least 19.2 mV over 40 samples at ss and 70 C, but that deck was not kept. The own row `dropout_mismatch` now runs a 10 ms dip 70 mV deep at 70 C with 20 samples at each corner. At equal current density the 1 um long device sits 21 to 27 mV from XM1 over the process corners, against 46 to 77 mV for 0.5 um (block runs of the kit's HV PMOS, whose decks were not kept), which is why the length stayed at 1 um.
-
-The device exists because of the brown-out. With VDDL held 10 mV under the output for 1 ms and brought back in 1 us, the first cut's output rose 165 mV above its value at tt and 0.1 uA (`brownout` on the first cut's schematic), and a review deck on the first cut, which was not kept, saw 274 mV at ff_hot. While VDDL sits under the target, the OTA winds vg up until the replica clamp trips, and when VDDL returns VOUT climbs by about n VT ln(I_trip / I_load). The trip must stay above twice the largest load, so no setting of the clamp alone keeps the light-load overshoot under 150 mV. With the device the pair follows whichever of vref and VDDL is lower, and in dropout the loop regulates VOUT just under VDDL instead of winding vg up. While VDDL is missing altogether, vg stays near 0.1 V instead of at the clamp, so the output comes up later after a late VDDL. With VDDL 1 ms after VDDH it settles within 1% 1.21 ms after VDDL's edge at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted, and 1.19 ms with `--schematic`). A review deck on the first cut, which was not kept, gave 0.63 ms.
 
 ### Mirror poles too low with 80 um loads
 
