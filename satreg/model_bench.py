@@ -38,12 +38,10 @@ DECK_NAMES = ["regulator", "temperature", "core", "bias", "reference", "noise_po
 NODESETS = "noise_nodesets.spice"
 
 # A node of the noise run may move this much from the power-up's point, and vout
-# and vref this much. A node between two off devices is set by their leakage and
-# is still settling when the power-up ends: at ff_hot the inner nodes of the
-# OTA's dropout device moved by 16.9 mV, every other node by under 1 uV. A
+# and vref this much. Every node agrees within 0.1 uV at the three corners. A
 # circuit that falls out of its running state moves vref and the bias lines by
 # hundreds of millivolts.
-NODE_TOLERANCE_V = 50e-3
+NODE_TOLERANCE_V = 1e-3
 STATE_TOLERANCE_V = 0.1e-3
 STATE_NODES = ("vout", "xdut.vref")
 

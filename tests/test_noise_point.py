@@ -42,21 +42,20 @@ def test_same_point_is_recorded():
     assert record["largest_change_v"] == pytest.approx(1e-7)
 
 
-LEAKAGE_NODE = "xdut.xota.dropout_1"
+INNER_NODE = "xdut.xdet.sense"
 
 
 def test_node_moved_by_more_than_the_tolerance_fails():
-    start = dict(START, **{LEAKAGE_NODE: 1.00415})
-    held = dict(start, **{LEAKAGE_NODE: 1.00415 - 52e-3})
-    with pytest.raises(model_bench.BenchError, match=r"1 nodes moved .* xdut.xota.dropout_1 by 52.00 mV"):
+    start = dict(START, **{INNER_NODE: 0.01204})
+    held = dict(start, **{INNER_NODE: 0.01204 + 1.5e-3})
+    with pytest.raises(model_bench.BenchError, match=r"1 nodes moved .* xdut.xdet.sense by 1.50 mV"):
         model_bench.same_point(start, held)
 
 
-def test_leakage_node_within_the_tolerance_passes():
-    # as the dropout device's inner node at ff_hot
-    start = dict(START, **{LEAKAGE_NODE: 1.00415})
-    held = dict(start, **{LEAKAGE_NODE: 0.987285})
-    assert model_bench.same_point(start, held)["largest_change_v"] == pytest.approx(16.865e-3)
+def test_node_within_the_tolerance_passes():
+    start = dict(START, **{INNER_NODE: 0.01204})
+    held = dict(start, **{INNER_NODE: 0.01204 + 0.6e-3})
+    assert model_bench.same_point(start, held)["largest_change_v"] == pytest.approx(0.6e-3)
 
 
 @pytest.mark.parametrize("name", ["vout", "xdut.vref"])
