@@ -95,23 +95,23 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 17
      - The dropout device's own offset. As first drawn (one 0.6u/1u PMOS), it held VOUT only 8.5 to 24 mV under VDDL in deep dropout, while its threshold mismatch is about 5.8 mV sigma. In the review's kit mismatch samples at ss and 70 C (a deck that was not kept), 22 of 200 lost the margin and wound vg up to the clamp again, and one reached 148 mV of overshoot after a 20 ms dip 73 mV deep.
      - serious
-     - The device is now four 1u/1u PMOS, two in series in each of two branches, which doubles its W/L and quadruples its area. The review's decks, which were not kept, gave a margin of 25.6 mV mean, 3.1 mV sigma and 19.2 mV at least over 40 samples at ss and 70 C. The cost is about 1 mV more output error at VDDL 0.75 V and 0 C.
+     - The device is now four 1u/1u PMOS, two in series in each of two branches, which doubles its W/L and quadruples its area. The review's decks, which were not kept, gave a margin of 25.6 mV mean, 3.1 mV sigma and 19.2 mV at least over 40 samples at ss and 70 C. The cost is about 1 mV more output error at VDDL 0.75 V and 0 C. The detector of entry 23 has since replaced the device, and the row still runs on it.
      - The project's own row ``dropout_mismatch`` (VDDL 70 mV under the output for 10 ms, 0.1 uA, at 70 C, 20 samples at each corner, at most 150 mV).
    * - 18
      - With VDDL 1 ms late, the dropout device holds vg near 0.1 V instead of the clamp's 0.66 V, so the output reaches 1% of its value later. With VDDL 1 ms after VDDH it settles within 1% 1.21 ms after VDDL's edge at ss_cold and 0.1 uA on the extracted core and 1.19 ms on the schematic, against 0.63 ms for the first cut in a review deck that was not kept.
      - minor
-     - None, since no row is near its limit. The design note no longer says that a late VDDL benefits.
+     - None, since no row is near its limit. The design note no longer says that a late VDDL benefits. With the detector of entry 23, which pulls vg down while VDDL is missing, the output settles within 1% {LV} ms after VDDL's edge (``late_vddl`` on the present core, extracted).
      - ``sequence`` at every corner. The settling time from ``late_vddl`` (``signoff sim benches/review.toml late_vddl --corner ss_cold``, extracted and with ``--schematic``).
    * - 19
      - The documents described a sharper takeover than the circuit has. At ss and 0 C with 5 uA the review's decks, which were not kept, found the output already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V.
      - minor
-     - The README now calls the takeover soft and gives the output's drop from the model bench of ``make results`` at ss_cold with 5 uA, 4.2 mV at VDDL 0.75 V (extracted) and 14.5 mV at 0.70 V (schematic). The design note on the dropout device gives the output's offset at VDDL 0.75 V and its gain from VDDL.
+     - The README now calls the takeover soft and gives the output's drop from the model bench of ``make results`` at ss_cold with 5 uA, 4.2 mV at VDDL 0.75 V (extracted) and 14.5 mV at 0.70 V (schematic). The design note on the dropout device gives the output's offset at VDDL 0.75 V and its gain from VDDL. The detector of entry 23 has since replaced the soft takeover, and the README gives its figures.
      - No run, since this was a wording fix. The README's figures come from the model bench of ``make results``.
    * - 20
      - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks, which were not kept, gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. With VDDL at 0.75 V and 5 uA at ss_cold the output follows at 0.110 V/V (-19.2 dB) at 10 and 100 Hz on the extracted core, and at -19.2 dB on the schematic as well (entry 28), so the review's schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
      - minor
-     - None in this release. The README states the extracted figure. The takeover of the next release answers it, with entries 23 and 28.
-     - ``vddl_gain`` (``signoff sim benches/review.toml vddl_gain --corner ss_cold``, extracted and with ``--schematic``). Next release: ``vddl_line`` and ``vddl_line_mismatch``.
+     - The takeover detector of entry 23 replaced the dropout device. At ss_cold with VDDL at 0.75 V and 5 uA the output now follows VDDL at -72 dB at 10 Hz (``vddl_rejection_low`` of ``make results``, extracted), and the output at 0.75 V is within {VL} mV of its value at 3.3 V.
+     - ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low`` at every corner, on the extracted core.
    * - 21
      - Down-step of the planned output step, 0.75 to 0.6 V, at 0.1 and 5 uA. A limit on vg leaves the pass device carrying the whole light load, a replica spreads too far over the corners, and the OTA alone slews Cc too slowly, so the output undershoots by 30 to 200 mV.
      - serious
@@ -120,18 +120,18 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 22
      - Stability in the takeover. A VDDL detector that steers the tail has up to three times the pair's gain across its transition, which can take the phase margin from 70 to about 35 to 43 degrees. ``stability`` breaks only VSENSE and runs where the detector is off.
      - serious
-     - In the plan: the detector reads VSENSE, so it sits inside the loop that the bench breaks, and stability is also shown with VDDL 70 and 45 mV above VOUT.
-     - Next release: ``takeover_stability`` at every corner and both loads.
+     - The detector reads VSENSE, so it sits inside the loop that ``stability`` breaks. Its slope adds to the pair's just below its switching point, which in trial decks on the schematic (not kept) left 45.2 degrees at ff_hot and 0.1 uA with VDDL 80 mV above the output when XMS could take 2 I0. XMS now takes at most 1.25 I0 and the NMOS mirror copies half the VSENSE side, which halves the slope at the onset. The margin is at least {TS} degrees at the four cases of every corner (``takeover_stability`` of ``make results``, extracted) and {TSX} degrees over the crossings.
+     - The project's own row ``takeover_stability`` (VDDL 70 and 45 mV above the output, 0.1 and 5 uA, at least 45 degrees) at every corner, and at every crossing of corner, temperature and VDDH in ``make crossings``.
    * - 23
      - Takeover window against the output's spread at ss, 0 C and VDDL 0.75 V. A sample 3 sigma high leaves about 90 mV between VDDL and VOUT, where 1 to 2% of the tail is already steered.
      - serious
-     - In the plan: the takeover is off at 90 mV and complete at 25 mV, with the detector's 3 sigma offset.
-     - Next release: ``vddl_line`` and ``vddl_line_mismatch`` (20 samples at every corner).
+     - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C. Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within {VLM} mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
+     - The project's own rows ``vddl_line`` and ``vddl_line_mismatch`` (VDDL ramped from 0.75 to 3.3 V, 0.1 and 5 uA, 20 samples at every corner, at most 1 mV), on the extracted core.
    * - 24
      - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
      - serious
-     - In the plan: -40 dB with VDDL 0.16 V or more above VOUT, with a longer pass device, and -30 dB at 0.75 V.
-     - Next release: ``vddl_rejection`` and ``vddl_rejection_low``.
+     - Unmet. A longer pass device at the old IC (600 um by 1.5 um) stayed at -30 dB, because VDDL reaches vg through the gate-drain overlap, which grows with the width. The pass device is 150 um by 1.5 um, and ``vddl_rejection`` reads -36.9 dB and ``vddl_rejection_low`` -29.0 dB, both at ss_cold and 5 uA (``make results``, extracted). A larger Cc would hold vg, but then the OTA slews it up too late for ``startup``. The three recorded attempts are in ``doc/pass_attempts.md`` (``make pass-attempts``), and both rows stand in ``signoff/pending`` with ``out_of_reach``.
+     - The project's own rows ``vddl_rejection`` (VDDL at least 0.85 V, at most -40 dB) and ``vddl_rejection_low`` (VDDL 0.75 V, at most -30 dB), worst from 10 Hz to 3 GHz at 0.1 and 5 uA, at every corner, on the extracted core. ``make pass-attempts`` for the attempts.
    * - 25
      - Input of the planned level shifter at 70 C, VDDH 3.3 V and ss. STEP high equals the output, which can sit as low as 0.486 V, while a shifter sized for 0.54 V keeps only a fraction of its current.
      - serious
@@ -145,18 +145,18 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 27
      - Carrier ripple rectified in the dropout devices. At ss_cold, VDDL 0.75 V and 5 uA, 196 mV pp at 10 MHz on VDDL pulls the output down by 8.2 mV, because the devices already conduct and their mean current grows with the ripple.
      - serious
-     - In the plan: a takeover that is off at the bottom of VDDL's range, with a VDDL input that averages the carrier.
-     - Next release: ``carrier_shift`` at every corner.
+     - The dropout devices are gone. The detector's pair sees VDDL through an RC of about 1 MOhm and 0.6 pF (a corner near 150 kHz), so the carrier is averaged before the exponential pair, and at the bottom of VDDL's range the detector is off. With 200 mV pp at 10 MHz on the VDDL pin at 0.75 V the output moves by at most {CS} mV (``carrier_shift`` of ``make results``, extracted), and by {CSL} mV at 0.1 uA at ss_cold (``signoff sim benches/review.toml vddl_carrier_light --corner ss_cold --at vddl=0.75``, extracted). What is left comes from the pass device itself, whose mean current falls in the ripple's troughs until the loop lifts vg.
+     - The project's own row ``carrier_shift`` (VDDL 0.75 V, 5 uA, at most 1 mV) at every corner, on the extracted core, and the review deck ``vddl_carrier_light`` at 0.1 uA.
    * - 28
      - The extracted core follows VDDL at 0.110 V/V (-19.2 dB) at 10 and 100 Hz at ss_cold, VDDL 0.75 V and 5 uA, and at -25.5 to -27.4 dB from 7 to 30 kHz (``vddl_gain`` at ss_cold, extracted, the kHz figures from its sweep). Entry 20 understated it.
      - moderate
-     - Entry 20 corrected to the extracted figure. The takeover of entry 27 is the fix.
-     - Next release: ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low``.
+     - Entry 20 corrected to the extracted figure. The detector of entry 23 replaced the dropout devices. At ss_cold with VDDL 0.75 V the output follows VDDL at -72 dB at 10 Hz, and at -29.0 dB near 15 kHz, which is entry 24 (``vddl_rejection_low`` of ``make results``, extracted).
+     - The project's own rows ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low`` at every corner, on the extracted core.
    * - 29
      - Function under mismatch at ss_cold and VDDL 0.75 V. Over 6 samples of the extracted core the output sat 0.27 to 7.98 mV under vref, against the row's 10 mV, and no row combines 0 C, VDDL 0.75 V and mismatch.
      - moderate
-     - As entry 27.
-     - Next release: ``function_mismatch`` (20 samples at every corner).
+     - As entry 27. With the detector off at VDDL 0.75 V the output sits within {FM} mV of vref over 20 samples at every corner (``function_mismatch`` of ``make results``, extracted).
+     - The project's own row ``function_mismatch`` (20 samples at every corner, at most 10 mV), on the extracted core.
    * - 30
      - VDDH step on the extracted core at ff_hot. The output moved by 10.8 mV against 4.7 mV on the schematic, and vref kicked by 22.9 mV against 12.4 mV, because the extracted couplings moved the null that XCFF was sized for on the schematic.
      - minor
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 31
      - 915 MHz rejection falls from -64.4 dB on the schematic to -58.5 dB extracted, because 14.2 fF of wiring couple VDDL to VOUT.
      - minor
-     - None in this release, since the row holds 18 dB of margin. The VDDL and VOUT straps are to be kept apart when the pass device is redrawn in the next release.
+     - The pass device was redrawn with its VDDL strap above it and its VOUT strap below it, and no VDDL wire runs beside a VOUT or VSENSE wire. The extracted core holds 3.05 fF from VDDL to VOUT, most of it inside the device (``signoff extract signoff/satreg_core.toml``), and the 915 MHz rejection is {RP} dB at worst (``ripple`` of ``make results``, extracted).
      - ``ripple`` at every corner, on the extracted core.
    * - 32
      - Carrier ripple on VDDH rectified through XCFF. At tt with 50 mV pp at 10 MHz added on the VDDH pin and 5 uA, XCFF put 57% of the pin's ripple on the top of R, where M2 rectifies it, and vref rose by 5 to 8 mV at the three corners, still rising after 70 us. 200 mV pp lifted the output by 82 mV.

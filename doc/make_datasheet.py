@@ -724,6 +724,9 @@ def write(runs, work, light, corners):
 
     iq = find_row(extracted, "iq")
     ripple = find_row(extracted, "ripple")
+    vddl_carrier = find_row(extracted, "carrier_shift")
+    rejection = find_row(extracted, "vddl_rejection")
+    rejection_low = find_row(extracted, "vddl_rejection_low")
     release = find_row(extracted, "release_overshoot")
     brownout = find_row(extracted, "brownout")
     dropout = find_row(extracted, "dropout_mismatch")
@@ -751,17 +754,20 @@ def write(runs, work, light, corners):
         f"| Load current | {LOAD_RANGE[0] * 1e6:g} to {LOAD_RANGE[1] * 1e6:g} uA |",
         f"| Load capacitance on VOUT | {OUTPUT_CAP_F * 1e12:g} pF |",
         "| Carrier ripple on VDDH | up to 50 mV pp |",
+        "| Carrier ripple on VDDL | up to 200 mV pp |",
         "| VDDH edges | up to 1.5 V in 1 us, rising or falling |", "",
         f"50 mV pp at 10 MHz on the VDDH pin moves the output by {carrier['Worst']:.2f} mV at most "
         f"({carrier['Where']}, extracted), and a VDDH step between 1.8 and 3.3 V in 1 us or 10 us moves it by "
         f"{step['Worst']:.1f} mV at most ({step['Where']}, extracted). 10 MHz stands in for the carrier, because the "
-        "models are quasi-static.", ""
+        "models are quasi-static. "
+        f"200 mV pp at 10 MHz on the VDDL pin at 0.75 V moves it by {vddl_carrier['Worst']:.2f} mV at most "
+        f"({vddl_carrier['Where']}, extracted).", "",
         "Every figure below is taken at the specification's three corners, each with its own supplies and temperature.", "",
         *corner_lines(corners), "",
         "The benches drive VDDH through 10 kOhm and VDDL through 1 kOhm, as the multipliers would.", "",
         "## Pins", "",
         "| Pin | Kind | Range | Notes |", "|---|---|---|---|",
-        "| VDDH | supply | 1.8 to 3.3 V | bias, reference, OTA and clamp; top edge |",
+        "| VDDH | supply | 1.8 to 3.3 V | bias, reference, OTA, VDDL detector and clamp; top edge |",
         "| VDDL | supply | 0.75 to 3.3 V | carries the load current; right edge |",
         "| VOUT | output | 0.6 V at 27 C | 0.1 to 5 uA, 20 pF external; bottom edge |",
         "| VSENSE | input | equal to VOUT | OTA feedback input, tied to VOUT at the load; bottom edge |",
@@ -788,7 +794,12 @@ def write(runs, work, light, corners):
         f"![Supply rejection]({plots['ripple']})", "",
         f"At 915 MHz the VDDL rejection is at worst {ripple['Worst']:.1f} dB ({ripple['Where']}, extracted). "
         "Both curves come from the ripple bench at 5 uA, each from its own small-signal source on an operating point "
-        "reached by a 4 ms power-up.", "",
+        "reached by a 4 ms power-up. "
+        f"From 10 Hz to 3 GHz the VDDL rejection is at worst {rejection['Worst']:.1f} dB with VDDL at 0.85 V or more "
+        f"({rejection['Where']}) and {rejection_low['Worst']:.1f} dB at 0.75 V ({rejection_low['Where']}), extracted, "
+        "against the project's own limits of -40 and -30 dB, which are not met. The worst lies just above the loop's "
+        "bandwidth, where VDDL reaches the output through the pass device's drain conductance and through its gate-drain "
+        "overlap onto vg.", "",
         "### Start-up", "",
         f"![Start-up]({plots['startup']})", "",
         "VDDH and VDDL rise from zero in 10 us. The generator starts on its own injector, and VOUT follows vref. "
@@ -817,8 +828,9 @@ def write(runs, work, light, corners):
         "After a load release the output comes back only as fast as the load discharges VOUT, so under 0.1 uA the rise "
         "on a release lasts longer than in the load-step plot. Releases to such loads were not simulated.", "",
         "### VDDL under the output (dropout)", "",
-        "When VDDL falls towards VOUT the OTA's dropout device takes over and VOUT follows VDDL at a distance Vd. The model "
-        "writes the output as a smooth minimum of the regulated value and VDDL - Vd, with Vd depending on temperature and load. "
+        "When VDDL falls to within Vd of VOUT the VDDL detector pulls vg down, and VOUT then follows VDDL instead of vg winding up. "
+        "The model holds the output at its regulated value down to that knee, lets it fall by a fraction alpha of each further "
+        "volt of VDDL below it, and keeps it under VDDL less the pass device's on-drop. Vd depends on temperature and load. "
         "The model's Vd at each corner's temperature, and the VDDL at which the model's output is 10 mV under its value at "
         "VDDL 3.3 V, are:", "",
         *dropout_lines(models, corners), "",
@@ -862,7 +874,7 @@ def write(runs, work, light, corners):
         "runs it, and `make rules` adds the latch-up tie distance and wide-metal spacing.",
         "- The extraction is capacitance only, with no wire resistance or inductance.",
         "- Corners beyond the three of the specification, for example fast devices with slow passives, are not in `make results`.",
-        "- Load releases below 0.1 uA, VDDL transients other than the brown-out, dropout and ripple benches, and the multiplier's "
+        "- Load releases below 0.1 uA, VDDL transients other than the brown-out, dropout, VDDL line and carrier benches, and the multiplier's "
         "own source impedance beyond the benches' resistors were not simulated.",
         "",
     ]

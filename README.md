@@ -35,20 +35,23 @@ Each block is one hand-written subcircuit in `ip/`.
 
 | Cell | Contents |
 |---|---|
-| `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4) and isu (4 I0), and XCFF, which feeds VDDH edges into the top of R through a low-pass of about 1 MOhm and 0.5 pF |
+| `satreg_bias` | ΔVGS generator (M1 of 100 um2, M2 as two instances of M1, R of two rhigh units), matched NMOS cascodes, low-voltage cascode PMOS mirror with its own bias, copies of I0 into iref, itail, ilim (I0/4), idet (I0/4) and isu (4 I0), and XCFF, which feeds VDDH edges into the top of R through a low-pass of about 1 MOhm and 0.5 pF |
 | `satreg_startup` | MIM hold capacitor on isu, PMOS injector into ngate, off HV NMOS leak |
 | `satreg_ref` | Rs of seven rhigh units in series with a diode-connected npn13G2, vref = VBE + I0 Rs |
-| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, a dropout device of four 1u/1u PMOS on VDDL beside the reference input, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
-| `satreg_clamp` | replica of the pass device at about 1/25000 of its W/L, fed from ilim, and a PMOS that pulls vg down once the replica trips |
-| `satreg` | the blocks, the 200 um pass device, Cc of 4 pF and Cout of 5 pF |
+| `satreg_ota` | current-mirror OTA, PMOS input pair with wells on the common source, 40 um NMOS mirrors, cascoded leg into the PMOS diode, long PMOS output mirror |
+| `satreg_detect` | VDDL takeover detector: an RC of about 1 MOhm and 0.6 pF on VDDL, a PMOS pair on idet of three units on the averaged VDDL against one on VSENSE, an NMOS mirror that copies half the VSENSE side against the VDDL side, and XDM and XMS, which pull vg down with up to 1.25 I0 |
+| `satreg_clamp` | replica of the pass device at about 1/23000 of its W/L, seven 0.3u/10u units in series fed from ilim, and a PMOS that pulls vg down once the replica trips |
+| `satreg` | the blocks, the pass device of 150 um by 1.5 um, Cc of 4 pF and Cout of 5 pF |
 
 I0 is 8.06 nA at tt and 27 C and spans 5.49 to 13.74 nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-The OTA's dropout device sits in parallel with the reference input and has VDDL on its gate. The pair then follows the lower of vref and VDDL, so when VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the loop regulates VOUT just under VDDL instead of winding vg up towards VDDH. In deep dropout VOUT sits 25.5 to 39.3 mV under VDDL (60 mismatch samples at 70 C, extracted, the `dropout` bench of `make results`). When VDDL returns, vg is already close to its working point and VOUT climbs back to vref at the loop's pace. A first cut without this device overshot by 274 mV at ff_hot after a 1 ms brown-out, in a review deck on that cut which was not kept.
+When VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the OTA alone would wind vg up towards VDDH, and when VDDL returned VOUT would overshoot. The detector prevents that. It compares VDDL, averaged by its RC so that the carrier does not reach its exponential pair, with VSENSE. While VDDL stays more than about nVT ln 6 above VSENSE (near 60 mV at 0 C and 80 mV at 70 C) its mirror holds the sense node at VSS and it takes nothing from the loop. Below that point it pulls vg down, so the loop lets VOUT follow VDDL instead of winding vg up, and when VDDL returns VOUT climbs back to vref at the loop's pace. After 1 ms at 10 mV under the output the output overshoots by {BO} mV at most, and after 10 ms at 70 mV under it at 70 C by {DO} mV over 20 samples a corner (`brownout` and `dropout_mismatch` of `make results`, extracted).
 
-The takeover is soft. At ss_cold with 5 uA the output is 4.2 mV lower with VDDL at 0.75 V than at 3.3 V (0 C, VDDH 1.8 V, extracted, the model bench of `make results`), and 14.5 mV lower at 0.70 V (schematic, the same bench's regulator deck). Near the bottom of VDDL's range the output follows VDDL at 0.110 V/V, or -19.2 dB at 10 and 100 Hz, with VDDL at 0.75 V and 5 uA (`signoff sim benches/review.toml vddl_gain --corner ss_cold`, extracted, and -19.2 dB on the schematic with `--schematic`). With VDDL missing altogether, vg stays near 0.1 V, so when VDDL arrives 1 ms after VDDH the output takes 1.21 ms from VDDL's edge to settle within 1% at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted), and 1.19 ms on the schematic (the same with `--schematic`).
+Because the detector is off at the bottom of VDDL's range, the output at VDDL 0.75 V is within {VL} mV of its value at 3.3 V at every corner and both loads, and within {VLM} mV over 20 samples a corner (`vddl_line` and `vddl_line_mismatch`). 200 mV pp at 10 MHz on the VDDL pin at 0.75 V moves it by {CS} mV at most (`carrier_shift`). The phase margin with VDDL 70 or 45 mV above the output, where the detector adds its slope to the pair's, is at least {TS} degrees (`takeover_stability`). With VDDL missing altogether the detector holds vg low, so when VDDL arrives 1 ms after VDDH the output settles within 1% {LV} ms after VDDL's edge at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted).
 
-The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to 20.1 uA at ss_cold, 40.3 uA at tt and 162 uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
+VDDL's rejection misses its own rows. Between the loop's bandwidth and the output pole, from about 5 kHz to 1 MHz, VDDL reaches the output through the pass device's drain conductance and through its gate-drain overlap onto vg, which Cc holds only in ratio. The worst is -36.9 dB with VDDL at 0.85 V and -29.0 dB at 0.75 V, both at ss_cold and 5 uA near 15 kHz, against -40 and -30 dB (`vddl_rejection` and `vddl_rejection_low`, extracted). At DC it is below -70 dB and at 915 MHz {RP} dB at worst (`ripple`). The design notes give the attempts, which `make pass-attempts` records in `doc/pass_attempts.md`, and both rows stand in `signoff/pending`.
+
+The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to {TR}. Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Layout
 
@@ -125,9 +128,9 @@ The `takeover_stability` bench measures the same loop gain with VDDL 70 and 45 m
 
 ## Model
 
-`satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a dropout term that makes VOUT follow VDDL less Vd once VDDL comes within a few VT of the output. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
+`satreg/model.py` gives VOUT as a function of temperature, both supplies and load, and the output noise density. Each term is one function: I0 = VT ln 2 / R(T), VBE of the npn13G2 from its saturation current and its temperature dependence, vref = VBE + I0 Rs, the OTA's offset, a VDDH and a VDDL line term, Rout times the load, and a takeover term. Once VDDL comes within Vd(T, I) of the output, where the detector switches, VOUT falls by a fraction alpha of each further volt of VDDL, because the pair's own imbalance then asks for more steering and the gap that the detector holds shrinks, and VOUT never rises above VDDL less the pass device's on-drop Ron I. The noise density is white plus 1/f above the loop's roll-off, and its rms is taken from 10 Hz to 100 kHz.
 
-The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state, vout and vref within 0.1 mV of the first run, and every other node that the second run does not read as exactly 0 V within 50 mV, because a node between two off devices is still settling on their leakage when the power-up ends. A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a change of a femtofarad moved the noise by up to 14% (see the design notes), and `make noise-perturbations` records the figure under such changes in `doc/noise_perturbations.md`. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
+The command bench `model` (`satreg/model_bench.py` with the decks in `benches/model/`) fits the parameters at each corner from the schematic's blocks: the bias block for I0 over temperature, with iref into the reference, itail into the OTA and ilim into the clamp, the reference alone for vref over temperature and current (and its .noise, to check that the resistors make noise), and the whole regulator for offset, line, load, dropout and noise. It then simulates the extracted core at the ends of both supply ranges with both loads at 0, 27 and 70 C, and at five temperatures from 0 to 70 C at the corner's supplies, among them the corner's own point, and prints the largest difference as `vout_error_mv`. The bench runs one ngspice process at a time, so signoff's job count bounds it. The whole regulator powers up once a temperature, through a 2.5 ms transient from zero that is the operating point of one `tran`, and then steps through its supply and load points, each held for 1 ms after a 10 us edge and read at the end of its hold. The bias block still takes one power-up a temperature and the reference alone a plain operating point. Every point is held to the generator's state check, each deck must print exactly as many points as its loops make, and a failed run or fit ends the bench with an error. The noise is taken in two runs. The first powers up through the same transient and prints every node, and the second starts from those nodes as nodesets, finds a plain operating point and runs `.noise` there. The bench requires both in the running state, vout and vref within 0.1 mV of the first run, and every other node that the second run does not read as exactly 0 V within 1 mV. Every node agreed within 0.1 uV at the three corners (the model bench's record in `make results`). A `.noise` taken straight after the transient used the npn13G2's small-signal values of the last time step, so a change of a femtofarad moved the noise by up to 14% (see the design notes), and `make noise-perturbations` records the figure under such changes in `doc/noise_perturbations.md`. `tests/test_model_fit.py` fits tables printed from a model of known parameters on the decks' own grids and gets the parameters back. Because the model is fitted on the schematic, a slip in the schematic that the drawn core does not share shows up as disagreement: the planted fault `rs_unit_skipped` writes the last unit of Rs from the wrong node in `ip/satreg_ref.spice`, so the schematic's Rs loses a unit while the drawn core keeps seven, and `model_agreement` reads 10.6 to 10.7 mV at the three corners (the fault stage of `signoff run signoff/satreg.toml` in `make check`).
 
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
