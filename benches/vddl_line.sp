@@ -1,12 +1,13 @@
-satreg output change for VDDL ramped from 0.75 to 3.3 V, at one load
+satreg output change for VDDL stepped from 0.75 to 3.3 V, at one load
 
-* Power-up with VDDL at 0.75 V, then a 40 ms ramp to 3.3 V and 1 ms held at
-* the top. The output rises further while VDDL moves, in proportion to its
-* rate. On the schematic at ss_cold and 5 uA that was 1.7 mV for a 3 ms ramp,
-* 0.55 mV for 10 ms and 0.13 mV for 40 ms.
+* Power-up with VDDL at 0.75 V held 3 ms, since the last 0.1 mV of the power-up
+* takes that long at ss_cold, then 0.85, 1.2, 2.0 and 3.3 V, each step in 10 us
+* and held 1 ms. The row is a static one, so the figure is the spread of the
+* settled levels. Each step kicks the output through the pass device's gate
+* overlap, and the kick is gone well within the hold.
 VH vddh_src 0 pwl(0 0 10u {vdd})
 RH vddh_src vddh 10k
-VL vddl_src 0 pwl(0 0 10u 0.75 2m 0.75 42m 3.3 43m 3.3)
+VL vddl_src 0 pwl(0 0 10u 0.75 3m 0.75 3.01m 0.85 4m 0.85 4.01m 1.2 5m 1.2 5.01m 2.0 6m 2.0 6.01m 3.3 7m 3.3)
 RL vddl_src vddl 1k
 
 .param iload=0.1u
@@ -20,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save v(vout) v(xdut.vref) i(vh) v(vddl)
-tran 2u 43m 0 40u
+tran 2u 7m 0 10u
 let vref = v(xdut.vref)
 let iddh = -i(vh)
 wrdata vddl_line.txt vout vref iddh vddl

@@ -22,8 +22,8 @@ LEVELS = [(1.9, 2.0), (2.4, 2.5), (2.9, 3.0), (3.4, 3.5), (3.9, 4.0)]
 # VDDH steps of the vddh_step bench in ms, up and down in 10 us, then up and down in 1 us
 VDDH_STEPS_MS = (2.0, 3.0, 4.0, 5.0)
 
-# VDDL of the vddl_line bench in ms, 0.75 V until 2 ms, then a ramp to 3.3 V held from 42 to 43 ms
-VDDL_RAMP_MS = (2.0, 42.0, 43.0)
+# Settled ends of the vddl_line bench's five VDDL levels, 0.75 V until 3 ms, then 0.85, 1.2, 2.0 and 3.3 V, each held 1 ms
+VDDL_LEVELS = [(2.9, 3.0), (3.9, 4.0), (4.9, 5.0), (5.9, 6.0), (6.9, 7.0)]
 
 # Cases of the takeover_stability bench, each load with VDDL 70 and 45 mV above the output
 TAKEOVER_GAPS_MV = (70, 45)
@@ -160,11 +160,8 @@ BENCHES = {
     "vddl_line": {
         "files": ["vddl_line.txt"],
         "columns": ["vout", "vref", "iddh", "vddl"],
-        "figures": ["dvout_mv", "settled_mv"],
-        "windows": {"before": (VDDL_RAMP_MS[0] - 0.1, VDDL_RAMP_MS[0]),
-                    "after": (VDDL_RAMP_MS[0], VDDL_RAMP_MS[2]),
-                    "settled": (VDDL_RAMP_MS[2] - 0.1, VDDL_RAMP_MS[2]),
-                    "state": [(VDDL_RAMP_MS[0] - 0.1, VDDL_RAMP_MS[0]), (VDDL_RAMP_MS[2] - 0.1, VDDL_RAMP_MS[2])]},
+        "figures": ["dvout_mv"],
+        "windows": {"levels": VDDL_LEVELS, "state": [VDDL_LEVELS[0], VDDL_LEVELS[-1]]},
     },
     "vddl_carrier": {
         "files": ["vddl_carrier.txt"],
@@ -285,12 +282,6 @@ def vddh_carrier(wave, windows):
     return [end, shift("vref", windows["end"]), end - shift("vout", windows["earlier"])]
 
 
-def vddl_line(wave, windows):
-    vout = wave["vout"]
-    settled = measure.mean_over(wave.scale, vout, windows["settled"]) - measure.mean_over(wave.scale, vout, windows["before"])
-    return [1e3 * measure.excursion(wave.scale, vout, windows["before"], windows["after"]), 1e3 * settled]
-
-
 def vddl_carrier(wave, windows):
     shift, vref_shift, last_rise = vddh_carrier(wave, windows)
     return [abs(shift), vref_shift, last_rise]
@@ -335,7 +326,7 @@ FIGURES = {
     "sequence": sequence,
     "vddh_step": vddh_step,
     "vddh_carrier": vddh_carrier,
-    "vddl_line": vddl_line,
+    "vddl_line": output_change,
     "vddl_carrier": vddl_carrier,
     "ripple": ripple,
     "vddl_rejection": vddl_rejection,

@@ -183,11 +183,11 @@ def vddh_carrier(folder, **state):
 
 
 def vddl_line(folder, **state):
-    # 0.6 V at VDDL 0.75 V, a peak 3.5 mV up at 10 ms of the ramp, settled 3 mV up at 3.3 V
-    vout = shape([0, 1.5, 1.6, 2.0, 10.0, 30.0, 42.0], [0.6, 0.5, 0.6, 0.6, 0.6035, 0.603, 0.603])
-    vddl = shape([0, 2.0, 42.0], [0.75, 0.75, 3.3])
-    write_wave(folder, "vddl_line.txt", 43.0, vout, vddl=vddl, **state)
-    return [("dvout_mv", 3.5), ("settled_mv", 3.0)]
+    # settled 0.6 V at VDDL 0.75 V and 0.6005 V at 3.3 V, kicks after the steps
+    vout = shape([0, 2.9, 3.0, 3.05, 3.3, 6.0, 6.05, 6.3, 7.0], [0.6, 0.6, 0.6, 0.61, 0.6002, 0.6002, 0.62, 0.6005, 0.6005])
+    vddl = shape([0, 3.0, 3.01, 6.0, 6.01, 7.0], [0.75, 0.75, 0.85, 2.0, 3.3, 3.3])
+    write_wave(folder, "vddl_line.txt", 7.0, vout, vddl=vddl, **state)
+    return [("dvout_mv", 0.5)]
 
 
 def vddl_carrier(folder, **state):
@@ -318,7 +318,7 @@ STATE_WINDOWS_MS = {
     "sequence": [(2.9, 3.0)],
     "vddh_step": [(1.9, 2.0), (5.9, 6.0)],
     "vddh_carrier": [(0.005, 0.010), (0.300, 0.310)],
-    "vddl_line": [(1.9, 2.0), (42.9, 43.0)],
+    "vddl_line": [(2.9, 3.0), (6.9, 7.0)],
     "vddl_carrier": [(0.005, 0.010), (0.300, 0.310)],
 }
 
@@ -455,8 +455,8 @@ def test_frequency_outside_sweep_fails(tmp_path):
 
 
 def test_vddl_line_short_run_fails(tmp_path):
-    write_wave(tmp_path, "vddl_line.txt", 42.0, 0.6, vddl=0.75)
-    assert_fails(run_post("vddl_line", tmp_path), "vddl_line.txt", "window 0.002 to 0.043 s", "lies outside the data")
+    write_wave(tmp_path, "vddl_line.txt", 6.95, 0.6, vddl=0.75)
+    assert_fails(run_post("vddl_line", tmp_path), "vddl_line.txt", "window 0.0069 to 0.007 s", "lies outside the data")
 
 
 def test_vddl_carrier_short_run_fails_even_when_dead(tmp_path):

@@ -56,26 +56,28 @@ def stability():
     return tables, expected
 
 
-def vddl_line(vref=0.6, end_ms=43.0):
-    # 0.6 V at VDDL 0.75 V, 0.6021 V at the ramp's peak and 0.6018 V held at 3.3 V
-    points = [0, 1.9, 2.0, 10.0, 30.0, 42.0, 42.9, 43.0]
-    vout = [0.6, 0.6, 0.6, 0.6021, 0.6019, 0.6018, 0.6018, 0.6018]
-    vddl = [0.75, 0.75, 0.75, 1.26, 2.535, 3.3, 3.3, 3.3]
+def vddl_line(vref=0.6, end_ms=7.0):
+    # settled levels 0.6000, 0.6001, 0.6003, 0.6002 and 0.6004 V at VDDL 0.75, 0.85, 1.2, 2.0 and 3.3 V,
+    # with a kick after each step
+    points = [0, 2.9, 3.0, 3.05, 3.3, 3.9, 4.0, 4.05, 4.3, 4.9, 5.0, 5.05, 5.3, 5.9, 6.0, 6.05, 6.3, 6.9, 7.0]
+    vout = [0.6, 0.6, 0.6, 0.603, 0.6001, 0.6001, 0.6001, 0.606, 0.6003, 0.6003, 0.6003, 0.61, 0.6002, 0.6002,
+            0.6002, 0.615, 0.6004, 0.6004, 0.6004]
+    vddl = [0.75, 0.75, 0.75, 0.85, 0.85, 0.85, 0.85, 1.2, 1.2, 1.2, 1.2, 2.0, 2.0, 2.0, 2.0, 3.3, 3.3, 3.3, 3.3]
     keep = [index for index, point in enumerate(points) if point <= end_ms]
     table = transient([points[index] for index in keep], vout=[vout[index] for index in keep],
                       vddl=[vddl[index] for index in keep], vref=vref, iddh=45e-9)
-    return {"vddl_line.txt": table}, [("dvout_mv", 2.1), ("settled_mv", 1.8)]
+    return {"vddl_line.txt": table}, [("dvout_mv", 0.4)]
 
 
 def vddl_line_dead():
-    # the reference has fallen to 0.3 V by the end of the ramp
-    tables, _ = vddl_line(vref=[0.6, 0.6, 0.6, 0.6, 0.6, 0.3, 0.3, 0.3])
-    return tables, [("dvout_mv", math.nan), ("settled_mv", math.nan)]
+    # the reference has fallen to 0.3 V by the last level
+    tables, _ = vddl_line(vref=[0.6] * 15 + [0.3] * 4)
+    return tables, [("dvout_mv", math.nan)]
 
 
 def vddl_line_short():
-    tables, _ = vddl_line(end_ms=42.0)
-    return tables, "window 0.002 to 0.043 s lies outside the data"
+    tables, _ = vddl_line(end_ms=6.9)
+    return tables, "window 0.0069 to 0.007 s lies outside the data"
 
 
 def vddl_carrier():
