@@ -126,7 +126,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - Takeover window against the output's spread at ss, 0 C and VDDL 0.75 V. A sample 3 sigma high leaves about 90 mV between VDDL and VOUT, where 1 to 2% of the tail is already steered.
      - serious
      - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C. Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within {VLM} mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
-     - The project's own rows ``vddl_line`` and ``vddl_line_mismatch`` (VDDL ramped from 0.75 to 3.3 V, 0.1 and 5 uA, 20 samples at every corner, at most 1 mV), on the extracted core.
+     - The project's own rows ``vddl_line`` and ``vddl_line_mismatch`` (VDDL stepped from 0.75 to 3.3 V, the spread of the settled levels, 0.1 and 5 uA, 20 samples at every corner, at most 1 mV), on the extracted core.
    * - 24
      - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
      - serious

@@ -448,7 +448,7 @@ ROWS = {
     "vddh_carrier_shift": ("Output shift with 50 mV pp at 10 MHz added on the VDDH pin", ".2f"),
     "injector": ("Current of a correct injector at the drawn one's voltages, after a 1 ms VDDH ramp", ".4f"),
     "injector_fast": ("Current of a correct injector at the drawn one's voltages, after a 10 us VDDH ramp", ".4f"),
-    "vddl_line": ("Output change while VDDL ramps from 0.75 to 3.3 V in 40 ms, 0.1 and 5 uA", ".2f"),
+    "vddl_line": ("Output change for VDDL stepped from 0.75 to 3.3 V, settled levels, 0.1 and 5 uA", ".2f"),
     "vddl_line_mismatch": ("Output change while VDDL ramps from 0.75 to 3.3 V, 20 mismatch samples a corner", ".2f"),
     "vddl_rejection": ("Worst gain from VDDL to the output from 10 Hz to 3 GHz, VDDL at least 0.85 V", ".1f"),
     "vddl_rejection_low": ("Worst gain from VDDL to the output from 10 Hz to 3 GHz, VDDL at 0.75 V", ".1f"),
