@@ -5,12 +5,12 @@ copy of the tracked files under WORK with one edit, run with signoff sim on the 
 """
 
 import json
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from project_copy import copy_tree
+
 
 XCFF = "XCFF cff rtop cap_cmim w=7u l=7u"
 CASES = [
@@ -20,15 +20,6 @@ CASES = [
     ("XCFF 6.93u by 7u", ("ip/satreg_bias.spice", XCFF, "XCFF cff rtop cap_cmim w=6.93u l=7u")),
     ("reltol 1e-5", ("signoff/satreg.toml", "reltol=1e-4", "reltol=1e-5")),
 ]
-
-
-def copy_tree(target):
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    if target.exists():
-        shutil.rmtree(target)
-    for name in files:
-        (target / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target / name)
 
 
 def run_case(work, index, edit):

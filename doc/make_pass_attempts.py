@@ -6,12 +6,12 @@ schematic at every corner.
 """
 
 import csv
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from project_copy import copy_tree
+
 
 PASS = "XMP VDDL vg VOUT VSS sg13_hv_nmos w=150u l=1.5u ng=15"
 CC = "XCC vg VSS cap_cmim w=52u l=52u"
@@ -24,15 +24,6 @@ CASES = [
 ROWS = [("vddl_rejection", "dB", max), ("vddl_rejection_low", "dB", max), ("startup", "%", max),
         ("takeover_stability", "deg", min)]
 BENCHES = ["vddl_rejection", "startup", "takeover_stability"]
-
-
-def copy_tree(target):
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.split()
-    if target.exists():
-        shutil.rmtree(target)
-    for name in files:
-        (target / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, target / name)
 
 
 def run_case(work, index, edit):
