@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 9
      - Pass-gate headroom at ss_cold and 5 uA. With the body effect the pass VGS is large and little is left below the OTA's swing.
      - minor
-     - Pass device of 200 um at the minimum HV length, in weak inversion up to 5 uA.
+     - Pass device of 200 um at the minimum HV length, in weak inversion up to 5 uA. For the VDDL rejection of entry 24 it is now 150 um by 1.5 um, about IC 1.3 at 5 uA, and vg at ss_cold and 5 uA sits at about 1.46 V (trial decks on the schematic, not kept), still under the OTA's swing.
      - ``load`` at ss_cold (VDDL 0.75 V). The runs at 1.8 V across the crossings belong to the corner work.
    * - 10
      - OTA headroom. A cascoded tail needs two saturation voltages, and input wells on VDDH add body effect.
@@ -70,7 +70,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 12
      - Brown-out. VDDL sags just under the output for 1 ms and returns in 1 us. vg winds up to the replica clamp's trip, and the output then overshoots by about n VT ln(I_trip / I_load), 274 mV at ff_hot and 0.1 uA in a review deck on the first cut, which was not kept. No bench reached the case.
      - serious
-     - A small PMOS beside the OTA's reference input, with its gate on VDDL, makes the loop regulate to just under VDDL in dropout instead of winding up. The overshoot fell to at most 47 mV, at ff_hot. The design note on the brown-out has the numbers.
+     - A small PMOS beside the OTA's reference input, with its gate on VDDL, makes the loop regulate to just under VDDL in dropout instead of winding up. The overshoot fell to at most 47 mV, at ff_hot. The design note on the brown-out has the numbers. The detector of entry 23 has since replaced the PMOS, and the row still runs on it.
      - The project's own row ``brownout`` (at most 150 mV) at every corner, both loads, and at every crossing.
    * - 13
      - The comments and README gave the clamp trip as 50 uA, while it spans about 20 uA at ss_cold to 325 uA at ff_hot.
