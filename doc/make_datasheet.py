@@ -83,8 +83,12 @@ def read_table(path):
         if cells is None or len(cells) != len(TABLE_COLUMNS):
             raise DatasheetError(f"{path}: line {number} can't be read: {line.strip()}")
         row = dict(zip(TABLE_COLUMNS, cells))
+        # A row whose runs gave no value at all points keeps its status and no figures
+        unmeasured = row["Status"].startswith("not measured") and not any(row[key] for key in ("Worst", "Least", "Greatest", "Where"))
         for key in ("Worst", "Least", "Greatest"):
-            row[key] = number_of(row[key], f"{path}: line {number}, {key}")
+            row[key] = None if unmeasured else number_of(row[key], f"{path}: line {number}, {key}")
+        if unmeasured:
+            row["Where"] = "no run gave a value at every point"
         for key in ("Row", "Limit", "Unit", "Where", "Status"):
             if not row[key]:
                 raise DatasheetError(f"{path}: line {number} has no {key}")
@@ -485,6 +489,8 @@ def limit_text(row):
 
 
 def worst_text(row):
+    if row["Worst"] is None:
+        return "not measured"
     return f"{figure(row)} {row['Unit']} ({row['Where']})"
 
 
@@ -694,6 +700,8 @@ def find_row(rows, name):
     found = [row for row in rows if row["Name"] == name]
     if not found:
         raise DatasheetError(f"no row {name} in the extracted table")
+    if found[0]["Worst"] is None:
+        raise DatasheetError(f"row {name} of the extracted table was not measured")
     return found[0]
 
 

@@ -61,6 +61,35 @@ def test_table_worst_not_a_number(tmp_path):
         make_datasheet.read_table(path)
 
 
+UNMEASURED = ("| Highest load for which the output stays within 10 mV of its value at 5 uA, over fixed-seed mismatch samples "
+              "(transistors) | at least 10 |  | uA |  |  |  | not measured |\n")
+
+
+def test_table_unmeasured_row_is_kept_and_shown(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + UNMEASURED)
+    row = make_datasheet.read_table(path)[2]
+    assert row["Worst"] is None and row["Status"] == "not measured"
+    assert make_datasheet.worst_text(row) == "not measured"
+
+
+def test_unmeasured_row_gives_no_figure_for_the_text(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + UNMEASURED)
+    rows = make_datasheet.read_table(path)
+    for row, name in zip(rows, ("iq", "tc", "clamp_trip_mismatch")):
+        row["Name"] = name
+    with pytest.raises(DatasheetError, match="was not measured"):
+        make_datasheet.find_row(rows, "clamp_trip_mismatch")
+
+
+def test_table_with_a_status_but_no_worst_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("| 41.685 | nA | tt | 41.685 | 41.685 | met |", "|  | nA | tt | 41.685 | 41.685 | not measured |"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        make_datasheet.read_table(path)
+
+
 def test_table_wrong_header(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE.replace("| Worst |", "| Value |"))

@@ -87,31 +87,38 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 <!-- results: written by doc/make_datasheet.py -->
 | Row | Figure | Limit | Extracted, worst | Schematic, worst | Status (extracted) |
 |---|---|---|---|---|---|
-| `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met |
+| `iq` | Quiescent current from VDDH at 2.5 V and 27 C | at most 100 nA | 43.8 nA (tt), extracted | 43.8 nA (tt), schematic | met |
 | `vout` | Output voltage at 27 C, 0.1 and 5 uA, untrimmed | at least 0.55, at most 0.65 V | 0.605 V (ff_hot temp=27), extracted | 0.605 V (ff_hot temp=27), schematic | met |
-| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.619 V (ff_hot temp=27 sample 12), extracted | 0.591 V (ss_cold temp=27 sample 13), schematic | met |
-| `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.26 mV (ff_hot), extracted | 0.40 mV (ff_hot), schematic | met |
-| `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.63 mV (ss_cold), extracted | 0.58 mV (ss_cold), schematic | met |
-| `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -58.5 dB (ff_hot), extracted | -64.4 dB (ff_hot), schematic | met |
-| `droop` | Droop on a 0.1 to 5 uA load step with 1 us edges | at most 150 mV | 124 mV (ff_hot), extracted | 124 mV (ff_hot), schematic | met |
-| `startup` | Output error 2 ms after a 10 us VDDH ramp | at most 1 % | 0.00016 % (ss_cold), extracted | 0.00014 % (ss_cold), schematic | met |
-| `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.10 mV (tt), extracted | 0.10 mV (tt), schematic | met |
-| `function` | Output less reference after power-up, at every corner | at most 10 mV | 4.38 mV (ss_cold), extracted | 4.40 mV (ss_cold), schematic | met |
-| `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 70.2 deg (ff_hot), extracted | 70.8 deg (ff_hot), schematic | met |
-| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.054 % (ss_cold), extracted | 0.180 % (ss_cold), schematic | met |
-| `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.29 mV (ff_hot), model against extracted | 0.29 mV (ff_hot), model against schematic | met |
+| `vout_mismatch` | Output voltage at 27 C, 20 mismatch samples a corner | at least 0.55, at most 0.65 V | 0.615 V (ff_hot temp=27 sample 17), extracted | 0.611 V (ff_hot temp=27 sample 19), schematic | met |
+| `line` | Output change for VDDH from 1.8 to 3.3 V at 5 uA | at most 4 mV | 0.27 mV (ff_hot), extracted | 0.41 mV (ff_hot), schematic | met |
+| `load` | Output change for a load from 0.1 to 5 uA at VDDL 0.75 V | at most 5 mV | 0.20 mV (ss_cold), extracted | 0.20 mV (ss_cold), schematic | met |
+| `ripple` | Rejection of VDDL ripple at 915 MHz | at most -40 dB | -74.4 dB (tt), extracted | -77.8 dB (tt), schematic | met |
+| `droop` | Droop on a 0.1 to 5 uA load step with 1 us edges | at most 150 mV | 122 mV (ff_hot), extracted | 122 mV (ff_hot), schematic | met |
+| `startup` | Output error 2 ms after a 10 us VDDH ramp | at most 1 % | 0.00158 % (ss_cold), extracted | 0.00107 % (ss_cold), schematic | met |
+| `function_typical` | Output less reference after power-up, at tt | at most 10 mV | 0.11 mV (tt), extracted | 0.11 mV (tt), schematic | met |
+| `function` | Output less reference after power-up, at every corner | at most 10 mV | 0.18 mV (ss_cold), extracted | 0.17 mV (ss_cold), schematic | met |
+| `stability` | Phase margin of the loop at 0.1 and 5 uA | at least 45 deg | 72.4 deg (ff_hot), extracted | 72.8 deg (ff_hot), schematic | met |
+| `bias_start` | Reference error 200 us after a 1 ms VDDH ramp | at most 1 % | 0.094 % (tt), extracted | 0.051 % (tt), schematic | met |
+| `model_agreement` | Model less the core, 0 to 70 C and the supply ends | at most 3 mV | 0.27 mV (ff_hot), model against extracted | 0.27 mV (ff_hot), model against schematic | met |
 | `tc` | Temperature coefficient of the output from 0 to 70 C, stretch | at least -2.5, at most -1.5 mV/C | -1.482 mV/C (ff_hot), model | -1.482 mV/C (ff_hot), model | missed (stretch) |
-| `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 41.7 nA (tt), extracted | 41.7 nA (tt), schematic | met (stretch) |
-| `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.640 V (ss_cold), extracted | 0.640 V (ss_cold), schematic | met |
-| `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 30.1 mV (ff_hot), extracted | 32.5 mV (ff_hot), schematic | met |
-| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 5.4 mV (ff_hot temp=70 sample 3), extracted | 7.9 mV (ff_hot temp=70 sample 19), schematic | met |
-| `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 108 mV (ff_hot), extracted | 108 mV (ff_hot), schematic | met |
-| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 20.1 uA (ss_cold), extracted | 20.1 uA (ss_cold), schematic | met |
-| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 14.2 uA (ss_cold sample 5), extracted | 14.2 uA (ss_cold sample 11), schematic | met |
-| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.366 % (tt sample 13), extracted | 0.319 % (ss_cold sample 19), schematic | met |
-| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.00000065 % (ss_cold), extracted | 0.0000013 % (ff_hot), schematic | met |
-| `vddh_step` | Output excursion for VDDH steps between 1.8 and 3.3 V, up and down, in 10 us and in 1 us | at most 20 mV | 10.9 mV (tt), extracted | 11.4 mV (ss_cold), schematic | met |
-| `vddh_carrier_shift` | Output shift with 50 mV pp at 10 MHz added on the VDDH pin | at most 1 mV | 0.18 mV (ff_hot), extracted | 0.13 mV (ff_hot), schematic | met |
+| `iq_stretch` | Quiescent current from VDDH at 2.5 V and 27 C, stretch | at most 50 nA | 43.8 nA (tt), extracted | 43.8 nA (tt), schematic | met (stretch) |
+| `sequence_peak` | Highest output with VDDL 1 ms late and a 10 us dip to 0.4 V | at most 0.9 V | 0.644 V (ss_cold), extracted | 0.644 V (ss_cold), schematic | met |
+| `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 1.7 mV (ff_hot), extracted | 2.0 mV (ff_hot), schematic | met |
+| `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 48.6 mV (ff_hot temp=70 sample 6), extracted | 28.4 mV (ff_hot temp=70 sample 2), schematic | met |
+| `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 107 mV (ff_hot), extracted | 107 mV (ff_hot), schematic | met |
+| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 21.3 uA (ss_cold), extracted | 21.4 uA (ss_cold), schematic | met |
+| `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 20.2 uA (ss_cold sample 10), extracted | not measured, schematic | met |
+| `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.372 % (tt sample 11), extracted | 0.331 % (tt sample 8), schematic | met |
+| `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.0000031 % (ss_cold), extracted | 0.00000036 % (ff_hot), schematic | met |
+| `vddh_step` | Output excursion for VDDH steps between 1.8 and 3.3 V, up and down, in 10 us and in 1 us | at most 20 mV | 11.1 mV (tt), extracted | 12.4 mV (ss_cold), schematic | met |
+| `vddh_carrier_shift` | Output shift with 50 mV pp at 10 MHz added on the VDDH pin | at most 1 mV | 0.21 mV (ff_hot), extracted | 0.15 mV (ff_hot), schematic | met |
+| `carrier_shift` | Output shift with 200 mV pp at 10 MHz added on the VDDL pin at 0.75 V | at most 1 mV | 0.10 mV (ff_hot vddl=0.75), extracted | 0.14 mV (ff_hot vddl=0.75), schematic | met |
+| `takeover_stability` | Phase margin of the loop with VDDL 70 and 45 mV above the output | at least 45 deg | 61.2 deg (tt), extracted | 63.1 deg (tt), schematic | met |
+| `vddl_rejection` | Worst gain from VDDL to the output from 10 Hz to 3 GHz, VDDL at least 0.85 V | at most -40 dB | -36.9 dB (ss_cold iload=5u), extracted | -36.7 dB (ss_cold iload=5u), schematic | missed |
+| `vddl_rejection_low` | Worst gain from VDDL to the output from 10 Hz to 3 GHz, VDDL at 0.75 V | at most -30 dB | -29.0 dB (ss_cold iload=5u vddl=0.75 vddl_min=0.75), extracted | -29.0 dB (ss_cold iload=5u vddl=0.75 vddl_min=0.75), schematic | missed |
+| `vddl_line` | Output change for VDDL stepped from 0.75 to 3.3 V, settled levels, 0.1 and 5 uA | at most 1 mV | 0.003 mV (ff_hot iload=5u), extracted | 0.003 mV (ff_hot iload=5u), schematic | met |
+| `vddl_line_mismatch` | Output change for VDDL stepped from 0.75 to 3.3 V, 20 mismatch samples a corner | at most 1 mV | 0.003 mV (ff_hot iload=5u sample 17), extracted | 0.003 mV (ff_hot iload=5u sample 7), schematic | met |
+| `function_mismatch` | Output less reference after power-up, 20 mismatch samples a corner | at most 10 mV | 4.34 mV (ss_cold sample 1), extracted | 4.49 mV (ss_cold sample 5), schematic | met |
 | `injector` | Current of a correct injector at the drawn one's voltages, after a 1 ms VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 | `injector_fast` | Current of a correct injector at the drawn one's voltages, after a 10 us VDDH ramp | at most 0.05 nA | 0.0029 nA (ff_hot), extracted | 0.0029 nA (ff_hot), schematic | met |
 <!-- end of results -->
@@ -135,9 +142,9 @@ The command bench `model` (`satreg/model_bench.py` with the decks in `benches/mo
 <!-- model: written by doc/make_datasheet.py -->
 | Corner | vout_error_mv | tc_mv_per_c | Noise, 10 Hz to 100 kHz |
 |---|---|---|---|
-| tt | 0.205 | -1.491 | 165 uV rms |
-| ss_cold | 0.130 | -1.485 | 138 uV rms |
-| ff_hot | 0.289 | -1.481 | 182 uV rms |
+| tt | 0.129 | -1.491 | 160 uV rms |
+| ss_cold | 0.108 | -1.485 | 147 uV rms |
+| ff_hot | 0.266 | -1.482 | 175 uV rms |
 <!-- end of model -->
 
 These figures are from the model bench of the extracted run of `make results` (`signoff sim signoff/satreg.toml model` at the three corners, in `build/results/extracted`). The temperature coefficient is taken at the corner's VDDH, VDDL 1.2 V and 1 uA, and misses the stretch window of -2.5 to -1.5 mV/C by 0.009, 0.015 and 0.018 mV/C at tt, ss_cold and ff_hot (model, -1.4914, -1.4853 and -1.4815 mV/C). At a fixed output it does not depend on how the output is split between VBE and I0 Rs, so we kept the specified rhigh R, and the design notes give the study.
