@@ -100,7 +100,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 18
      - With VDDL 1 ms late, the dropout device holds vg near 0.1 V instead of the clamp's 0.66 V, so the output reaches 1% of its value later. With VDDL 1 ms after VDDH it settles within 1% 1.21 ms after VDDL's edge at ss_cold and 0.1 uA on the extracted core and 1.19 ms on the schematic, against 0.63 ms for the first cut in a review deck that was not kept.
      - minor
-     - None, since no row is near its limit. The design note no longer says that a late VDDL benefits. With the detector of entry 23, which pulls vg down while VDDL is missing, the output settles within 1% {LV} ms after VDDL's edge (``late_vddl`` on the present core, extracted).
+     - None, since no row is near its limit. The design note no longer says that a late VDDL benefits. With the detector of entry 23, which pulls vg down while VDDL is missing, the output settles within 1% 1.00 ms after VDDL's edge (``late_vddl`` on the present core, extracted).
      - ``sequence`` at every corner. The settling time from ``late_vddl`` (``signoff sim benches/review.toml late_vddl --corner ss_cold``, extracted and with ``--schematic``).
    * - 19
      - The documents described a sharper takeover than the circuit has. At ss and 0 C with 5 uA the review's decks, which were not kept, found the output already 2.8 mV low at VDDL 0.75 V and 9.4 mV low at 0.70 V.
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 20
      - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks, which were not kept, gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. With VDDL at 0.75 V and 5 uA at ss_cold the output follows at 0.110 V/V (-19.2 dB) at 10 and 100 Hz on the extracted core, and at -19.2 dB on the schematic as well (entry 28), so the review's schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
      - minor
-     - The takeover detector of entry 23 replaced the dropout device. At ss_cold with VDDL at 0.75 V and 5 uA the output now follows VDDL at -72 dB at 10 Hz (``vddl_rejection_low`` of ``make results``, extracted), and the output at 0.75 V is within {VL} mV of its value at 3.3 V.
+     - The takeover detector of entry 23 replaced the dropout device. At ss_cold with VDDL at 0.75 V and 5 uA the output now follows VDDL at -72 dB at 10 Hz (``vddl_rejection_low`` of ``make results``, extracted), and the output at 0.75 V is within 0.003 mV of its value at 3.3 V.
      - ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low`` at every corner, on the extracted core.
    * - 21
      - Down-step of the planned output step, 0.75 to 0.6 V, at 0.1 and 5 uA. A limit on vg leaves the pass device carrying the whole light load, a replica spreads too far over the corners, and the OTA alone slews Cc too slowly, so the output undershoots by 30 to 200 mV.
@@ -120,12 +120,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 22
      - Stability in the takeover. A VDDL detector that steers the tail has up to three times the pair's gain across its transition, which can take the phase margin from 70 to about 35 to 43 degrees. ``stability`` breaks only VSENSE and runs where the detector is off.
      - serious
-     - The detector reads VSENSE, so it sits inside the loop that ``stability`` breaks. Its slope adds to the pair's just below its switching point, which in trial decks on the schematic (not kept) left 45.2 degrees at ff_hot and 0.1 uA with VDDL 80 mV above the output when XMS could take 2 I0. XMS now takes at most 1.25 I0 and the NMOS mirror copies half the VSENSE side, which halves the slope at the onset. The margin is at least {TS} degrees at the four cases of every corner (``takeover_stability`` of ``make results``, extracted) and {TSX} degrees over the crossings.
+     - The detector reads VSENSE, so it sits inside the loop that ``stability`` breaks. Its slope adds to the pair's just below its switching point, which in trial decks on the schematic (not kept) left 45.2 degrees at ff_hot and 0.1 uA with VDDL 80 mV above the output when XMS could take 2 I0. XMS now takes at most 1.25 I0 and the NMOS mirror copies half the VSENSE side, which halves the slope at the onset. The margin is at least 61.2 degrees at the four cases of every corner (``takeover_stability`` of ``make results``, extracted) and 62.4 degrees over the crossings.
      - The project's own row ``takeover_stability`` (VDDL 70 and 45 mV above the output, 0.1 and 5 uA, at least 45 degrees) at every corner, and at every crossing of corner, temperature and VDDH in ``make crossings``.
    * - 23
      - Takeover window against the output's spread at ss, 0 C and VDDL 0.75 V. A sample 3 sigma high leaves about 90 mV between VDDL and VOUT, where 1 to 2% of the tail is already steered.
      - serious
-     - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C. Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within {VLM} mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
+     - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C. Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within 0.0034 mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
      - The project's own rows ``vddl_line`` and ``vddl_line_mismatch`` (VDDL stepped from 0.75 to 3.3 V, the spread of the settled levels, 0.1 and 5 uA, 20 samples at every corner, at most 1 mV), on the extracted core.
    * - 24
      - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
@@ -145,7 +145,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 27
      - Carrier ripple rectified in the dropout devices. At ss_cold, VDDL 0.75 V and 5 uA, 196 mV pp at 10 MHz on VDDL pulls the output down by 8.2 mV, because the devices already conduct and their mean current grows with the ripple.
      - serious
-     - The dropout devices are gone. The detector's pair sees VDDL through an RC of about 1 MOhm and 0.6 pF (a corner near 150 kHz), so the carrier is averaged before the exponential pair, and at the bottom of VDDL's range the detector is off. With 200 mV pp at 10 MHz on the VDDL pin at 0.75 V the output moves by at most {CS} mV (``carrier_shift`` of ``make results``, extracted), and by {CSL} mV at 0.1 uA at ss_cold (``signoff sim benches/review.toml vddl_carrier_light --corner ss_cold --at vddl=0.75``, extracted). What is left comes from the pass device itself, whose mean current falls in the ripple's troughs until the loop lifts vg.
+     - The dropout devices are gone. The detector's pair sees VDDL through an RC of about 1 MOhm and 0.6 pF (a corner near 150 kHz), so the carrier is averaged before the exponential pair, and at the bottom of VDDL's range the detector is off. With 200 mV pp at 10 MHz on the VDDL pin at 0.75 V the output moves by at most 0.10 mV (``carrier_shift`` of ``make results``, extracted), and by 0.08 mV at 0.1 uA at ss_cold, still moving by 0.24 mV over the last 100 us of its 300 us (``signoff sim benches/review.toml vddl_carrier_light --corner ss_cold --at vddl=0.75``, extracted). What is left comes from the pass device itself, whose mean current falls in the ripple's troughs until the loop lifts vg.
      - The project's own row ``carrier_shift`` (VDDL 0.75 V, 5 uA, at most 1 mV) at every corner, on the extracted core, and the review deck ``vddl_carrier_light`` at 0.1 uA.
    * - 28
      - The extracted core follows VDDL at 0.110 V/V (-19.2 dB) at 10 and 100 Hz at ss_cold, VDDL 0.75 V and 5 uA, and at -25.5 to -27.4 dB from 7 to 30 kHz (``vddl_gain`` at ss_cold, extracted, the kHz figures from its sweep). Entry 20 understated it.
@@ -155,7 +155,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 29
      - Function under mismatch at ss_cold and VDDL 0.75 V. Over 6 samples of the extracted core the output sat 0.27 to 7.98 mV under vref, against the row's 10 mV, and no row combines 0 C, VDDL 0.75 V and mismatch.
      - moderate
-     - As entry 27. With the detector off at VDDL 0.75 V the output sits within {FM} mV of vref over 20 samples at every corner (``function_mismatch`` of ``make results``, extracted).
+     - As entry 27. With the detector off at VDDL 0.75 V the output sits within 4.34 mV of vref over 20 samples at every corner (``function_mismatch`` of ``make results``, extracted). The largest are samples whose OTA offset holds them about 4 mV off at every corner, so the VDDL level no longer matters.
      - The project's own row ``function_mismatch`` (20 samples at every corner, at most 10 mV), on the extracted core.
    * - 30
      - VDDH step on the extracted core at ff_hot. The output moved by 10.8 mV against 4.7 mV on the schematic, and vref kicked by 22.9 mV against 12.4 mV, because the extracted couplings moved the null that XCFF was sized for on the schematic.
@@ -165,7 +165,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 31
      - 915 MHz rejection falls from -64.4 dB on the schematic to -58.5 dB extracted, because 14.2 fF of wiring couple VDDL to VOUT.
      - minor
-     - The pass device was redrawn with its VDDL strap above it and its VOUT strap below it, and no VDDL wire runs beside a VOUT or VSENSE wire. The extracted core holds 3.05 fF from VDDL to VOUT, most of it inside the device (``signoff extract signoff/satreg_core.toml``), and the 915 MHz rejection is {RP} dB at worst (``ripple`` of ``make results``, extracted).
+     - The pass device was redrawn with its VDDL strap above it and its VOUT strap below it, and no VDDL wire runs beside a VOUT or VSENSE wire. The extracted core holds 3.05 fF from VDDL to VOUT, most of it inside the device (``signoff extract signoff/satreg_core.toml``), and the 915 MHz rejection is -74.4 dB at worst (``ripple`` of ``make results``, extracted).
      - ``ripple`` at every corner, on the extracted core.
    * - 32
      - Carrier ripple on VDDH rectified through XCFF. At tt with 50 mV pp at 10 MHz added on the VDDH pin and 5 uA, XCFF put 57% of the pin's ripple on the top of R, where M2 rectifies it, and vref rose by 5 to 8 mV at the three corners, still rising after 70 us. 200 mV pp lifted the output by 82 mV.

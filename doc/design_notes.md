@@ -138,7 +138,7 @@ Rows: the model's noise, in the datasheet.
 
 The output noise moved by up to 14% when XCFF or a few femtofarads of wiring were changed by 1%, with every node of the operating point the same to seven digits (entry 36 of the review table). In a study on copies of the project, whose runs were not kept, the model bench's noise moved the same way, and ngspice's per-device noise summary showed that only the reference diode XQ1 moved, and with it every device of the generator by one factor. ngspice 45's VBIC model, which the kit uses for the npn13G2, adds the companion conductance of each junction capacitance for the present time step to the small-signal conductances that it stores during a transient, and the set-up of .ac and .noise does not store them again. After `optran` the diode's gpi therefore followed the length of the last time step, which any change in the circuit or in reltol moves. The smallest deck that shows it is `benches/review/vbic_noise.sp`, XQ1 alone at 8 nA (`signoff sim benches/review.toml vbic_noise --corner tt --schematic`). After a plain op the diode's gpi is 5.7e-10 S and the noise at its base 167.6 nV/rtHz at 1 kHz, the shot noise of 8 nA across its small-signal resistance. After optran with 10 ns steps the same op gives 4.8e-7 S and 49.3 nV/rtHz. The model bench's reference deck checks that the kit's rhigh units make their noise.
 
-The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. In the model bench of `make results` (schematic, and the same on the extracted run) the largest change was 0.1 uV at tt and ss_cold. At ff_hot it was 16.9 mV, on the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, and every other node of that run's two outputs agreed within 0.1 uV. A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. With the dropout device gone every node agreed within 0.1 uV at all three corners (the model bench's record, extracted, before `make results`), so the tolerance on other nodes is 1 mV again. With the two runs, `make noise-perturbations` (`doc/noise_perturbations.md`) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, but those benches were not run with two passes, so that was not checked.
+The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. In the model bench of `make results` (schematic, and the same on the extracted run) the largest change was 0.1 uV at tt and ss_cold. At ff_hot it was 16.9 mV, on the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, and every other node of that run's two outputs agreed within 0.1 uV. A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. With the dropout device gone every node agreed within 0.1 uV at all three corners (the model bench's record in `make results`, schematic and extracted), so the tolerance on other nodes is 1 mV again. With the two runs, `make noise-perturbations` (`doc/noise_perturbations.md`) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, but those benches were not run with two passes, so that was not checked.
 
 ### Model bench too slow for CI
 
@@ -161,6 +161,8 @@ Rows: every transient row, and `make crossings`.
 `function` at ff with 0 C, VDDH 3.3 V and VDDL 0.75 V stopped at 0.485 ms with "timestep too small" on the reference transistor, in steady operation. A 100 ms VDDH ramp at tt and ss_cold stopped the same way at 27 and 44 ms, just as the generator took off. In both cases the step had grown to its ceiling (10 and 100 us) while the truncation estimate of the npn13G2's charges stayed small, because at nA its junction charges are a few fC. When the reference drifted or the generator's regenerative start set in, the next step missed by so much that each retry cut it by eight until it hit the floor. Changing chgtol, abstol or reltol did not help, and neither did trapezoidal integration. A tighter voltage tolerance (vntol 0.1 uV) cured the first case but not the ramp, and a smaller step ceiling cured the ramp at several times the run time. The option `trtol=1` (default 7) makes the step control trust its truncation estimate instead of discounting it sevenfold, and it cured both cases at no cost in run time. It is now in every simulation.
 
 An earlier stall had a different cause. `output` and `bias_start` at tt stopped at about 0.44 ms of the 1 ms VDDH ramp while vref was rising through 0.5 V, because the default `chgtol` of 1e-14 C is larger than the charge on most nodes of a circuit that runs on nA and fF. Every simulation runs with `chgtol=1e-18` and `abstol=1e-14`, and the diode keeps `selft=0` because its self-heating is negligible at 8 nA.
+
+On the detector core, the schematic run of `clamp_trip_mismatch` in `make results` lost one of its 60 runs: the `trip` deck at tt, sample 5, stopped with "timestep too small" at 6.7 us of the VDDH ramp, on the thermal node of Rs's last rhigh unit. The extracted run of the same row measured all 60 samples, and no other run of `make results` or `make crossings` stopped. The row stands as not measured on the schematic in `doc/results.md`. Its cause was not looked into further.
 
 ### Operating point in the zero-current state
 
