@@ -190,6 +190,6 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 36
      - The output noise is not reproducible. On the extracted core a 1% change of XCFF, a few femtofarads of wiring or reltol 1e-5 moved the noise at 1 kHz between 2.16 and 2.47 uV/rtHz, with the same operating point.
      - moderate
-     - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and ``make noise-perturbations`` (``doc/noise_perturbations.md``) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. A study on copies of the project, whose runs were not kept, did not reproduce the review's 2.08 uV/rtHz with XCFF at 5.9 um, and found its 3.6 fF wiring capacitor between VSS and xr, not the middle of R.
+     - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and ``make noise-perturbations`` (``doc/noise_perturbations.md``) gave 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. On the detector core it gives 159.581 uV as drawn and 159.580 to 159.583 uV under the same changes, again a spread of 0.002%. A study on copies of the project, whose runs were not kept, did not reproduce the review's 2.08 uV/rtHz with XCFF at 5.9 um, and found its 3.6 fF wiring capacitor between VSS and xr, not the middle of R.
      - The model bench's noise run at every corner, ``make noise-perturbations``, and ``vbic_noise`` of ``benches/review.toml``.
 

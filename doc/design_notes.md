@@ -138,7 +138,7 @@ Rows: the model's noise, in the datasheet.
 
 The output noise moved by up to 14% when XCFF or a few femtofarads of wiring were changed by 1%, with every node of the operating point the same to seven digits (entry 36 of the review table). In a study on copies of the project, whose runs were not kept, the model bench's noise moved the same way, and ngspice's per-device noise summary showed that only the reference diode XQ1 moved, and with it every device of the generator by one factor. ngspice 45's VBIC model, which the kit uses for the npn13G2, adds the companion conductance of each junction capacitance for the present time step to the small-signal conductances that it stores during a transient, and the set-up of .ac and .noise does not store them again. After `optran` the diode's gpi therefore followed the length of the last time step, which any change in the circuit or in reltol moves. The smallest deck that shows it is `benches/review/vbic_noise.sp`, XQ1 alone at 8 nA (`signoff sim benches/review.toml vbic_noise --corner tt --schematic`). After a plain op the diode's gpi is 5.7e-10 S and the noise at its base 167.6 nV/rtHz at 1 kHz, the shot noise of 8 nA across its small-signal resistance. After optran with 10 ns steps the same op gives 4.8e-7 S and 49.3 nV/rtHz. The model bench's reference deck checks that the kit's rhigh units make their noise.
 
-The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. In the model bench of `make results` (schematic, and the same on the extracted run) the largest change was 0.1 uV at tt and ss_cold. At ff_hot it was 16.9 mV, on the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, and every other node of that run's two outputs agreed within 0.1 uV. A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. With the dropout device gone every node agreed within 0.1 uV at all three corners (the model bench's record in `make results`, schematic and extracted), so the tolerance on other nodes is 1 mV again. With the two runs, `make noise-perturbations` (`doc/noise_perturbations.md`) gives 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, but those benches were not run with two passes, so that was not checked.
+The noise run now takes two ngspice runs. The first powers up with optran and prints every node. The bench writes them as .nodeset lines for the second, which finds a plain operating point from there and runs .noise. Both must be in the running state, vout and vref must agree within 0.1 mV, and every node that the second run does not read as exactly 0 V (the nodes joined only through capacitors) within 50 mV. In the model bench of `make results` (schematic, and the same on the extracted run) the largest change was 0.1 uV at tt and ss_cold. At ff_hot it was 16.9 mV, on the two inner nodes of the OTA's dropout device, which sits between two off PMOS with VDDL at 3.3 V and is set by their leakage, and every other node of that run's two outputs agreed within 0.1 uV. A first version held every node within 1 mV and stopped the bench there, so the tolerance on other nodes was widened, since a run that falls out of its running state moves vref and the bias lines by hundreds of millivolts. With the dropout device gone every node agreed within 0.1 uV at all three corners (the model bench's record in `make results`, schematic and extracted), so the tolerance on other nodes is 1 mV again. With the two runs, `make noise-perturbations` (`doc/noise_perturbations.md`) gave 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. On the detector core it gives 159.581 uV as drawn and 159.580 to 159.583 uV under the same changes, again a spread of 0.002%. The ripple and stability benches also take their operating point from optran before .ac. The npn13G2 lies outside the loop and outside the path from VDDL to the output, but those benches were not run with two passes, so that was not checked.
 
 ### Model bench too slow for CI
 

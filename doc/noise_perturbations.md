@@ -4,10 +4,10 @@ This file is written by `doc/make_noise_perturbations.py` (`make noise-perturbat
 
 | Case | Noise rms (uV) | Change from as drawn |
 |---|---|---|
-| as drawn | 164.6300 | +0.0000% |
-| XCFF 7.07u by 7u | 164.6312 | +0.0007% |
-| XCFF 7.07u by 7.07u | 164.6323 | +0.0014% |
-| XCFF 6.93u by 7u | 164.6289 | -0.0007% |
-| reltol 1e-5 | 164.6300 | +0.0000% |
+| as drawn | 159.5812 | +0.0000% |
+| XCFF 7.07u by 7u | 159.5823 | +0.0007% |
+| XCFF 7.07u by 7.07u | 159.5833 | +0.0013% |
+| XCFF 6.93u by 7u | 159.5802 | -0.0007% |
+| reltol 1e-5 | 159.5812 | +0.0000% |
 
-The cases span 0.0021% of the figure as drawn.
+The cases span 0.0020% of the figure as drawn.
