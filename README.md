@@ -1,6 +1,6 @@
 # satreg
 
-satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on 41.7 nA at tt (the `quiescent` bench, row `iq` of `make results`, extracted). There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
+satreg is a 0.6 V series regulator for the logic supply of a passive UHF RFID tag, built as hard IP on IHP SG13G2. The load current (0.1 to 5 uA) comes from VDDL, the single-stage multiplier output, through an sg13_hv NMOS source follower. The reference, the current generator and the error amplifier run from VDDH, the two-stage multiplier output, on 43.8 nA at tt (the `quiescent` bench, row `iq` of `make results`, extracted). There is no trim and no logic. The output keeps the negative temperature coefficient of a junction on purpose, so that subthreshold logic keeps its speed over temperature.
 
 The design follows "Ultra-Low-Power Series Voltage Regulator for Passive Microwave RFID Transponders" (G. De Vita and G. Iannaccone, University of Pisa), Sections 2 and 3, on SG13G2 devices.
 
