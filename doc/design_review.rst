@@ -130,7 +130,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 24
      - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
      - serious
-     - Unmet. A longer pass device at the old IC (600 um by 1.5 um) stayed at -30 dB, because VDDL reaches vg through the gate-drain overlap, which grows with the width. The pass device is 150 um by 1.5 um, and ``vddl_rejection`` reads -36.9 dB and ``vddl_rejection_low`` -29.0 dB, both at ss_cold and 5 uA (``make results``, extracted). A larger Cc would hold vg, but then the OTA slews it up too late for ``startup``. The three recorded attempts are in ``doc/pass_attempts.md`` (``make pass-attempts``), and both rows stand in ``signoff/pending`` with ``out_of_reach``.
+     - Unmet. A longer pass device at the old IC (600 um by 1.5 um) stayed at -30 dB, because VDDL reaches vg through the gate-drain overlap, which grows with the width. The pass device is 150 um by 1.5 um, and ``vddl_rejection`` reads -36.9 dB and ``vddl_rejection_low`` -29.0 dB, both at ss_cold and 5 uA (``make results``, extracted). A larger Cc would hold vg, but then the OTA slews it up too late for ``startup``. The three recorded attempts are in ``doc/attempts/``, with their figures from ``doc/pass_attempts.md`` (``make pass-attempts``), and both rows stand in ``signoff/pending`` with ``out_of_reach`` naming those records.
      - The project's own rows ``vddl_rejection`` (VDDL at least 0.85 V, at most -40 dB) and ``vddl_rejection_low`` (VDDL 0.75 V, at most -30 dB), worst from 10 Hz to 3 GHz at 0.1 and 5 uA, at every corner, on the extracted core. ``make pass-attempts`` for the attempts.
    * - 25
      - Input of the planned level shifter at 70 C, VDDH 3.3 V and ss. STEP high equals the output, which can sit as low as 0.486 V, while a shifter sized for 0.54 V keeps only a fraction of its current.

@@ -78,7 +78,7 @@ Rows: `vddl_rejection`, `vddl_rejection_low`, `startup`, `clamp_trip_mismatch`. 
 
 The plan made the pass device longer at a constant IC, 600 um by 1.5 um, to bring its drain conductance under 1% of its source transconductance. Its rejection stayed at -30 dB from 5 kHz to 1 MHz, where the loop gain is below one, because most of VDDL now came through the gate. The device's gate-drain overlap capacitance grows with its width, 165 fF at 600 um, and with Cc it divides VDDL onto vg, which the follower passes on to the output. That path is Cgd over the gate's total capacitance whatever the length, so the drain-conductance term and the overlap term must both stay under about -44 dB for -40 dB in total.
 
-The pass device is now 150 um by 1.5 um (IC about 1.3 at 5 uA), with about 40 fF of overlap, and the clamp's replica became seven 0.3u/10u units, so that the trip stays where it was (21.3 uA at ss_cold, `trip` of `make results`). The cases of `make pass-attempts`, in `doc/pass_attempts.md`, are the three recorded attempts at the two rows. A larger Cc brings both rows to their limits, but the OTA slews vg up at I0 over Cc, so at 5.5 pF the output settled within 1% only about 2 ms after the ramp at ss_cold, and at 8 pF the `startup` row fails. With Cc at 5 pF, two of twenty mismatch samples of the `trip` bench at ss_cold had not settled by 2 ms, where the bench takes its 5 uA level, and read a trip of 6.2 uA (schematic, in a run that was not kept). Cc stays at 4 pF. Reaching -40 dB would take a gate that is held by more than the OTA's I0 can slew, for example a start-up boost of the OTA's tail, which this release does not have.
+The pass device is now 150 um by 1.5 um (IC about 1.3 at 5 uA), with about 40 fF of overlap, and the clamp's replica became seven 0.3u/10u units, so that the trip stays where it was (21.3 uA at ss_cold, `trip` of `make results`). The cases of `make pass-attempts`, in `doc/pass_attempts.md`, are the three recorded attempts at the two rows, each written up in `doc/attempts/`, which the rows' `out_of_reach` names. A larger Cc brings both rows to their limits, but the OTA slews vg up at I0 over Cc, so at 5.5 pF the output settled within 1% only about 2 ms after the ramp at ss_cold, and at 8 pF the `startup` row fails. With Cc at 5 pF, two of twenty mismatch samples of the `trip` bench at ss_cold had not settled by 2 ms, where the bench takes its 5 uA level, and read a trip of 6.2 uA (schematic, in a run that was not kept). Cc stays at 4 pF. Reaching -40 dB would take a gate that is held by more than the OTA's I0 can slew, for example a start-up boost of the OTA's tail, which this release does not have.
 
 ## OTA (`satreg_ota`)
 
