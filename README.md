@@ -188,4 +188,5 @@ The test command is `make check`. CI runs `.ci/run`, which installs make, ngspic
 - `doc/design_review.rst` keeps the findings of the plan reviews, their fixes and the runs that cover them.
 - `doc/design_notes.md` records each design failure met on the way, with its cause and fix.
 - `doc/datasheet.md` is the datasheet, generated from `make results`.
-- `doc/results.md`, `doc/crossings.md` and `doc/noise_perturbations.md` are the records of `make results`, `make crossings` and `make noise-perturbations`.
+- `doc/results.md`, `doc/crossings.md`, `doc/noise_perturbations.md` and `doc/pass_attempts.md` are the records of `make results`, `make crossings`, `make noise-perturbations` and `make pass-attempts`.
+- `doc/attempts/` holds the three recorded attempts at the VDDL rejection rows, which the rows' `out_of_reach` in `signoff/satreg.toml` names.
