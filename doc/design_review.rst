@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 20
      - Near the bottom of VDDL's range the output follows VDDL. The review's schematic decks, which were not kept, gave 0.077 V/V at DC with VDDL 0.75 V at ss and 0 C, against 0.003 V/V without the dropout device. With VDDL at 0.75 V and 5 uA at ss_cold the output follows at 0.110 V/V (-19.2 dB) at 10 and 100 Hz on the extracted core, and at -19.2 dB on the schematic as well (entry 28), so the review's schematic figure understated it. No row covers it yet, and the load row sees only 0.4 mV through the 1 kOhm source.
      - minor
-     - The takeover detector of entry 23 replaced the dropout device. At ss_cold with VDDL at 0.75 V and 5 uA the output now follows VDDL at -72 dB at 10 Hz (``vddl_rejection_low`` of ``make results``, extracted), and the output at 0.75 V is within 0.003 mV of its value at 3.3 V.
+     - The takeover detector of entry 23 replaced the dropout device. At ss_cold with VDDL at 0.75 V and 5 uA the output now follows VDDL at -75.3 dB at 10 Hz (``vddl_rejection_low`` of ``make results``, extracted), and the output at 0.75 V is within 0.003 mV of its value at 3.3 V.
      - ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low`` at every corner, on the extracted core.
    * - 21
      - Down-step of the planned output step, 0.75 to 0.6 V, at 0.1 and 5 uA. A limit on vg leaves the pass device carrying the whole light load, a replica spreads too far over the corners, and the OTA alone slews Cc too slowly, so the output undershoots by 30 to 200 mV.
@@ -125,7 +125,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 23
      - Takeover window against the output's spread at ss, 0 C and VDDL 0.75 V. A sample 3 sigma high leaves about 90 mV between VDDL and VOUT, where 1 to 2% of the tail is already steered.
      - serious
-     - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C. Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within 0.0034 mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
+     - A detector (``satreg_detect``) compares VDDL, averaged by an RC, with VSENSE in a pair of three units against one and pulls vg down through a mirror only once VDDL falls under about nVT ln 6 above VSENSE, near 60 mV at 0 C and 80 mV at 70 C (schematic sweeps, not kept). Above that point it takes nothing from the loop. Over 20 samples the onset moved by 2.5 mV sigma at ss_cold on the schematic (a trial deck, not kept), and the output at VDDL 0.75 V stays within 0.0034 mV of its value at 3.3 V over every sample (``vddl_line_mismatch``).
      - The project's own rows ``vddl_line`` and ``vddl_line_mismatch`` (VDDL stepped from 0.75 to 3.3 V, the spread of the settled levels, 0.1 and 5 uA, 20 samples at every corner, at most 1 mV), on the extracted core.
    * - 24
      - -40 dB of VDDL rejection at VDDL 0.75 V. With 4.5 VT across the pass device, diffusion alone sets its drain conductance over its source transconductance to about 0.011, whatever its length.
@@ -150,7 +150,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 28
      - The extracted core follows VDDL at 0.110 V/V (-19.2 dB) at 10 and 100 Hz at ss_cold, VDDL 0.75 V and 5 uA, and at -25.5 to -27.4 dB from 7 to 30 kHz (``vddl_gain`` at ss_cold, extracted, the kHz figures from its sweep). Entry 20 understated it.
      - moderate
-     - Entry 20 corrected to the extracted figure. The detector of entry 23 replaced the dropout devices. At ss_cold with VDDL 0.75 V the output follows VDDL at -72 dB at 10 Hz, and at -29.0 dB near 15 kHz, which is entry 24 (``vddl_rejection_low`` of ``make results``, extracted).
+     - Entry 20 corrected to the extracted figure. The detector of entry 23 replaced the dropout devices. At ss_cold with VDDL 0.75 V the output follows VDDL at -75.3 dB at 10 Hz, and at -29.0 dB near 15 kHz, which is entry 24 (``vddl_rejection_low`` of ``make results``, extracted).
      - The project's own rows ``vddl_line``, ``vddl_line_mismatch`` and ``vddl_rejection_low`` at every corner, on the extracted core.
    * - 29
      - Function under mismatch at ss_cold and VDDL 0.75 V. Over 6 samples of the extracted core the output sat 0.27 to 7.98 mV under vref, against the row's 10 mV, and no row combines 0 C, VDDL 0.75 V and mismatch.

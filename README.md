@@ -45,11 +45,11 @@ Each block is one hand-written subcircuit in `ip/`.
 
 I0 is 8.06 nA at tt and 27 C and spans 5.49 to 13.74 nA over the three corners from 0 to 70 C (schematic bias block, the model bench of `make results`). R and Rs are built from the same rhigh unit in the ratio 2 to 7, so I0 Rs is 3.5 VT ln 2 and vref sits at 0.60 V at 27 C.
 
-When VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the OTA alone would wind vg up towards VDDH, and when VDDL returned VOUT would overshoot. The detector prevents that. It compares VDDL, averaged by its RC so that the carrier does not reach its exponential pair, with VSENSE. While VDDL stays more than about nVT ln 6 above VSENSE (near 60 mV at 0 C and 80 mV at 70 C) its mirror holds the sense node at VSS and it takes nothing from the loop. Below that point it pulls vg down, so the loop lets VOUT follow VDDL instead of winding vg up, and when VDDL returns VOUT climbs back to vref at the loop's pace. After 1 ms at 10 mV under the output the output overshoots by 1.7 mV at most, and after 10 ms at 70 mV under it at 70 C by 48.6 mV over 20 samples a corner (`brownout` and `dropout_mismatch` of `make results`, extracted).
+When VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the OTA alone would wind vg up towards VDDH, and when VDDL returned VOUT would overshoot. The detector prevents that. It compares VDDL, averaged by its RC so that the carrier does not reach its exponential pair, with VSENSE. While VDDL stays more than about nVT ln 6 above VSENSE (near 60 mV at 0 C and 80 mV at 70 C, in schematic sweeps that were not kept) its mirror holds the sense node at VSS and it takes nothing from the loop. Below that point it pulls vg down, so the loop lets VOUT follow VDDL instead of winding vg up, and when VDDL returns VOUT climbs back to vref at the loop's pace. After 1 ms at 10 mV under the output the output overshoots by 1.7 mV at most, and after 10 ms at 70 mV under it at 70 C by 48.6 mV over 20 samples a corner (`brownout` and `dropout_mismatch` of `make results`, extracted).
 
 Because the detector is off at the bottom of VDDL's range, the output at VDDL 0.75 V is within 0.003 mV of its value at 3.3 V at every corner and both loads, and within 0.0034 mV over 20 samples a corner (`vddl_line` and `vddl_line_mismatch`). 200 mV pp at 10 MHz on the VDDL pin at 0.75 V moves it by 0.10 mV at most (`carrier_shift`). The phase margin with VDDL 70 or 45 mV above the output, where the detector adds its slope to the pair's, is at least 61.2 degrees (`takeover_stability`). With VDDL missing altogether the detector holds vg low, so when VDDL arrives 1 ms after VDDH the output settles within 1% 1.00 ms after VDDL's edge at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted).
 
-VDDL's rejection misses its own rows. Between the loop's bandwidth and the output pole, from about 5 kHz to 1 MHz, VDDL reaches the output through the pass device's drain conductance and through its gate-drain overlap onto vg, which Cc holds only in ratio. The worst is -36.9 dB with VDDL at 0.85 V and -29.0 dB at 0.75 V, both at ss_cold and 5 uA near 15 kHz, against -40 and -30 dB (`vddl_rejection` and `vddl_rejection_low`, extracted). At DC it is below -70 dB and at 915 MHz -74.4 dB at worst (`ripple`). The design notes give the attempts, which `make pass-attempts` records in `doc/pass_attempts.md`, and both rows stand in `signoff/pending`.
+VDDL's rejection misses its own rows. Between the loop's bandwidth and the output pole, from about 5 kHz to 1 MHz, VDDL reaches the output through the pass device's drain conductance and through its gate-drain overlap onto vg, which Cc holds only in ratio. The worst is -36.9 dB with VDDL at 0.85 V and -29.0 dB at 0.75 V, both at ss_cold and 5 uA near 15 kHz, against -40 and -30 dB (`vddl_rejection` and `vddl_rejection_low`, extracted). At 10 Hz it is -75.3 dB at worst, in the same runs, and at 915 MHz -74.4 dB (`ripple`). The design notes give the attempts, which `make pass-attempts` records in `doc/pass_attempts.md`, and both rows stand in `signoff/pending`.
 
 The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to 21.3 uA at ss_cold, 40.2 uA at tt and 57.1 uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 

@@ -64,7 +64,7 @@ Until this release the takeover was four 1u/1u PMOS beside XM1 with VDDL on thei
 
 A takeover is needed because of the brown-out. With VDDL held 10 mV under the output for 1 ms and brought back in 1 us, the first cut's output rose 165 mV above its value at tt and 0.1 uA (`brownout` on the first cut's schematic), because the OTA wound vg up to the replica clamp while VDDL sat under the target.
 
-The dropout devices are gone. `satreg_detect` compares a low-passed VDDL with VSENSE in a PMOS pair on I0/4 (idet, the copy XPDET in the bias block). The VDDL side is three units against one, and its NMOS mirror copies half of the VSENSE side against it, so the pair is off until VDDL comes within about nVT ln 6 of VSENSE (60 mV at 0 C, 80 mV at 70 C). Below that point XN1 can no longer sink the VDDL side's current. The excess flows into XDM and XMS copies it five times onto vg, 1.25 I0 at most. Above the point XN1 holds the sense node near VSS and XMS is off, so the output is not moved at all. The RC of about 1 MOhm and 0.6 pF on the VDDL input averages the carrier before the exponential pair, and at about 150 kHz it still follows the 1 us edges of the brown-out benches.
+The dropout devices are gone. `satreg_detect` compares a low-passed VDDL with VSENSE in a PMOS pair on I0/4 (idet, the copy XPDET in the bias block). The VDDL side is three units against one, and its NMOS mirror copies half of the VSENSE side against it, so the pair is off until VDDL comes within about nVT ln 6 of VSENSE (60 mV at 0 C and 80 mV at 70 C in schematic sweeps that were not kept). Below that point XN1 can no longer sink the VDDL side's current. The excess flows into XDM and XMS copies it five times onto vg, 1.25 I0 at most. Above the point XN1 holds the sense node near VSS and XMS is off, so the output is not moved at all. The RC of about 1 MOhm and 0.6 pF on the VDDL input averages the carrier before the exponential pair, and at about 150 kHz it still follows the 1 us edges of the brown-out benches.
 
 ### Phase margin at the onset of the takeover
 
