@@ -15,7 +15,7 @@ XCLAMP ilim vg VOUT VSS satreg_clamp
 * pass device on VDDL
 * 1.5 um keeps its drain conductance under 1% of the source transconductance
 * above 0.16 V, and 150 um keeps Cgd near 40 fF, which couples VDDL into vg
-* past the loop's bandwidth. IC is about 1 at 5 uA.
+* past the loop's bandwidth. IC is about 1.3 at 5 uA.
 XMP VDDL vg VOUT VSS sg13_hv_nmos w=150u l=1.5u ng=15
 
 * Cc sets the loop's dominant pole; 4 pF keeps UGF under half the

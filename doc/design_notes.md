@@ -66,6 +66,8 @@ A takeover is needed because of the brown-out. With VDDL held 10 mV under the ou
 
 The dropout devices are gone. `satreg_detect` compares a low-passed VDDL with VSENSE in a PMOS pair on I0/4 (idet, the copy XPDET in the bias block). The VDDL side is three units against one, and its NMOS mirror copies half of the VSENSE side against it, so the pair is off until VDDL comes within about nVT ln 6 of VSENSE (60 mV at 0 C and 80 mV at 70 C in schematic sweeps that were not kept). Below that point XN1 can no longer sink the VDDL side's current. The excess flows into XDM and XMS copies it five times onto vg, 1.25 I0 at most. Above the point XN1 holds the sense node near VSS and XMS is off, so the output is not moved at all. The RC of about 1 MOhm and 0.6 pF on the VDDL input averages the carrier before the exponential pair, and at about 150 kHz it still follows the 1 us edges of the brown-out benches.
 
+The detector adds paths from VDDL (through XRLP and the pair) and from VDDH (through XPDET) to vg, so we looked at what they pass. With carrier ripple the output moves by at most 0.10 mV for 200 mV pp at 10 MHz on the VDDL pin at 0.75 V and 5 uA (`carrier_shift`), by 0.08 mV at 0.1 uA at ss_cold (the review deck `vddl_carrier_light`), and by at most 0.21 mV for 50 mV pp on the VDDH pin (`vddh_carrier_shift`). On fast edges, the 1 us VDDL returns of `brownout` overshoot by at most 1.7 mV at both loads, the 10 us VDDL dip to 0.4 V of `sequence` peaks at 0.644 V, the 10 us VDDL steps of `vddl_line` leave no settled change above 0.003 mV, and the 1 us VDDH steps of `vddh_step` move the output by at most 11.1 mV at both loads. All are from `make results`, extracted, except the review deck, which is extracted too.
+
 ### Phase margin at the onset of the takeover
 
 Rows: `takeover_stability`.
