@@ -1,7 +1,7 @@
 satreg design review
 ====================
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31), and a review of the VDDH step fix did the same (entries 32 to 36). The reviews' own decks were not kept. Where a figure of theirs was run again, the entry names the deck in ``benches/review/`` and the ``signoff sim benches/review.toml`` command that made it. Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked concrete cases through it by hand. A second review of the plan and the specification followed, again by reading only. A third review read the first cut's netlists and benches and ran short decks of its own (entries 12 to 16), and a fourth did the same for the dropout device that answered entry 12 (entries 17 to 20). A review of the plan for VDDL isolation and the output step followed, by reading the netlists and the kit's model cards (entries 21 to 26), a review of the signed-off core ran decks of its own on the extracted core (entries 27 to 31), a review of the VDDH step fix did the same (entries 32 to 36), and a review of the documents ran decks on the extracted core (entry 37). The reviews' own decks were not kept. Where a figure of theirs was run again, the entry names the deck in ``benches/review/`` and the ``signoff sim benches/review.toml`` command that made it. Where a part is not built yet, the entry names the row of the next release that will cover it, and ``signoff/pending`` lists it. The table keeps every finding that held, what was changed and which run covers it.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - 13
      - The comments and README gave the clamp trip as 50 uA, while it spans about 20 uA at ss_cold to 325 uA at ff_hot.
      - minor
-     - Comments and README corrected. The trip is now measured as the highest load for which the output stays within 10 mV of its value at 5 uA.
+     - Comments and README corrected. The trip is now measured as a load up to which the output stays within 10 mV of its value at 5 uA, a lower bound set by the trip bench's load levels.
      - The project's own rows ``clamp_trip`` (at least 10 uA) at every corner and ``clamp_trip_mismatch`` with 20 samples at each corner.
    * - 14
      - Load release from 5 to 0.1 uA in 1 us lifts the output by 108 mV at ff_hot, and no row covered the falling edge.
@@ -192,4 +192,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - moderate
      - The cause is in ngspice 45's VBIC model, which the kit uses for the npn13G2. After ``optran`` the reference diode's stored small-signal conductance still holds the companion conductance of the last time step, which any small change moves. The model bench now takes .noise at a plain operating point that starts from the powered-up nodes, and ``make noise-perturbations`` (``doc/noise_perturbations.md``) gave 164.630 uV rms at tt as drawn, and 164.629 to 164.632 uV with XCFF 1% narrower or wider in one or both sides and with reltol 1e-5, a spread of 0.002%. On the detector core it gives 159.581 uV as drawn and 159.580 to 159.583 uV under the same changes, again a spread of 0.002%. A study on copies of the project, whose runs were not kept, did not reproduce the review's 2.08 uV/rtHz with XCFF at 5.9 um, and found its 3.6 fF wiring capacitor between VSS and xr, not the middle of R.
      - The model bench's noise run at every corner, ``make noise-perturbations``, and ``vbic_noise`` of ``benches/review.toml``.
-
+   * - 37
+     - The documents gave the trip bench's lower bound as the highest load, and the late-VDDL settling without its load's 50 mV threshold.
+     - minor
+     - Both statements now name these bounds.
+     - ``trip`` and ``late_vddl``.

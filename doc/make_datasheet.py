@@ -444,7 +444,7 @@ ROWS = {
     "brownout": ("Overshoot after a 1 ms brown-out 10 mV under the output", ".1f"),
     "dropout_mismatch": ("Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner", ".1f"),
     "release_overshoot": ("Rise of the output on a 5 to 0.1 uA release with a 1 us edge", ".0f"),
-    "clamp_trip": ("Clamp trip, the highest load with the output within 10 mV", ".1f"),
+    "clamp_trip": ("Clamp trip, a load up to which the output holds within 10 mV (lower bound)", ".1f"),
     "clamp_trip_mismatch": ("Clamp trip, 20 mismatch samples a corner", ".1f"),
     "bias_start_mismatch": ("Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner", ".3f"),
     "vddh_dip": ("Output error 2 ms after VDDH returns from 100 us at zero", "plain2"),

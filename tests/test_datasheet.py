@@ -61,7 +61,7 @@ def test_table_worst_not_a_number(tmp_path):
         make_datasheet.read_table(path)
 
 
-UNMEASURED = ("| Highest load for which the output stays within 10 mV of its value at 5 uA, over fixed-seed mismatch samples "
+UNMEASURED = ("| A load up to which the output stays within 10 mV of its value at 5 uA, a lower bound, over fixed-seed mismatch samples "
               "(transistors) | at least 10 |  | uA |  |  |  | not measured |\n")
 
 

@@ -47,11 +47,11 @@ I0 is 8.06 nA at tt and 27 C and spans 5.49 to 13.74 nA over the three corners f
 
 When VDDL sags towards the output, whether under the reader's modulation or because it arrives after VDDH, the OTA alone would wind vg up towards VDDH, and when VDDL returned VOUT would overshoot. The detector prevents that. It compares VDDL, averaged by its RC so that the carrier does not reach its exponential pair, with VSENSE. While VDDL stays more than about nVT ln 6 above VSENSE (near 60 mV at 0 C and 80 mV at 70 C, in schematic sweeps that were not kept) its mirror holds the sense node at VSS and it takes nothing from the loop. Below that point it pulls vg down, so the loop lets VOUT follow VDDL instead of winding vg up, and when VDDL returns VOUT climbs back to vref at the loop's pace. After 1 ms at 10 mV under the output the output overshoots by 1.7 mV at most, and after 10 ms at 70 mV under it at 70 C by 48.6 mV over 20 samples a corner (`brownout` and `dropout_mismatch` of `make results`, extracted).
 
-Because the detector is off at the bottom of VDDL's range, the output at VDDL 0.75 V is within 0.003 mV of its value at 3.3 V at every corner and both loads, and within 0.0034 mV over 20 samples a corner (`vddl_line` and `vddl_line_mismatch`). 200 mV pp at 10 MHz on the VDDL pin at 0.75 V moves it by 0.10 mV at most (`carrier_shift`). The phase margin with VDDL 70 or 45 mV above the output, where the detector adds its slope to the pair's, is at least 61.2 degrees (`takeover_stability`). With VDDL missing altogether the detector holds vg low, so when VDDL arrives 1 ms after VDDH the output settles within 1% 1.00 ms after VDDL's edge at ss_cold and 0.1 uA (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted).
+Because the detector is off at the bottom of VDDL's range, the output at VDDL 0.75 V is within 0.003 mV of its value at 3.3 V at every corner and both loads, and within 0.0034 mV over 20 samples a corner (`vddl_line` and `vddl_line_mismatch`). 200 mV pp at 10 MHz on the VDDL pin at 0.75 V moves it by 0.10 mV at most (`carrier_shift`). The phase margin with VDDL 70 or 45 mV above the output, where the detector adds its slope to the pair's, is at least 61.2 degrees (`takeover_stability`). With VDDL missing altogether the detector holds vg low, so when VDDL arrives 1 ms after VDDH the output settles within 1% 1.00 ms after VDDL's edge at ss_cold and 0.1 uA with a load that draws its current only above about 50 mV (`signoff sim benches/review.toml late_vddl --corner ss_cold`, extracted). A load that draws it from a few tens of millivolts up takes longer.
 
 VDDL's rejection misses its own rows. Between the loop's bandwidth and the output pole, from about 5 kHz to 1 MHz, VDDL reaches the output through the pass device's drain conductance and through its gate-drain overlap onto vg, which Cc holds only in ratio. The worst is -36.9 dB with VDDL at 0.85 V and -29.0 dB at 0.75 V, both at ss_cold and 5 uA near 15 kHz, against -40 and -30 dB (`vddl_rejection` and `vddl_rejection_low`, extracted). At 10 Hz it is -75.3 dB at worst, in the same runs, and at 915 MHz -74.4 dB (`ripple`). The design notes give the attempts, which `make pass-attempts` records in `doc/pass_attempts.md`, and both rows stand in `signoff/pending`.
 
-The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to 21.3 uA at ss_cold, 40.2 uA at tt and 57.1 uA at ff_hot (extracted, the `trip` bench of `make results`). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
+The clamp is a current limit for overloads. Its replica sees the same vg and VOUT as the pass device and pulls vg down once the pass device would carry more than the trip current. The trip follows I0 and the replica's threshold, so the output holds within 10 mV up to at least 21.3 uA at ss_cold, 40.2 uA at tt and 57.1 uA at ff_hot (extracted, the `trip` bench of `make results`), and the trip lies below the trip bench's next load level (28.3, 56.6 and 80 uA). Below the trip point the replica draws nothing from vg, so the loop gain is untouched.
 
 ## Layout
 
@@ -106,7 +106,7 @@ All figures are from `make results`, which runs every bench of `signoff/satreg.t
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 1.7 mV (ff_hot), extracted | 2.0 mV (ff_hot), schematic | met |
 | `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 48.6 mV (ff_hot temp=70 sample 6), extracted | 28.4 mV (ff_hot temp=70 sample 2), schematic | met |
 | `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 107 mV (ff_hot), extracted | 107 mV (ff_hot), schematic | met |
-| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 21.3 uA (ss_cold), extracted | 21.4 uA (ss_cold), schematic | met |
+| `clamp_trip` | Clamp trip, a load up to which the output holds within 10 mV (lower bound) | at least 10 uA | 21.3 uA (ss_cold), extracted | 21.4 uA (ss_cold), schematic | met |
 | `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 20.2 uA (ss_cold sample 10), extracted | not measured, schematic | met |
 | `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.372 % (tt sample 11), extracted | 0.331 % (tt sample 8), schematic | met |
 | `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.0000031 % (ss_cold), extracted | 0.00000036 % (ff_hot), schematic | met |

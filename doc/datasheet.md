@@ -81,7 +81,7 @@ Each row of signoff's table is given with the limit, the worst value over its co
 | `brownout` | Overshoot after a 1 ms brown-out 10 mV under the output | at most 150 mV | 1.7 mV (ff_hot), extracted | 2.0 mV (ff_hot), schematic | met |
 | `dropout_mismatch` | Overshoot after 10 ms in dropout 70 mV deep at 70 C, 20 mismatch samples a corner | at most 150 mV | 48.6 mV (ff_hot temp=70 sample 6), extracted | 28.4 mV (ff_hot temp=70 sample 2), schematic | met |
 | `release_overshoot` | Rise of the output on a 5 to 0.1 uA release with a 1 us edge | at most 150 mV | 107 mV (ff_hot), extracted | 107 mV (ff_hot), schematic | met |
-| `clamp_trip` | Clamp trip, the highest load with the output within 10 mV | at least 10 uA | 21.3 uA (ss_cold), extracted | 21.4 uA (ss_cold), schematic | met |
+| `clamp_trip` | Clamp trip, a load up to which the output holds within 10 mV (lower bound) | at least 10 uA | 21.3 uA (ss_cold), extracted | 21.4 uA (ss_cold), schematic | met |
 | `clamp_trip_mismatch` | Clamp trip, 20 mismatch samples a corner | at least 10 uA | 20.2 uA (ss_cold sample 10), extracted | not measured, schematic | met |
 | `bias_start_mismatch` | Reference error after a 1 ms VDDH ramp, 20 mismatch samples a corner | at most 1 % | 0.372 % (tt sample 11), extracted | 0.331 % (tt sample 8), schematic | met |
 | `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero | at most 1 % | 0.0000031 % (ss_cold), extracted | 0.00000036 % (ff_hot), schematic | met |

@@ -28,8 +28,8 @@ The worst value of each row is given with where it occurred. The status is that 
 | `brownout` | Highest output after VDDL returns from 1 ms at 10 mV under the output, less the output before the dip, loads 0.1 and 5 uA (transistors) | at most 150 | 2.0003 mV at ff_hot | 1.7441 mV at ff_hot | met |
 | `dropout_mismatch` | Highest output after VDDL returns from 10 ms at 70 mV under the output, less the output before, 0.1 uA, at 70 C over fixed-seed mismatch samples (transistors) | at most 150 | 28.45 mV at ff_hot temp=70 sample 2 | 48.635 mV at ff_hot temp=70 sample 6 | met |
 | `release_overshoot` | Rise of the output for a 5 to 0.1 uA load release with a 1 us edge (transistors) | at most 150 | 106.89 mV at ff_hot | 107.34 mV at ff_hot | met |
-| `clamp_trip` | Highest load for which the output stays within 10 mV of its value at 5 uA (transistors) | at least 10 | 21.359 uA at ss_cold | 21.286 uA at ss_cold | met |
-| `clamp_trip_mismatch` | Highest load for which the output stays within 10 mV of its value at 5 uA, over fixed-seed mismatch samples (transistors) | at least 10 | not measured | 20.161 uA at ss_cold sample 10 | met |
+| `clamp_trip` | A load up to which the output stays within 10 mV of its value at 5 uA, a lower bound (transistors) | at least 10 | 21.359 uA at ss_cold | 21.286 uA at ss_cold | met |
+| `clamp_trip_mismatch` | A load up to which the output stays within 10 mV of its value at 5 uA, a lower bound, over fixed-seed mismatch samples (transistors) | at least 10 | not measured | 20.161 uA at ss_cold sample 10 | met |
 | `bias_start_mismatch` | Reference error 200 us after a slow 1 ms VDDH ramp ends, over fixed-seed mismatch samples (transistors) | at most 1 | 0.33129 % at tt sample 8 | 0.37239 % at tt sample 11 | met |
 | `vddh_dip` | Output error 2 ms after VDDH returns from 100 us at zero, as a share of its final value, light load (transistors) | at most 1 | 3.5571e-07 % at ff_hot | 3.1071e-06 % at ss_cold | met |
 | `vddh_step` | Output excursion when VDDH steps from 1.8 to 3.3 V and back, each in 10 us and in 1 us, loads 0.1 and 5 uA (transistors) | at most 20 | 12.4 mV at ss_cold | 11.132 mV at tt | met |
