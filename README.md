@@ -181,7 +181,7 @@ Each bench is a plain ngspice deck that writes its waveforms into its own run fo
 
 `signoff/satreg.toml` (kind models) holds every row and simulates the netlist that signoff extracts from the layout. `signoff/satreg_core.toml` (kind analog) runs the kit's DRC, the LVS and the extraction of the drawn core, and holds the `function` row and the area on it. The configurations plant the faults of `tests/faults/` in a copy of the project. Two are slips in the netlists of `ip/`: the last unit of Rs written from the wrong node (`rs_unit_skipped`), which `model_agreement` must catch, in `satreg.toml`, and the OTA's inputs named in the wrong order in the top netlist (`ota_inputs_swapped`), which the LVS must catch, in `satreg_core.toml`. One is a slip in the layout: the start-up injector's drain via left out (`cut_injector`), which `bias_start` must catch, in `satreg.toml`.
 
-The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), runs `make check`, which makes the venv, and prints `signoff/pending`. The whole run of `.ci/run` at commit 02b0110 on a clean clone with an empty HOME took 24.4 minutes on 8 cores, of which the rows of `signoff/satreg.toml` took 20.9 minutes. The run at c9d056b, whose changes since touched documents and comments only, took 47.4 minutes, with 42.1 minutes for the rows and 344 minutes of CPU time (its log); why it took twice as long was not looked into. In the run at 02b0110 the `vddh_carrier` and `vddl_carrier` benches took 10.2 to 10.7 and 8.6 to 11.7 minutes a corner and started 7.3 to 7.8 minutes into the rows, although they are listed first in the configuration, and the model bench took 2.1 to 2.3 minutes a corner (the file times of their run folders in `build/signoff/satreg`). It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (which `.ci/run` sets when it is unset) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
+The test command is `make check`. CI runs `.ci/run`, which installs make, ngspice, python3 and python3-venv with apt where they are missing (python3-venv whenever `python3 -m venv` cannot make a venv), runs `make check`, which makes the venv, and prints `signoff/pending`. The whole run of `.ci/run` at commit 02b0110 on a clean clone with an empty HOME took 24.4 minutes on 8 cores, of which the rows of `signoff/satreg.toml` took 20.9 minutes. The run at c9d056b, whose changes since touched documents and comments only, took 47.4 minutes, with 42.1 minutes for the rows and 344 minutes of CPU time (from the run's printed output and a shell timer around it, neither kept); why it took twice as long was not looked into. In the run at 02b0110 the `vddh_carrier` and `vddl_carrier` benches took 10.2 to 10.7 and 8.6 to 11.7 minutes a corner and started 7.3 to 7.8 minutes into the rows, although they are listed first in the configuration, and the model bench took 2.1 to 2.3 minutes a corner (the file times of their run folders in `build/signoff/satreg`). It needs ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under `$PDK_ROOT` (which `.ci/run` sets when it is unset) and `signoff` on the path. Python packages are in `requirements.txt`; the layout script uses the `klayout` module from PyPI with the kit's PCell library.
 
 ## Documents
 
